@@ -1,0 +1,127 @@
+namespace eval rdp {
+    variable npn_pitch 5.8
+}
+
+# The SG13_dev npn13G2 has a fixed 0.07 x 0.9 um emitter, the only size the
+# kit's model covers, so the emitter length option takes that one value.
+proc rdp::npn_pair_spec {} {
+    return {
+        {devices even {} 2 16}
+        {emitter_length um 0.9 0.9 0.9}
+        {dummies int 1 1 4}
+        {ring um 0.6 0.3 5.0}
+    }
+}
+
+proc rdp::npn_device {generator le} {
+    variable libdir
+    variable outdir
+    set cell rdp_npn13g2
+    set gds [file join $outdir pcell [pid] $cell.gds]
+    file mkdir [file dirname $gds]
+    set env(KLAYOUT_PATH) $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+    if {[catch {exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+            klayout -zz -rd out=$gds -rd cell=$cell -rd le=$le \
+            -r [file join $libdir pcell.py] 2>@1} message] || ![file exists $gds]} {
+        rdp::fail $generator "klayout could not draw the npn13G2: [lindex [split $message \n] end]"
+    }
+    gds readonly true
+    gds read $gds
+    return $cell
+}
+
+# A B B A order repeated, so both sides share one centroid
+proc rdp::abba {count} {
+    set order {}
+    for {set i 0} {$i < 2 * $count} {incr i} {
+        lappend order [lindex {A B B A} [expr {$i % 4}]]
+    }
+    return $order
+}
+
+proc rdp::npn_pair {args} {
+    variable npn_pitch
+    set generator rdp::npn_pair
+    set name [rdp::cell_name $generator {*}$args]
+    set opts [rdp::options $generator [rdp::npn_pair_spec] [lrange $args 1 end]]
+    dict with opts {}
+
+    set device [rdp::npn_device $generator $emitter_length]
+    rdp::new_cell $name
+
+    # row of devices
+    set order [concat [lrepeat $dummies D] [rdp::abba $devices] [lrepeat $dummies D]]
+    set count [llength $order]
+    for {set k 0} {$k < $count} {incr k} {
+        box values [rdp::um [expr {$k * $npn_pitch}]] 0um [rdp::um [expr {$k * $npn_pitch}]] 0um
+        getcell $device child 0 0
+        identify q$k
+    }
+
+    # bus heights
+    set bus 0.5
+    set upper {A 4.6 B 5.6}
+    set lower {A -4.6 B -5.6}
+    set first [expr {$dummies * $npn_pitch}]
+    set last [expr {($count - $dummies - 1) * $npn_pitch}]
+    set left -3.35
+    set right [expr {($count - 1) * $npn_pitch + 3.35}]
+    set gap 0.4
+    set x1 [expr {$left - $gap}]
+    set x2 [expr {$right + $gap}]
+    set y1 [expr {[dict get $lower B] - $bus / 2 - $gap}]
+    set y2 [expr {[dict get $upper B] + $bus / 2 + $gap}]
+
+    # collector and base risers
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$k * $npn_pitch}]
+        set side [lindex $order $k]
+        if {$side eq "D"} {
+            rdp::rect m1 [expr {$x - 0.25}] 1.01 [expr {$x + 0.25}] $y2
+            rdp::rect m1 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] -1.01
+            continue
+        }
+        set top [dict get $upper $side]
+        set bottom [dict get $lower $side]
+        rdp::rect m1 [expr {$x - 0.25}] 1.01 [expr {$x + 0.25}] [expr {$top + $bus / 2}]
+        rdp::rect via1 [expr {$x - 0.25}] [expr {$top - $bus / 2}] [expr {$x + 0.25}] [expr {$top + $bus / 2}]
+        rdp::rect m1 [expr {$x - 0.25}] [expr {$bottom - $bus / 2}] [expr {$x + 0.25}] -1.01
+        rdp::rect via1 [expr {$x - 0.25}] [expr {$bottom - $bus / 2}] [expr {$x + 0.25}] [expr {$bottom + $bus / 2}]
+    }
+
+    # buses on metal2
+    foreach side {A B} {
+        foreach {heights terminal} [list $upper C $lower B] {
+            set y [dict get $heights $side]
+            rdp::rect m2 [expr {$first - 0.25}] [expr {$y - $bus / 2}] [expr {$last + 0.25}] [expr {$y + $bus / 2}]
+            rdp::pin $terminal$side metal2 $first [expr {$y - $bus / 2}] [expr {$first + 0.25}] [expr {$y + $bus / 2}]
+        }
+    }
+    rdp::rect m2 [expr {$first - 0.5}] -0.3 [expr {$last + 0.5}] 0.3
+    rdp::pin E metal2 $first -0.3 [expr {$first + 0.3}] 0.3
+
+    # dummy emitters to the ring
+    rdp::rect m2 $x1 -0.3 [expr {$first - $npn_pitch + 0.5}] 0.3
+    rdp::rect m2 [expr {$last + $npn_pitch - 0.5}] -0.3 $x2 0.3
+    rdp::rect via1 [expr {$x1 - $ring + 0.05}] -0.25 [expr {$x1 - 0.05}] 0.25
+    rdp::rect via1 [expr {$x2 + 0.05}] -0.25 [expr {$x2 + $ring - 0.05}] 0.25
+    rdp::rect m2 [expr {$x1 - $ring + 0.05}] -0.3 $x1 0.3
+    rdp::rect m2 $x2 -0.3 [expr {$x2 + $ring - 0.05}] 0.3
+
+    rdp::ring_shapes $x1 $y1 $x2 $y2 $ring
+
+    # netlist from the options
+    set spice ".subckt $name CA CB BA BB E VSS\n"
+    set model "npn13G2 Nx=1 le=${emitter_length}u we=0.07u"
+    set index 0
+    foreach side $order {
+        incr index
+        if {$side eq "D"} {
+            append spice "XD$index VSS VSS VSS VSS $model\n"
+        } else {
+            append spice "XQ$index C$side B$side E VSS $model\n"
+        }
+    }
+    append spice ".ends $name\n"
+    rdp::write_cell $name $spice
+}
