@@ -19,15 +19,15 @@ proc rdp::npn_device {generator le} {
     set cell rdp_npn13g2
     set gds [file join $outdir pcell [pid] $cell.gds]
     file mkdir [file dirname $gds]
-    set env(KLAYOUT_PATH) $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
     if {[catch {exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
             klayout -zz -rd out=$gds -rd cell=$cell -rd le=$le \
             -r [file join $libdir pcell.py] 2>@1} message] || ![file exists $gds]} {
+        file delete -force [file dirname $gds]
         rdp::fail $generator "klayout could not draw the npn13G2: [lindex [split $message \n] end]"
     }
     gds readonly true
     gds read $gds
-    return $cell
+    return [list $cell $gds]
 }
 
 # A B B A order repeated, so both sides share one centroid
@@ -46,7 +46,7 @@ proc rdp::npn_pair {args} {
     set opts [rdp::options $generator [rdp::npn_pair_spec] [lrange $args 1 end]]
     dict with opts {}
 
-    set device [rdp::npn_device $generator $emitter_length]
+    lassign [rdp::npn_device $generator $emitter_length] device source
     rdp::new_cell $name
 
     # row of devices
@@ -124,4 +124,5 @@ proc rdp::npn_pair {args} {
     }
     append spice ".ends $name\n"
     rdp::write_cell $name $spice
+    file delete -force [file dirname $source]
 }

@@ -1,0 +1,56 @@
+npn pair steering at 0.3 V differential drive
+
+.param drive=0.3
+.param tail=50u
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vhigh high 0 {vdd - 0.25 + drive/2}
+Vlow low 0 {vdd - 0.25 - drive/2}
+
+* side A on
+Vca2a vdd ca2a 0
+Vcb2a vdd cb2a 0
+X2a ca2a cb2a high low e2a vss rdp_npn_pair_x2
+I2a e2a vss {2*2*tail}
+Vca4a vdd ca4a 0
+Vcb4a vdd cb4a 0
+X4a ca4a cb4a high low e4a vss rdp_npn_pair_x4
+I4a e4a vss {2*4*tail}
+Vca8a vdd ca8a 0
+Vcb8a vdd cb8a 0
+X8a ca8a cb8a high low e8a vss rdp_npn_pair_x8
+I8a e8a vss {2*8*tail}
+
+* side B on
+Vca2b vdd ca2b 0
+Vcb2b vdd cb2b 0
+X2b ca2b cb2b low high e2b vss rdp_npn_pair_x2
+I2b e2b vss {2*2*tail}
+Vca4b vdd ca4b 0
+Vcb4b vdd cb4b 0
+X4b ca4b cb4b low high e4b vss rdp_npn_pair_x4
+I4b e4b vss {2*4*tail}
+Vca8b vdd ca8b 0
+Vcb8b vdd cb8b 0
+X8b ca8b cb8b low high e8b vss rdp_npn_pair_x8
+I8b e8b vss {2*8*tail}
+
+.control
+op
+let share = 100 * i(vcb2a) / (i(vca2a) + i(vcb2a))
+echo "off_share_pct = $&share"
+let share = 100 * i(vca2b) / (i(vca2b) + i(vcb2b))
+echo "off_share_pct = $&share"
+let share = 100 * i(vcb4a) / (i(vca4a) + i(vcb4a))
+echo "off_share_pct = $&share"
+let share = 100 * i(vca4b) / (i(vca4b) + i(vcb4b))
+echo "off_share_pct = $&share"
+let share = 100 * i(vcb8a) / (i(vca8a) + i(vcb8a))
+echo "off_share_pct = $&share"
+let share = 100 * i(vca8b) / (i(vca8b) + i(vcb8b))
+echo "off_share_pct = $&share"
+let vce = v(vdd) - v(e8a)
+echo "vce_v = $&vce"
+.endc
+.end
