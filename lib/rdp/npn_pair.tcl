@@ -17,7 +17,7 @@ proc rdp::npn_device {generator le} {
     variable libdir
     variable outdir
     set cell rdp_npn13g2
-    set gds [file join $outdir pcell [pid] $cell.gds]
+    set gds [file join $outdir pcell.[pid] $cell.gds]
     file mkdir [file dirname $gds]
     if {[catch {exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
             klayout -zz -rd out=$gds -rd cell=$cell -rd le=$le \

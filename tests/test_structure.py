@@ -1,0 +1,334 @@
+import contextlib
+import importlib.util
+import io
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PRIMS = ROOT / "build" / "prims"
+TOOL = ROOT / "tools" / "structure.py"
+PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
+
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import garbled  # noqa: E402
+import npn_grid  # noqa: E402
+import pair_variants as variants  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("structure", TOOL)
+structure = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(structure)
+
+PAIRS = ["rdp_npn_pair_x2", "rdp_npn_pair_x4", "rdp_npn_pair_x8"]
+RINGS = ["rdp_guard_ring_w10h6", "rdp_guard_ring_w40h20"]
+
+# device index in the row of rdp_npn_pair_x2, D A B B A D
+OUTER = 1
+INNER = 2
+NAMES = {
+    (OUTER, False): "CA",
+    (INNER, False): "CB",
+    (OUTER, True): "CB",
+    (INNER, True): "CA",
+}
+ORDERS = pytest.mark.parametrize("swap", [False, True], ids=["ABBA", "BAAB"])
+
+
+def generated(cell):
+    path = PRIMS / f"{cell}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing, run make to build the primitive cells first")
+    return path
+
+
+def derive(tmp_path, cell, *operations, swap=False):
+    if swap:
+        operations += (variants.swap_names(),)
+    return variants.derive(generated(cell), tmp_path / f"{cell}.gds", *operations)
+
+
+def check(*args):
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        code = structure.main([str(arg) for arg in args])
+    return code, output.getvalue().splitlines()
+
+
+def faults_with(lines, words):
+    return [line for line in lines if line.startswith("  ") and words in line]
+
+
+def results(lines):
+    return [line for line in lines if line.startswith(("PASS ", "FAIL "))]
+
+
+# generated cells
+
+@pytest.mark.parametrize("cell", PAIRS)
+def test_generated_pair_passes(cell):
+    code, lines = check(generated(cell))
+    assert code == 0, lines
+    assert len(lines) == 1
+    assert lines[0].startswith(f"PASS {cell} ")
+    assert "2 dummies, 2 groups, worst centroid offset 0 nm" in lines[0]
+
+
+def test_command_line_checks_every_file(tmp_path):
+    paths = [str(generated(cell)) for cell in PAIRS]
+    run = subprocess.run([PYTHON, str(TOOL), *paths], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert len(results(run.stdout.splitlines())) == 3
+
+    run = subprocess.run([PYTHON, str(TOOL), *paths, str(tmp_path / "absent.gds")],
+                         capture_output=True, text=True)
+    assert run.returncode == 1
+    lines = results(run.stdout.splitlines())
+    assert [line[:4] for line in lines] == ["PASS", "PASS", "PASS", "FAIL"]
+
+
+# guard ring
+
+@ORDERS
+def test_one_grid_step_gap_in_ring_metal1_fails(tmp_path, swap):
+    layout = derive(tmp_path, "rdp_npn_pair_x2", variants.ring_gap(5), swap=swap)
+    code, lines = check(layout)
+    assert code == 1
+    assert faults_with(lines, "guard ring"), lines
+
+
+def test_gap_in_ring_activ_fails(tmp_path):
+    layout = derive(tmp_path, "rdp_npn_pair_x2", variants.ring_gap(5, variants.ACTIV))
+    code, lines = check(layout)
+    assert code == 1
+    assert faults_with(lines, "guard ring's Metal1 is closed but the p+ Activ under it is open")
+
+
+def test_ring_without_contacts_fails(tmp_path):
+    layout = derive(tmp_path, "rdp_npn_pair_x2", variants.remove_ring_contacts())
+    code, lines = check(layout)
+    assert code == 1
+    assert faults_with(lines, "the guard ring has no contacts between its p+ Activ and its Metal1")
+
+
+def test_deleted_ring_fails(tmp_path):
+    layout = derive(tmp_path, "rdp_npn_pair_x2", variants.remove_ring())
+    code, lines = check(layout)
+    assert code == 1
+    assert faults_with(lines, "guard ring"), lines
+
+
+@pytest.mark.parametrize("cell", RINGS)
+def test_ring_cell_passes_ring_only(cell):
+    code, lines = check("--ring-only", generated(cell))
+    assert code == 0, lines
+    assert lines == [f"PASS {cell} ({generated(cell)}): guard ring closed, no devices"]
+
+
+def test_ring_cell_with_gap_fails_ring_only(tmp_path):
+    layout = derive(tmp_path, "rdp_guard_ring_w10h6", variants.ring_gap(5))
+    code, lines = check("--ring-only", layout)
+    assert code == 1
+    assert faults_with(lines, "guard ring"), lines
+
+
+def test_pair_fails_ring_only():
+    code, lines = check("--ring-only", generated("rdp_npn_pair_x2"))
+    assert code == 1
+    assert faults_with(lines, "holds 6 devices")
+
+
+# dummies
+
+@ORDERS
+@pytest.mark.parametrize("side,index,end", [("left", 0, OUTER), ("right", -1, 4)])
+def test_missing_dummy_fails(tmp_path, swap, side, index, end):
+    layout = derive(tmp_path, "rdp_npn_pair_x2", variants.remove_device(index), swap=swap)
+    code, lines = check(layout)
+    assert code == 1
+    found = faults_with(lines, "no dummy")
+    assert len(found) == 1, lines
+    assert f"the {side} end of the row" in found[0]
+    assert f"collector on {NAMES[(OUTER, swap)]}" in found[0]
+
+
+def test_dummy_with_loose_emitter_fails(tmp_path):
+    layout = derive(tmp_path, "rdp_npn_pair_x2", variants.untie_dummy_emitter("left"))
+    code, lines = check(layout)
+    assert code == 1
+    found = faults_with(lines, "a dummy must be tied off whole")
+    assert len(found) == 1 and "at (0, 0) um" in found[0] and "its emitter on" in found[0]
+
+
+# centroid
+
+SHIFTS = {"x": (1, 0), "y": (0, -1)}
+
+
+def shifted(tmp_path, cell, index, axis, nm, swap):
+    dx, dy = SHIFTS[axis]
+    return derive(tmp_path, cell, variants.move_device(index, dx * nm, dy * nm), swap=swap)
+
+
+@ORDERS
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("index", [OUTER, INNER], ids=["outer", "inner"])
+def test_centroid_ten_nm_off_fails(tmp_path, swap, axis, index):
+    layout = shifted(tmp_path, "rdp_npn_pair_x2", index, axis, 20, swap)
+    code, lines = check(layout)
+    assert code == 1
+    found = faults_with(lines, "centroid")
+    assert len(found) == 1, lines
+    sign = "+" if sum(SHIFTS[axis]) > 0 else "-"
+    assert f"collector net {NAMES[(index, swap)]} (2 devices): centroid 10 nm off" in found[0]
+    assert f"{axis} {sign}10 nm" in found[0]
+
+
+@ORDERS
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("index", [OUTER, INNER], ids=["outer", "inner"])
+def test_centroid_five_nm_off_passes(tmp_path, swap, axis, index):
+    layout = shifted(tmp_path, "rdp_npn_pair_x2", index, axis, 10, swap)
+    code, lines = check(layout)
+    assert code == 0, lines
+    assert lines[0].endswith("worst centroid offset 5 nm")
+
+
+@pytest.mark.parametrize("shift,passes", [(40, False), (20, True)])
+def test_centroid_limit_on_four_device_groups(tmp_path, shift, passes):
+    layout = shifted(tmp_path, "rdp_npn_pair_x4", OUTER, "x", shift, False)
+    code, lines = check(layout)
+    assert (code == 0) == passes, lines
+    if not passes:
+        assert faults_with(lines, "collector net CA (4 devices): centroid 10 nm off")
+
+
+@pytest.mark.parametrize("order,moved", [("ABBA", "CA"), ("BAAB", "CB")])
+def test_drawn_row_names_the_displaced_group(tmp_path, order, moved):
+    row = [(0, "D")] + [(5800 * (k + 1), group) for k, group in enumerate(order)] + [(29000, "D")]
+    row[1] = (5820, row[1][1])
+    layout = npn_grid.draw(generated("rdp_npn_pair_x2"), tmp_path / "row.gds", [(0, row)])
+    code, lines = check(layout)
+    assert code == 1
+    found = faults_with(lines, "centroid")
+    assert len(found) == 1 and f"collector net {moved} (2 devices): centroid 10 nm off" in found[0]
+
+
+def test_centroid_matches_hand_calculation(tmp_path):
+    rows = [
+        (0, [(0, "D"), (5800, "A"), (11600, "B"), (17400, "D")]),
+        (14000, [(0, "D"), (5800, "B"), (11630, "A", 10), (17400, "D")]),
+    ]
+    layout = npn_grid.draw(generated("rdp_npn_pair_x2"), tmp_path / "grid.gds", rows)
+    result, = structure.check_file(layout)
+    groups = {group.net: (group.x * result.dbu, group.y * result.dbu) for group in result.groups}
+    offsets = {group.net: (group.dx_nm, group.dy_nm) for group in result.groups}
+
+    # by hand, in um
+    # A at (5.8, 0) and (11.63, 14.01) gives ((5.8 + 11.63) / 2, (0 + 14.01) / 2)
+    # B at (11.6, 0) and (5.8, 14) gives ((11.6 + 5.8) / 2, (0 + 14) / 2)
+    # dummies at x 0 and 17.4, y 0 and 14 put the common centroid at (8.7, 7)
+    assert groups["CA"] == pytest.approx((8.715, 7.005))
+    assert groups["CB"] == pytest.approx((8.7, 7.0))
+    assert offsets["CA"] == (15, 5)
+    assert offsets["CB"] == (0, 0)
+    assert result.faults == [
+        "group on collector net CA (2 devices): centroid 15 nm off the common centroid "
+        "(x +15 nm, y +5 nm), limit 5 nm"]
+
+
+def test_symmetric_two_by_two_passes(tmp_path):
+    rows = [
+        (0, [(0, "D"), (5800, "A"), (11600, "B"), (17400, "D")]),
+        (14000, [(0, "D"), (5800, "B"), (11600, "A"), (17400, "D")]),
+    ]
+    layout = npn_grid.draw(generated("rdp_npn_pair_x2"), tmp_path / "grid.gds", rows)
+    code, lines = check(layout)
+    assert code == 0, lines
+    assert "8 npn13G2, 4 dummies, 2 groups" in lines[0]
+
+
+# unreadable or empty input
+
+def test_missing_gds_fails(tmp_path):
+    code, lines = check(tmp_path / "absent.gds")
+    assert code == 1
+    assert faults_with(lines, "no such GDS file")
+
+
+def test_random_bytes_fail(tmp_path):
+    code, lines = check(garbled.random_bytes(tmp_path / "random.gds"))
+    assert code == 1
+    assert faults_with(lines, "cannot read the GDS")
+
+
+def test_truncated_gds_fails(tmp_path):
+    path = garbled.truncated(generated("rdp_npn_pair_x2"), tmp_path / "half.gds")
+    code, lines = check(path)
+    assert code == 1
+    assert faults_with(lines, "cannot read the GDS")
+
+
+def test_cell_without_devices_fails():
+    code, lines = check(generated("rdp_guard_ring_w10h6"))
+    assert code == 1
+    assert faults_with(lines, "no devices found")
+
+
+def test_gds_without_cells_fails(tmp_path):
+    path = tmp_path / "empty.gds"
+    db.Layout().write(str(path))
+    code, lines = check(path)
+    assert code == 1
+    assert faults_with(lines, "holds no cell")
+
+
+def test_missing_cell_fails():
+    code, lines = check("--cell", "rdp_npn_pair_x3", generated("rdp_npn_pair_x2"))
+    assert code == 1
+    assert faults_with(lines, "no cell rdp_npn_pair_x3 in the GDS")
+
+
+def test_unresolved_collector_fails(tmp_path):
+    layout = derive(tmp_path, "rdp_npn_pair_x2", variants.unwire_collector(OUTER))
+    code, lines = check(layout)
+    assert code == 1
+    found = faults_with(lines, "net cannot be resolved")
+    assert len(found) == 1 and "at (5.8, 0) um: its collector" in found[0]
+
+
+def test_device_without_outline_fails(tmp_path):
+    layout = derive(tmp_path, "rdp_npn_pair_x2", variants.remove_outline(OUTER))
+    code, lines = check(layout)
+    assert code == 1
+    assert faults_with(lines, "emitter window at (5.8, 0) um lies outside any npn13G2 outline")
+
+
+def test_shorted_collectors_fail(tmp_path):
+    layout = derive(tmp_path, "rdp_npn_pair_x2", variants.short_nets("CA", "CB"))
+    code, lines = check(layout)
+    assert code == 1
+    assert faults_with(lines, "only 1 matched group")
+
+
+# known weaknesses
+
+@pytest.mark.xfail(strict=True, reason="the check does not compare group sizes, so a 4 to 2 "
+                   "row with a common centroid passes as a pair")
+def test_unequal_groups_fail(tmp_path):
+    row = [(0, "D")] + [(5800 * (k + 1), group) for k, group in enumerate("ABAABA")] + [(40600, "D")]
+    layout = npn_grid.draw(generated("rdp_npn_pair_x2"), tmp_path / "row.gds", [(0, row)])
+    code, _ = check(layout)
+    assert code == 1
+
+
+@pytest.mark.xfail(strict=True, reason="the check does not hold the end dummies to the row pitch, "
+                   "so dummies one empty pitch away from the row still pass")
+def test_detached_dummies_fail(tmp_path):
+    row = [(0, "D"), (11600, "A"), (17400, "B"), (23200, "B"), (29000, "A"), (40600, "D")]
+    layout = npn_grid.draw(generated("rdp_npn_pair_x2"), tmp_path / "row.gds", [(0, row)])
+    code, _ = check(layout)
+    assert code == 1

@@ -1,0 +1,460 @@
+import argparse
+import sys
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+CENTROID_LIMIT_NM = 5
+
+LAYERS = {
+    "activ": (1, 0),
+    "activ_mask": (1, 20),
+    "cont": (6, 0),
+    "nsd_block": (7, 21),
+    "metal1": (8, 0),
+    "metal2": (10, 0),
+    "psd": (14, 0),
+    "via1": (19, 0),
+    "trans": (26, 0),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+    "emwind": (33, 0),
+}
+
+LABELS = {
+    "metal1_label": ((8, 25), "metal1"),
+    "metal2_label": ((10, 25), "metal2"),
+    "metal3_label": ((30, 25), "metal3"),
+}
+
+WIRING = ["cont", "metal1", "via1", "metal2", "via2", "metal3"]
+
+
+class NpnKind:
+    name = "npn13G2"
+    terminals = ("collector", "base", "emitter")
+    matched = "collector"
+
+    # Terminals are found from the same layers the kit uses to recognise an
+    # npn13G2, so the check and LVS agree on what a device is. A TRANS outline
+    # with an emitter window marks the device, the Activ inside it away from
+    # the emitter is the collector, and the nSD.block around it is the base.
+    def derive(self, layers):
+        marker = layers["trans"].interacting(layers["emwind"])
+        emitter = layers["emwind"] & marker
+        collector = (layers["activ"] & marker).not_overlapping(
+            layers["emwind"] + layers["activ_mask"] + layers["nsd_block"])
+        base = (layers["nsd_block"] & marker) - layers["emwind"] - layers["activ_mask"]
+        return {
+            "marker": marker,
+            "stray": layers["emwind"].not_inside(layers["trans"]),
+            "collector": collector,
+            "base": base,
+            "emitter": emitter,
+        }
+
+    def connect(self, l2n, derived, layers):
+        for terminal in ("collector", "base"):
+            l2n.connect(derived[terminal])
+            l2n.connect(derived[terminal], layers["cont"])
+        l2n.connect(derived["emitter"])
+        l2n.connect(derived["emitter"], layers["metal1"])
+
+    def point(self, marker, derived):
+        windows = flat(derived["emitter"]).interacting(db.Region(marker))
+        box = windows.bbox()
+        return Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2)
+
+
+KINDS = [NpnKind()]
+
+
+@dataclass
+class Device:
+    kind: str
+    marker: db.Box
+    x: Fraction
+    y: Fraction
+    terminals: tuple
+    matched: str
+    nets: dict = field(default_factory=dict)
+    names: dict = field(default_factory=dict)
+
+
+@dataclass
+class Group:
+    terminal: str
+    net: str
+    devices: list
+    x: Fraction = Fraction(0)
+    y: Fraction = Fraction(0)
+    dx_nm: Fraction = Fraction(0)
+    dy_nm: Fraction = Fraction(0)
+
+    @property
+    def offset_nm(self):
+        return max(abs(self.dx_nm), abs(self.dy_nm))
+
+
+@dataclass
+class CellResult:
+    path: str
+    cell: str = ""
+    faults: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
+    dummies: int = 0
+    dbu: float = 0.001
+    summary: str = ""
+
+    @property
+    def passed(self):
+        return not self.faults
+
+    def lines(self):
+        where = f"{self.cell} ({self.path})" if self.cell else self.path
+        if self.passed:
+            return [f"PASS {where}: {self.summary}"]
+        count = len(self.faults)
+        lines = [f"FAIL {where}: {count} fault{'s' if count > 1 else ''}"]
+        lines += [f"  {self.cell or Path(self.path).name}: {fault}" for fault in self.faults]
+        return lines
+
+
+def flat(region):
+    return db.Region(list(region.each()))
+
+
+def inner_point(polygon):
+    if polygon.is_box():
+        return polygon.bbox().center()
+    piece = max(polygon.decompose_convex(), key=lambda p: p.area())
+    points = list(piece.each_point())
+    return db.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
+
+
+def um(value, dbu):
+    text = f"{float(value) * dbu:.3f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def nm(value, sign=False):
+    text = f"{float(value):.1f}".rstrip("0").rstrip(".")
+    if text == "-0":
+        text = "0"
+    if sign and not text.startswith("-") and text != "0":
+        text = "+" + text
+    return text
+
+
+class Extraction:
+    def __init__(self, layout, cell):
+        self.dbu = layout.dbu
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        self.layers = {}
+        for name, (layer, datatype) in LAYERS.items():
+            self.layers[name] = self.l2n.make_layer(layout.layer(layer, datatype), name)
+        labels = {}
+        for name, ((layer, datatype), _) in LABELS.items():
+            labels[name] = self.l2n.make_text_layer(layout.layer(layer, datatype), name)
+
+        self.tap = self.layers["activ"] & self.layers["psd"]
+        self.l2n.register(self.tap, "tap")
+        self.derived = {}
+        for kind in KINDS:
+            derived = kind.derive(self.layers)
+            for role, region in derived.items():
+                self.l2n.register(region, f"{kind.name}_{role}")
+            self.derived[kind.name] = derived
+
+        # connectivity
+        for name in WIRING:
+            self.l2n.connect(self.layers[name])
+        for lower, upper in zip(WIRING, WIRING[1:]):
+            self.l2n.connect(self.layers[lower], self.layers[upper])
+        self.l2n.connect(self.tap)
+        self.l2n.connect(self.tap, self.layers["cont"])
+        for name, (_, conductor) in LABELS.items():
+            self.l2n.connect(self.layers[conductor], labels[name])
+        for kind in KINDS:
+            kind.connect(self.l2n, self.derived[kind.name], self.layers)
+        self.l2n.extract_netlist()
+
+    def net(self, region, polygon):
+        point = inner_point(polygon)
+        net = self.l2n.probe_net(region, point)
+        if net is None:
+            return None, point
+        wired = self.l2n.shapes_of_net(net, self.layers["metal1"], True)
+        return (net if not wired.is_empty() else None), point
+
+    def net_name(self, net, point):
+        if net.name:
+            return net.name
+        return f"the unnamed net at ({um(point.x, self.dbu)}, {um(point.y, self.dbu)}) um"
+
+
+def where(device, dbu):
+    return f"({um(device.x, dbu)}, {um(device.y, dbu)}) um"
+
+
+def find_devices(extraction, result):
+    dbu = extraction.dbu
+    devices = []
+    for kind in KINDS:
+        derived = extraction.derived[kind.name]
+        for window in derived["stray"].each():
+            center = window.bbox().center()
+            result.faults.append(
+                f"emitter window at ({um(center.x, dbu)}, {um(center.y, dbu)}) um lies outside "
+                f"any {kind.name} outline (TRANS), the device cannot be recognised")
+        terminals = {name: flat(derived[name]) for name in kind.terminals}
+        for marker in derived["marker"].merged().each():
+            x, y = kind.point(marker, derived)
+            device = Device(kind.name, marker.bbox(), x, y, kind.terminals, kind.matched)
+            inside = db.Region(marker)
+            for name in kind.terminals:
+                pins = terminals[name].interacting(inside)
+                if pins.is_empty():
+                    result.faults.append(
+                        f"{kind.name} at {where(device, dbu)} has no {name} terminal, "
+                        f"its net cannot be resolved")
+                    continue
+                net, point = extraction.net(derived[name], next(pins.each()))
+                if net is None:
+                    result.faults.append(
+                        f"{kind.name} at {where(device, dbu)}: its {name} does not reach Metal1, "
+                        f"its net cannot be resolved")
+                    continue
+                device.nets[name] = net.cluster_id
+                device.names[name] = extraction.net_name(net, point)
+            devices.append(device)
+    devices.sort(key=lambda d: (d.y, d.x))
+    return devices
+
+
+def ring_candidates(extraction):
+    metal1 = flat(extraction.layers["metal1"]).merged()
+    for polygon in metal1.each():
+        if polygon.holes():
+            yield polygon
+
+
+def holes_of(polygon):
+    return [db.Polygon(list(polygon.each_point_hole(n))) for n in range(polygon.holes())]
+
+
+def in_holes(polygon, points):
+    holes = holes_of(polygon)
+    return all(any(hole.inside(point) for hole in holes) for point in points)
+
+
+# A dummy may be tied to the ring by Metal1 that merges with it, so a device
+# only has to lie inside the outline of the ring's Metal1. The p+ Activ under
+# that Metal1 must then form a loop with every device inside its holes.
+def check_ring(extraction, devices, result):
+    points = [db.Point(int(d.x), int(d.y)) for d in devices]
+    tap = flat(extraction.tap).merged()
+    contacts = flat(extraction.layers["cont"])
+    fault = None
+    for polygon in ring_candidates(extraction):
+        outline = db.Polygon(list(polygon.each_point_hull()))
+        if not all(outline.inside(point) for point in points):
+            continue
+        under = (tap & db.Region(polygon)).merged()
+        loops = [p for p in under.each() if p.holes() and in_holes(p, points)]
+        if not loops:
+            fault = fault or "the guard ring's Metal1 is closed but the p+ Activ under it is open"
+            continue
+        ties = contacts & db.Region(loops[0])
+        if ties.is_empty():
+            fault = "the guard ring has no contacts between its p+ Activ and its Metal1"
+            continue
+        net = extraction.l2n.probe_net(extraction.layers["cont"], next(ties.each()).bbox().center())
+        if net is None:
+            fault = "the guard ring's net cannot be resolved"
+            continue
+        return net.cluster_id, net.name or "the guard ring net"
+    if fault is None:
+        if devices:
+            fault = f"no closed guard ring on Metal1 encloses all {len(devices)} devices"
+        else:
+            fault = "no closed guard ring on Metal1 found"
+    result.faults.append(fault)
+    return None, None
+
+
+def rows_of(devices):
+    rows = []
+    for device in sorted(devices, key=lambda d: (d.marker.bottom, d.x)):
+        if rows and device.marker.bottom < max(d.marker.top for d in rows[-1]):
+            rows[-1].append(device)
+        else:
+            rows.append([device])
+    return [sorted(row, key=lambda d: d.x) for row in rows]
+
+
+def is_dummy(device, ring):
+    return all(net == ring for net in device.nets.values())
+
+
+def check_dummies(devices, ring, ring_name, dbu, result):
+    complete = True
+    for device in devices:
+        if device.nets[device.matched] == ring and not is_dummy(device, ring):
+            loose = [name for name in device.terminals if device.nets[name] != ring]
+            result.faults.append(
+                f"{device.kind} at {where(device, dbu)} has its {device.matched} on {ring_name} "
+                f"but its {loose[0]} on {device.names[loose[0]]}, a dummy must be tied off whole")
+    for row in rows_of(devices):
+        height = um(Fraction(sum(d.y for d in row), len(row)), dbu)
+        ends = [("left", row[0]), ("right", row[-1])] if len(row) > 1 else [("only", row[0])]
+        for side, device in ends:
+            if is_dummy(device, ring):
+                continue
+            complete = False
+            if device.nets[device.matched] == ring:
+                continue
+            result.faults.append(
+                f"no dummy at the {side} end of the row at y = {height} um, the end device at "
+                f"{where(device, dbu)} is active with its {device.matched} on "
+                f"{device.names[device.matched]}")
+    return complete
+
+
+def check_centroids(devices, ring, dbu, result):
+    dummies = [d for d in devices if is_dummy(d, ring)]
+    active = [d for d in devices if not is_dummy(d, ring)]
+    groups = {}
+    for device in active:
+        key = (device.kind, device.nets[device.matched])
+        if key not in groups:
+            groups[key] = Group(device.matched, device.names[device.matched], [])
+        groups[key].devices.append(device)
+    result.groups = list(groups.values())
+    result.dummies = len(dummies)
+    if len(groups) < 2:
+        names = "; ".join(f"{g.terminal} net {g.net}" for g in result.groups) or "none"
+        result.faults.append(
+            f"only {len(groups)} matched group ({names}), a matched structure needs at least two")
+        if not groups:
+            return
+
+    # The common centroid is the centre of the dummy frame, not the mean of
+    # the active devices, so a displaced group is charged with its own offset
+    # and does not drag the reference half way after it.
+    xs = [d.x for d in dummies]
+    ys = [d.y for d in dummies]
+    center_x = (min(xs) + max(xs)) / 2
+    center_y = (min(ys) + max(ys)) / 2
+    scale = Fraction(dbu).limit_denominator(10**9) * 1000
+    for group in result.groups:
+        count = len(group.devices)
+        group.x = sum(d.x for d in group.devices) / count
+        group.y = sum(d.y for d in group.devices) / count
+        group.dx_nm = (group.x - center_x) * scale
+        group.dy_nm = (group.y - center_y) * scale
+        if group.offset_nm > CENTROID_LIMIT_NM:
+            result.faults.append(
+                f"group on {group.terminal} net {group.net} ({count} devices): centroid "
+                f"{nm(group.offset_nm)} nm off the common centroid "
+                f"(x {nm(group.dx_nm, True)} nm, y {nm(group.dy_nm, True)} nm), "
+                f"limit {CENTROID_LIMIT_NM} nm")
+
+
+def check_cell(layout, cell, path, ring_only=False):
+    result = CellResult(str(path), cell.name)
+    cell.flatten(False)
+    extraction = Extraction(layout, cell)
+    devices = find_devices(extraction, result)
+    result.devices = devices
+    dbu = result.dbu = extraction.dbu
+
+    if ring_only:
+        if devices:
+            result.faults.append(
+                f"holds {len(devices)} devices, a ring-only check is for a cell with none")
+        check_ring(extraction, [], result)
+        result.summary = "guard ring closed, no devices"
+        return result
+    if not devices:
+        result.faults.append("no devices found, a cell with no devices passes only with --ring-only")
+        return result
+
+    ring, ring_name = check_ring(extraction, devices, result)
+    if ring is None:
+        result.faults.append("dummies and centroids not checked without a guard ring")
+        return result
+    if any(len(d.nets) < len(d.terminals) for d in devices):
+        result.faults.append("dummies and centroids not checked while a device net is unresolved")
+        return result
+    if not check_dummies(devices, ring, ring_name, dbu, result):
+        result.faults.append("centroids not checked, the row ends hold no complete dummy frame")
+        return result
+    check_centroids(devices, ring, dbu, result)
+
+    kinds = sorted({d.kind for d in devices})
+    worst = max((g.offset_nm for g in result.groups), default=Fraction(0))
+    result.summary = (f"{len(devices)} {'/'.join(kinds)}, {result.dummies} dummies, "
+                      f"{len(result.groups)} groups, worst centroid offset {nm(worst)} nm")
+    return result
+
+
+def check_file(path, cells=None, ring_only=False):
+    path = Path(path)
+    if not path.is_file():
+        return [CellResult(str(path), faults=["no such GDS file"])]
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:
+        reason = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
+        return [CellResult(str(path), faults=[f"cannot read the GDS: {reason}"])]
+
+    if cells:
+        chosen = []
+        results = []
+        for name in cells:
+            cell = layout.cell(name)
+            if cell is None:
+                results.append(CellResult(str(path), name, faults=[f"no cell {name} in the GDS"]))
+            else:
+                chosen.append(cell)
+    else:
+        chosen = list(layout.top_cells())
+        results = []
+        if not chosen:
+            return [CellResult(str(path), faults=["the GDS holds no cell"])]
+
+    for cell in chosen:
+        try:
+            results.append(check_cell(layout, cell, path, ring_only))
+        except Exception as error:
+            results.append(CellResult(str(path), cell.name,
+                                      faults=[f"the check stopped: {type(error).__name__}: {error}"]))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Check guard ring, dummies and centroid symmetry of matched cells.")
+    parser.add_argument("gds", nargs="+", help="GDS files to check")
+    parser.add_argument("--cell", action="append",
+                        help="cell to check (repeatable); default is every top cell")
+    parser.add_argument("--ring-only", action="store_true",
+                        help="check only a closed guard ring, in a cell that holds no devices")
+    args = parser.parse_args(argv)
+
+    passed = True
+    for path in args.gds:
+        for result in check_file(path, args.cell, args.ring_only):
+            passed = passed and result.passed
+            for line in result.lines():
+                print(line)
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+# radiodacprims
+
+Parts of a vector-modulator phase rotator for space-diversity combiners on IHP SG13G2: a Tcl library of layout primitives, an 8-bit current-steering DAC, its calibration logic and the Gilbert-cell modulator pair. The library `rdp` in `lib/rdp/` runs inside Magic and writes each cell's GDS and SPICE subcircuit to `build/prims/`. Release 1 so far has the substrate guard ring and the interleaved `npn13G2` pair.
+
+## Requirements
+
+The kit is IHP SG13G2 0.3.0 under `PDK_ROOT`. The flow uses Magic, KLayout, ngspice and netgen, and the sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Use
+
+Build every cell and sign off the library:
+
+    make signoff
+
+Run the tests:
+
+    make test
+
+`make` alone builds the cells, and `make structure` runs the guard ring, dummy and centroid check on every generated pair. `.ci/run` installs what it needs and runs all of it.
+
+## Cells
+
+| cell | generator call |
+|---|---|
+| `rdp_guard_ring_w10h6` | `rdp::guard_ring -width 10 -height 6` |
+| `rdp_guard_ring_w40h20` | `rdp::guard_ring -width 40 -height 20 -ring 1.0` |
+| `rdp_npn_pair_x2` | `rdp::npn_pair -devices 2` |
+| `rdp_npn_pair_x4` | `rdp::npn_pair -devices 4` |
+| `rdp_npn_pair_x8` | `rdp::npn_pair -devices 8` |
+
+The sizes are kept in `lib/rdp/cells.tcl` and listed again in `signoff/prims.toml`.

@@ -1,0 +1,61 @@
+# rdp layout primitive library
+
+`rdp` is a Tcl package that runs inside Magic with the kit's `ihp-sg13g2.magicrc`. Each generator takes a cell name and options, checks every option before it draws, and writes `build/prims/CELL.gds` and `build/prims/CELL.spice`. The subcircuit is written from the options and never from the drawn shapes, so that LVS compares two independent descriptions. A bad option stops the generator with one line that names the option, and no file is written.
+
+A cell is built from the size list `lib/rdp/cells.tcl` by
+
+    RDP_CELL=rdp_npn_pair_x4 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc lib/rdp/make.tcl
+
+or any call directly, with `RDP_CALL="rdp::npn_pair my_pair -devices 6"`. `RDP_OUT` moves the output folder. Lengths are in um on the 5 nm grid.
+
+## rdp::guard_ring
+
+A closed p+ substrate ring of Activ, pSD, contacts and Metal1 on `VSS`. Contacts run along every side.
+
+| option | meaning | default | range |
+|---|---|---|---|
+| `-width` | inner width | | 1 to 2000 um |
+| `-height` | inner height | | 1 to 2000 um |
+| `-ring` | ring width | 0.6 um | 0.3 to 5 um |
+
+The only port is `VSS`, labelled on the ring's Metal1 at its lower left corner.
+
+## rdp::npn_pair
+
+2N `npn13G2` devices in one row, interleaved A B B A so that both sides share one centroid, with dummies at both ends and a guard ring around the whole. Each device is the kit's `SG13_dev` PCell drawn by `klayout -zz` and read into Magic after `gds readonly true`. Neighbouring devices share the PCell's own substrate ring, which sets the pitch to 5.8 um. A dummy has its collector, base and emitter tied to the guard ring.
+
+| option | meaning | default | range |
+|---|---|---|---|
+| `-devices` | devices per side N | | even, 2 to 16 |
+| `-emitter_length` | emitter length | 0.9 um | 0.9 um, the only length of the kit's model |
+| `-dummies` | dummies at each end | 1 | 1 to 4 |
+| `-ring` | guard ring width | 0.6 um | 0.3 to 5 um |
+
+| port | layer | function |
+|---|---|---|
+| `CA`, `CB` | Metal2 | collectors of side A and side B, buses above the row |
+| `BA`, `BB` | Metal2 | bases of side A and side B, buses below the row |
+| `E` | Metal2 | common emitter, a bus through the row |
+| `VSS` | Metal1 | guard ring, dummies and substrate |
+
+The pair bench drives each pair with 0.3 V between its bases, a common mode 0.25 V below `VDD` and 50 uA for each device. The share of the tail current left in the off collector is at most 0.1 % at every corner.
+
+| corner | off share | collector-emitter voltage |
+|---|---|---|
+| tt | 0.0013 % | 0.89 V |
+| slow | 0.025 % | 0.80 V |
+| fast | 0.00005 % | 0.95 V |
+
+The figures come from `signoff run signoff/prims.toml` on the extracted cells. A plain exponential with the thermal voltage alone gives 0.0009 % at tt and 0.016 % at slow, and the simulated shares imply an ideality of 1.03 at tt and 1.05 at slow.
+
+## Sizes
+
+| cell | area |
+|---|---|
+| `rdp_guard_ring_w10h6` | 82 um2 |
+| `rdp_guard_ring_w40h20` | 928 um2 |
+| `rdp_npn_pair_x2` | 520 um2 |
+| `rdp_npn_pair_x4` | 839 um2 |
+| `rdp_npn_pair_x8` | 1477 um2 |
+
+The areas are the `area_um2` figures of the same run.
