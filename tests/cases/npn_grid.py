@@ -4,17 +4,9 @@ import sys
 
 import klayout.db as db
 
+from layers import ACTIV, CONT, LABEL1, LABEL2, METAL1, METAL2, METAL3, PSD, VIA1, VIA2
+
 DEVICE = "rdp_npn13g2"
-ACTIV = (1, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-LABEL1 = (8, 25)
-LABEL2 = (10, 25)
 
 # bus heights from the row's emitter line, in nm
 COLLECTOR_BUS = {"A": 4600, "B": 5600}

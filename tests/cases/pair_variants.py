@@ -3,14 +3,7 @@ import sys
 
 import klayout.db as db
 
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-ACTIV = (1, 0)
-PSD = (14, 0)
-CONT = (6, 0)
-VIA1 = (19, 0)
-TRANS = (26, 0)
-LABEL2 = (10, 25)
+from layers import ACTIV, CONT, LABEL2, METAL1, METAL2, PSD, TRANS, VIA1
 
 
 def derive(source, target, *operations):

@@ -59,3 +59,9 @@ The figures come from `signoff run signoff/prims.toml` on the extracted cells. A
 | `rdp_npn_pair_x8` | 1477 um2 |
 
 The areas are the `area_um2` figures of the same run.
+
+## Structure check
+
+`tools/structure.py` reads a generated GDS, finds the `npn13G2` devices from their TRANS outline and emitter window, and groups them by the net of their collector, from KLayout's connectivity and not from the generator's options. A cell fails unless a closed Metal1 ring over contacted p+ Activ encloses every device, both ends of every row hold a dummy with all terminals on the ring's net, and the centroid of each group lies within 5 nm of the centre of the dummy frame in both axes. `make structure` runs it on every pair, and on every guard ring cell with `--ring-only`.
+
+Two cases that the check passes wrongly are kept as listed misses in its tests. A row with unequal groups on one centroid, such as four A devices against two B devices, passes, because arrays and mirrors have unequal groups by design. End dummies are not held to the row pitch, so a dummy one empty pitch away from the row still passes.
