@@ -20,9 +20,9 @@ PAIR = "-devices 4"
 
 rejected = [
     ("guard_ring", "-width 0.995 -height 6", "-width"),
-    ("guard_ring", "-width 2000.005 -height 6", "-width"),
+    ("guard_ring", "-width 500.005 -height 6", "-width"),
     ("guard_ring", "-width 10 -height 0.995", "-height"),
-    ("guard_ring", "-width 10 -height 2000.005", "-height"),
+    ("guard_ring", "-width 10 -height 500.005", "-height"),
     ("guard_ring", f"{RING} -ring 0.295", "-ring"),
     ("guard_ring", f"{RING} -ring 5.005", "-ring"),
     ("guard_ring", "-width 10.002 -height 6", "-width"),
@@ -55,7 +55,7 @@ def test_option_rejected(generator, words, option):
 
 accepted = [
     ("guard_ring", "-width 1.0 -height 1.0 -ring 0.3"),
-    ("guard_ring", "-width 2000 -height 2000 -ring 5.0"),
+    ("guard_ring", "-width 500 -height 500 -ring 5.0"),
     ("guard_ring", "-width 10.005 -height 6"),
     ("npn_pair", "-devices 2 -dummies 1"),
     ("npn_pair", "-devices 16 -dummies 4 -emitter_length 0.9"),

@@ -1,8 +1,9 @@
 import pytest
 
-from conftest import built, run_magic
+from conftest import ROOT, built, run_magic
 
-RINGS = ["rdp_guard_ring_w10h6", "rdp_guard_ring_w40h20"]
+RINGS = [line.split()[1] for line in (ROOT / "lib" / "rdp" / "cells.tcl").read_text().splitlines()
+         if line.startswith("cell rdp_guard_ring_")]
 
 
 def extract(cell, folder):

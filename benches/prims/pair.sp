@@ -21,6 +21,10 @@ Vca8a vdd ca8a 0
 Vcb8a vdd cb8a 0
 X8a ca8a cb8a high low e8a vss rdp_npn_pair_x8
 I8a e8a vss {2*8*tail}
+Vca16a vdd ca16a 0
+Vcb16a vdd cb16a 0
+X16a ca16a cb16a high low e16a vss rdp_npn_pair_x16
+I16a e16a vss {2*16*tail}
 
 * side B on
 Vca2b vdd ca2b 0
@@ -35,6 +39,10 @@ Vca8b vdd ca8b 0
 Vcb8b vdd cb8b 0
 X8b ca8b cb8b low high e8b vss rdp_npn_pair_x8
 I8b e8b vss {2*8*tail}
+Vca16b vdd ca16b 0
+Vcb16b vdd cb16b 0
+X16b ca16b cb16b low high e16b vss rdp_npn_pair_x16
+I16b e16b vss {2*16*tail}
 
 .control
 op
@@ -49,6 +57,10 @@ echo "off_share_pct = $&share"
 let share = 100 * i(vcb8a) / (i(vca8a) + i(vcb8a))
 echo "off_share_pct = $&share"
 let share = 100 * i(vca8b) / (i(vca8b) + i(vcb8b))
+echo "off_share_pct = $&share"
+let share = 100 * i(vcb16a) / (i(vca16a) + i(vcb16a))
+echo "off_share_pct = $&share"
+let share = 100 * i(vca16b) / (i(vca16b) + i(vcb16b))
 echo "off_share_pct = $&share"
 let vce = v(vdd) - v(e8a)
 echo "vce_v = $&vce"

@@ -17,8 +17,8 @@ proc rdp::ring_shapes {x1 y1 x2 y2 ring} {
 
 proc rdp::guard_ring_spec {} {
     return {
-        {width um {} 1.0 2000.0}
-        {height um {} 1.0 2000.0}
+        {width um {} 1.0 500.0}
+        {height um {} 1.0 500.0}
         {ring um 0.6 0.3 5.0}
     }
 }

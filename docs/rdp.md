@@ -14,8 +14,8 @@ A closed p+ substrate ring of Activ, pSD, contacts and Metal1 on `VSS`. Contacts
 
 | option | meaning | default | range |
 |---|---|---|---|
-| `-width` | inner width | | 1 to 2000 um |
-| `-height` | inner height | | 1 to 2000 um |
+| `-width` | inner width | | 1 to 500 um |
+| `-height` | inner height | | 1 to 500 um |
 | `-ring` | ring width | 0.6 um | 0.3 to 5 um |
 
 The only port is `VSS`, labelled on the ring's Metal1 at its lower left corner.
