@@ -107,3 +107,60 @@ def test_pair_netlist_follows_options():
     devices = [line.split() for line in lines if line.startswith("X")]
     collectors = [words[1] for words in devices]
     assert collectors == ["VSS", "CA", "CB", "CB", "CA", "CA", "CB", "CB", "CA", "VSS"]
+
+
+DAC_GROUPS = " ".join(f"T{k:02d} 16" for k in range(1, 16)) + " B3 8 B2 4 B1 2 B0 1"
+ARRAY = "-rows 3 -columns 3 -groups {A 4 B 4 C 1}"
+
+array_rejected = [
+    ("-rows 2 -columns 3 -groups {A 4 B 2}", "-rows"),
+    ("-rows 16 -columns 3 -groups {A 24 B 24}", "-rows"),
+    ("-rows 3 -columns 2 -groups {A 4 B 2}", "-columns"),
+    ("-rows 3 -columns 18 -groups {A 27 B 27}", "-columns"),
+    (f"{ARRAY} -width 0.995", "-width"),
+    (f"{ARRAY} -width 4.005", "-width"),
+    (f"{ARRAY} -length 1.995", "-length"),
+    (f"{ARRAY} -length 8.005", "-length"),
+    ("-rows 4 -columns 4 -groups {A 15 B 1}", "-groups"),
+    ("-rows 3 -columns 5 -groups {A 7 B 7 C 1}", "-groups"),
+    ("-rows 3 -columns 3 -groups {A 4 B 4}", "-groups"),
+    ("-rows 3 -columns 3 -groups {A 4 B 6}", "-groups"),
+    ("-rows 3 -columns 3 -groups {A four B 5}", "-groups"),
+    ("-rows 3 -columns 3 -groups {A 4 B}", "-groups"),
+    ("-rows 3 -columns 3 -groups {A 4 A 5}", "-groups"),
+    ("-rows 3 -columns 3 -groups {A 8 VB 1}", "-groups"),
+    ("-rows 3 -columns 3 -groups {A 9}", "-groups"),
+    ("-rows 3 -columns 3 -groups {A 4 B 6 C -1}", "-groups"),
+    ("-rows 3 -columns 3", "-groups"),
+]
+
+
+@pytest.mark.parametrize("words,option", array_rejected)
+def test_array_option_rejected(words, option):
+    result = tcl(f"rdp::unit_array rdp_unit_array_bad {words}")
+    assert result.returncode == 1
+    assert result.stdout.startswith("error: rdp::unit_array: ")
+    assert option in result.stdout
+    assert len(result.stdout.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("rows,columns,groups", [
+    (3, 3, "A 4 B 4 C 1"),
+    (4, 4, "A 8 B 8"),
+    (3, 5, "A 14 B 1"),
+    (15, 17, DAC_GROUPS),
+])
+def test_array_groups_accepted(rows, columns, groups):
+    result = tcl(f"rdp::check_groups rdp::unit_array {{{groups}}} {rows} {columns}")
+    assert result.returncode == 0, result.stdout
+
+
+def test_dac_assignment_is_point_symmetric():
+    result = tcl(f"rdp::assign_units {{{DAC_GROUPS}}} 15 17")
+    owner = result.stdout.removeprefix("ok: ").split()
+    assert len(owner) == 255
+    assert owner[127] == "B0"
+    for index, group in enumerate(owner):
+        assert owner[254 - index] == group
+    counts = {name: owner.count(name) for name in set(owner)}
+    assert counts == {**{f"T{k:02d}": 16 for k in range(1, 16)}, "B3": 8, "B2": 4, "B1": 2, "B0": 1}

@@ -24,7 +24,8 @@ proc rdp::cell_name {generator args} {
 }
 
 # Each entry of spec is {name kind default low high}. Kinds are um (a length
-# on the 5 nm grid), int and even (a positive even count).
+# on the 5 nm grid), int, even (a positive even count) and groups (name and
+# weight pairs, checked by the generator).
 proc rdp::options {generator spec words} {
     set values [dict create]
     set known {}
@@ -56,6 +57,9 @@ proc rdp::options {generator spec words} {
 proc rdp::check_value {generator name kind value low high} {
     variable grid
     switch -- $kind {
+        groups {
+            return $value
+        }
         um {
             if {![string is double -strict $value]} {
                 rdp::fail $generator "option -$name: '$value' is not a length in um"
@@ -125,3 +129,4 @@ proc rdp::write_cell {name spice} {
 
 source [file join $rdp::libdir guard_ring.tcl]
 source [file join $rdp::libdir npn_pair.tcl]
+source [file join $rdp::libdir unit_array.tcl]
