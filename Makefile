@@ -10,7 +10,7 @@ RINGS := $(filter rdp_guard_ring_%,$(CELLS))
 LIBRARY := $(wildcard lib/rdp/*.tcl lib/rdp/*.py)
 VENV := build/venv
 
-.PHONY: all prims structure test signoff clean
+.PHONY: all prims structure test signoff sizing clean
 
 all: prims
 
@@ -33,6 +33,9 @@ test: prims $(VENV)/bin/pytest
 
 signoff: prims
 	signoff run signoff/prims.toml
+
+sizing:
+	tclsh tools/size_dac.tcl --measured build/signoff/prims/spec/values.csv
 
 clean:
 	rm -rf build

@@ -1,0 +1,145 @@
+import math
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import PDK_ROOT, ROOT
+
+SCRIPT = ROOT / "tools" / "size_dac.tcl"
+MODELS = pathlib.Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+MODEL_FILES = ["sg13g2_moslv_mismatch.lib", "sg13g2_moslv_mod_mismatch.lib", "resistors_mod_mismatch.lib"]
+QUICK = ["--gm-id", "6.96", "--trials", "50"]
+
+
+def size(*options, quick=True):
+    command = ["tclsh", str(SCRIPT), *(QUICK if quick else []), *options]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def figures(result):
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+def refused(result, words):
+    assert result.returncode != 0
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert words in lines[0]
+
+
+def models_with(tmp_path, file, old, new):
+    folder = tmp_path / "models"
+    folder.mkdir()
+    for name in MODEL_FILES:
+        shutil.copy(MODELS / name, folder / name)
+    text = (folder / file).read_text()
+    assert old in text
+    (folder / file).write_text(text.replace(old, new, 1))
+    return folder
+
+
+def test_defaults_pass():
+    result = size()
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+
+
+# The kit also draws each device's width and length, 4 nm and 2 nm with no
+# area scaling, which adds about 4 % to the gate-area terms of this unit.
+def test_unit_sigma_by_hand():
+    gate = math.sqrt((6.96 * 3.9e-3) ** 2 + 0.005 ** 2) / math.sqrt(1.5 * 5.0)
+    edges = math.hypot(0.004 / 1.5, 0.002 / 5.0)
+    hand = 100 * math.hypot(gate, edges)
+    assert figures(size())["unit_sigma_pct"] == pytest.approx(hand, rel=0.01)
+
+
+@pytest.mark.parametrize("target, passes", [("1.03", False), ("1.06", True)])
+def test_unit_sigma_target(target, passes):
+    result = size("--unit-sigma-max", target)
+    if passes:
+        assert result.returncode == 0, result.stderr
+    else:
+        refused(result, "unit sigma")
+
+
+@pytest.mark.parametrize("target, passes", [("0.19", False), ("0.21", True)])
+def test_full_scale_target(target, passes):
+    result = size("--full-scale-sigma-max", target)
+    if passes:
+        assert result.returncode == 0, result.stderr
+    else:
+        refused(result, "full-scale sigma")
+
+
+def test_full_scale_target_below_the_units_alone():
+    refused(size("--full-scale-sigma-max", "0.06"), "no reference reaches it")
+
+
+def test_negative_target():
+    refused(size("--unit-sigma-max", "-1"), "--unit-sigma-max")
+
+
+def test_missing_model_file(tmp_path):
+    refused(size("--models", str(tmp_path / "missing")), "is missing")
+
+
+@pytest.mark.parametrize("file, old, new, words", [
+    ("sg13g2_moslv_mismatch.lib", ".param sg13g2_lv_nmos_delvto_mm", ".param sg13g2_lv_nmos_delvto", "has no"),
+    ("sg13g2_moslv_mismatch.lib", "= 0.0039", "= 0.00.39", "garbled"),
+    ("resistors_mod_mismatch.lib", "+smm_rsh=1.5 ;", "+smm_rsh=1,5 ;", "garbled"),
+    ("sg13g2_moslv_mod_mismatch.lib", "sg13g2_lv_nmos_delvto_mm/sqrt(m*l*w*1e12)",
+     "sg13g2_lv_nmos_delvto_mm/(m*l*w*1e12)", "scaling"),
+])
+def test_broken_model_file(tmp_path, file, old, new, words):
+    refused(size("--models", str(models_with(tmp_path, file, old, new))), words)
+
+
+@pytest.mark.parametrize("where", ["kit", "root"])
+def test_wrong_kit(tmp_path, where):
+    if where == "kit":
+        result = size("--kit", "nokit")
+    else:
+        result = size("--pdk-root", str(tmp_path / "nokit"))
+    refused(result, "nokit")
+
+
+def test_gm_id_from_ngspice():
+    result = size("--trials", "50", quick=False)
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["gm_id_per_v"] == pytest.approx(6.96, rel=0.02)
+
+
+def values(tmp_path, row, value):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "pair_steering,tt,0.00133609,%,layout\n"
+                    f'{row},"tt, mean of 40 samples",{value},%,layout\n')
+    return path
+
+
+@pytest.mark.parametrize("ratio, passes", [(0.79, False), (0.81, True), (1.19, True), (1.21, False)])
+def test_monte_carlo_agreement(tmp_path, ratio, passes):
+    predicted = figures(size())["unit_sigma_pct"]
+    result = size("--measured", str(values(tmp_path, "unit_sigma", predicted * ratio)))
+    if passes:
+        assert result.returncode == 0, result.stderr
+    else:
+        refused(result, "more than 20 %")
+
+
+@pytest.mark.parametrize("row, value, words", [
+    ("lsb_sigma", "1.0", "no unit_sigma row"),
+    ("unit_sigma", "nan", "garbled"),
+])
+def test_monte_carlo_values_unreadable(tmp_path, row, value, words):
+    refused(size("--measured", str(values(tmp_path, row, value))), words)
+
+
+def test_monte_carlo_values_missing(tmp_path):
+    refused(size("--measured", str(tmp_path / "values.csv")), "missing")

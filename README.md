@@ -1,6 +1,6 @@
 # radiodacprims
 
-Parts of a vector-modulator phase rotator for space-diversity combiners on IHP SG13G2: a Tcl library of layout primitives, an 8-bit current-steering DAC, its calibration logic and the Gilbert-cell modulator pair. The library `rdp` in `lib/rdp/` runs inside Magic and writes each cell's GDS and SPICE subcircuit to `build/prims/`. Release 1 so far has the substrate guard ring and the interleaved `npn13G2` pair.
+Parts of a vector-modulator phase rotator for space-diversity combiners on IHP SG13G2: a Tcl library of layout primitives, an 8-bit current-steering DAC, its calibration logic and the Gilbert-cell modulator pair. The library `rdp` in `lib/rdp/` runs inside Magic and writes each cell's GDS and SPICE subcircuit to `build/prims/`. Release 1 so far has the substrate guard ring, the interleaved `npn13G2` pair and the common-centroid `sg13_lv_nmos` unit array.
 
 ## Requirements
 
@@ -30,5 +30,8 @@ Run the tests:
 | `rdp_npn_pair_x4` | `rdp::npn_pair -devices 4` |
 | `rdp_npn_pair_x8` | `rdp::npn_pair -devices 8` |
 | `rdp_npn_pair_x16` | `rdp::npn_pair -devices 16 -dummies 4 -ring 5.0` |
+| `rdp_unit_array_3x3` | `rdp::unit_array -rows 3 -columns 3 -width 1.0 -length 2.0 -groups {A 4 B 4 C 1}` |
+| `rdp_unit_array_7x9` | `rdp::unit_array -rows 7 -columns 9 -width 4.0 -length 8.0 -groups {B5 32 B4 16 B3 8 B2 4 B1 2 B0 1}` |
+| `rdp_unit_array_15x17` | `rdp::unit_array -rows 15 -columns 17` with the DAC's groups `T01` to `T15` of 16 units and `B3` to `B0` of 8, 4, 2 and 1 |
 
 The sizes are kept in `lib/rdp/cells.tcl` and listed again in `signoff/prims.toml`. They include the smallest and the largest size that each generator accepts.

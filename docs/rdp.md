@@ -48,15 +48,42 @@ The pair bench drives each pair with 0.3 V between its bases, a common mode 0.25
 
 The figures come from `signoff run signoff/prims.toml` on the extracted cells. A plain exponential with the thermal voltage alone gives 0.0009 % at tt and 0.016 % at slow, and the simulated shares imply an ideality of 1.03 at tt and 1.05 at slow.
 
+## rdp::unit_array
+
+R x C `sg13_lv_nmos` unit current sources in common-centroid order, with a ring of dummy units and a guard ring around the whole. Each unit comes from Magic's own device generator. The units are assigned to groups by weight. An even group is placed in pairs mirrored through the array centre, and the one odd group that an odd by odd array may hold owns the centre cell, so every group's centroid falls exactly on the centre. The pairs are filled group after group in row order from the lower left, which keeps each group in few rows and the routing channel above each row short. Linear gradients cancel in every group, while a bowl-shaped gradient does not.
+
+| option | meaning | default | range |
+|---|---|---|---|
+| `-rows` | active rows R | | 3 to 15 |
+| `-columns` | active columns C | | 3 to 17 |
+| `-width` | unit gate width W | 1.5 um | 1 to 4 um |
+| `-length` | unit gate length L | 5 um | 2 to 8 um |
+| `-groups` | group names and weights, adding up to R x C | | at most one odd weight |
+| `-ring` | guard ring width | 0.6 um | 0.3 to 5 um |
+
+| port | layer | function |
+|---|---|---|
+| one per group, by name | Metal2 | drains of the group's units, a trunk left of the array |
+| `VB` | Metal2 | common gate, a trunk right of the array |
+| `VSS` | Metal1 | sources, dummies, substrate taps and guard ring |
+
+Each row has a p+ tap rail under its source connections, which keeps every n+ Activ within the 20 um that LU.b allows. The array holds the unit sources only, and the cascodes belong to each segment with its switch pair.
+
 ## Sizes
 
 | cell | area |
 |---|---|
+| `rdp_guard_ring_w1h1` | 2.8 um2 |
 | `rdp_guard_ring_w10h6` | 82 um2 |
 | `rdp_guard_ring_w40h20` | 928 um2 |
+| `rdp_guard_ring_w500h500` | 260160 um2 |
 | `rdp_npn_pair_x2` | 520 um2 |
 | `rdp_npn_pair_x4` | 839 um2 |
 | `rdp_npn_pair_x8` | 1477 um2 |
+| `rdp_npn_pair_x16` | 5499 um2 |
+| `rdp_unit_array_3x3` | 330 um2 |
+| `rdp_unit_array_7x9` | 5854 um2 |
+| `rdp_unit_array_15x17` | 10269 um2 |
 
 The areas are the `area_um2` figures of the same run.
 

@@ -1,0 +1,91 @@
+# rdp_dac8 sizing
+
+The matching of `rdp_dac8` rests on four parts. They are the 255 unit sources in `rdp_unit_array_15x17`, the mirror reference whose gate sets `VB` for all of them, and the two `rppd` loads. The fourth is the splitter that feeds `IREF` to the X and the Y DAC from one reference (rule D3). The sizes are set by the rotator's 40-sample rows, where every sample keeps its phase within 0.7 degree and its amplitude within 0.2 dB with one committed ROM. These rows bind far harder than the DAC's own INL yield.
+
+`tools/size_dac.tcl` reads the mismatch coefficients from the kit's model files and prints every prediction below. Its defaults are the sizes in this record. `make sizing` runs it against the last sign-off run of the unit array.
+
+## Sizes
+
+| part | device | size | operating point |
+|---|---|---|---|
+| unit source | `sg13_lv_nmos` | W 1.5 um, L 5 um, 255 in the 15 x 17 array | 3.92 uA (1 mA / 255), gm/Id 6.96 /V |
+| mirror reference | `sg13_lv_nmos` | 240 um2, as 16 fingers of W 1.5 um, L 10 um | 31.4 uA at the units' `VB` |
+| splitter output | as the mirror reference | 240 um2 each, one output for each DAC | |
+| load | `rppd` | W 20 um, L 38.4 um, 1.92 squares, about 500 ohm | 0.5 V swing at 1 mA |
+
+The reference runs at twice the units' length, so it carries 8 units' current and stays inside the 0.1 mA bias budget. The budget takes `sg13_lv_nmos` coefficients for the splitter outputs, as they are the same device and size as the reference.
+
+## Predictions
+
+Every figure in this table is printed by `tclsh tools/size_dac.tcl` with its defaults. The gm/Id comes from one ngspice `op` of the unit at 3.92 uA, tt and 27 C, run in `build/sizing/`.
+
+| figure | printed as | value |
+|---|---|---|
+| one unit | `unit_sigma_pct` | 1.04 % |
+| step from code 127 to 128 | `midscale_step_sigma_pct` | 5.8 % of an LSB |
+| INL at midscale | `inl_sigma_lsb` | 0.083 LSB |
+| mirror reference, as a full-scale gain error | `reference_sigma_pct` | 0.19 % |
+| one load | `load_sigma_pct` | 0.055 % |
+| full-scale gain of one DAC (units, reference, loads) | `full_scale_sigma_pct` | 0.205 % |
+| offset from the loads, as a share of the peak output | `offset_sigma_pct` | 0.039 % |
+| one splitter output | `splitter_sigma_pct` | 0.19 % |
+| X to Y gain, with the splitter | `xy_gain_sigma_pct` | 0.40 % |
+| one rotator sample passes | `sample_pass_probability` | 0.9988 |
+| all 40 samples pass | `pass_probability` | 0.95 |
+
+The step from code 127 to 128 turns one 16-unit segment on and the 15 binary units off, while the other seven segments stay on. Its sigma is therefore the square root of 31 times the unit's, not of 255.
+
+The reference sets `VB`, so its threshold error reaches the units through their gm/Id, as a unit's own does. A reference at lower gm/Id gains only on its current-factor term, and its area cannot be traded for gm/Id.
+
+The offset is the midpoint of the end codes, (V(0) + V(255)) / 2, as a share of (V(255) - V(0)) / 2. Unequal loads give an offset sigma of the load sigma over the square root of 2.
+
+The script stops with one line on stderr when a figure misses its target. The targets follow.
+
+| target | option | value |
+|---|---|---|
+| unit sigma | `--unit-sigma-max` | at most 1.5 %, with 1 % the aim |
+| full-scale sigma of one DAC | `--full-scale-sigma-max` | at most 0.3 % |
+| offset sigma (rule D4), checked again by the static Monte Carlo | `--offset-sigma-max` | at most 0.06 % of the peak output |
+| probability that all 40 samples pass | `--pass-min` | at least 0.9 |
+
+## Hand calculation of one unit
+
+The kit gives 3.9 mV um for the threshold and 0.5 % um for the current factor. `sg13g2_moslv_mod_mismatch.lib` divides both by the square root of m W L for each device. It also draws each device's width with 4 nm and its length with 2 nm sigma, without area scaling.
+
+| term | expression | value |
+|---|---|---|
+| threshold | 6.96 /V x 3.9 mV / sqrt(1.5 x 5) | 0.991 % |
+| current factor | 0.5 % / sqrt(1.5 x 5) | 0.183 % |
+| width | 4 nm / 1.5 um | 0.267 % |
+| length | 2 nm / 5 um | 0.040 % |
+| unit, root sum of squares | | 1.043 % |
+
+The gate-area terms alone give 1.008 %. The width term adds about 4 % for this narrow unit. `tests/test_size_dac.py` holds the script to this sum within 1 %.
+
+## Phase and amplitude budget
+
+The terms below act on the phase error of a code measured against code 0. Each is given per sigma at its worst code and is printed by `tclsh tools/size_dac.tcl`.
+
+| term | mechanism | per sigma |
+|---|---|---|
+| quantisation | the committed ROM on typical weights | 0.22 degree, fixed |
+| X to Y gain | a gain error g moves the 45 degree code by g/2 radian | 0.113 degree (`gain_phase_deg`) |
+| offset | moves code 128 against code 0 by twice its ratio to the radius | 0.045 degree (`offset_phase_deg`) |
+| INL, both DACs | INL at midscale over the 127.5 LSB radius | 0.037 degree (`inl_phase_deg`) |
+
+The X to Y gain sigma sums two full-scale gains and two splitter outputs. Without the splitter it would be 0.29 %. The amplitude row leaves 0.12 dB to mismatch after 0.08 dB of ROM ripple, and gain and offset rarely reach it.
+
+The probability comes from a Monte Carlo of the linearised rotator inside the script. Each DAC's weight at every code is its ideal weight plus errors that are linear in its 15 segment sums, its 4 binary groups, its reference, its splitter output and its two loads. That gives 46 normal variables for the pair. The ROM aims the 256 codes at a circle of the peak radius. A sample passes when its worst phase error stays within 0.7 - 0.22 degree and its amplitude spread within 0.2 - 0.08 dB, so quantisation and ripple are counted as if they fell on the worst code. The failure rate is found by directional sampling over 2000 directions with seed 1. Each direction adds the chi-square probability, with 46 degrees of freedom, that a sample along it reaches a row. This resolves failure rates near 1e-3, which plain sampling of that size could not. `--seed 2` and `--seed 3` give 0.93 and 0.95 for all 40 samples.
+
+At the plan's first figures, a 110 um2 reference and loads of W 10 um and L 19.2 um, the full-scale sigma is 0.30 % and all 40 samples pass with a probability of only 0.15. This comes from `tclsh tools/size_dac.tcl --reference-area 110 --load-width 10 --load-length 19.2 --offset-sigma-max 1 --pass-min 0.01`. The 0.3 % full-scale target alone is therefore not enough, and the reference and loads above are sized for the probability target.
+
+## Monte Carlo of the unit array
+
+`benches/prims/array_mc.sp` runs the extracted `rdp_unit_array_15x17` with every drain at 0.6 V through a 0 V source. `VB` comes from a diode-connected replica on the bench at 16 x 3.92 uA. In each sample it prints the deviation of every group, scaled to the spread of one unit, as `unit_dev_pct` (19 values). It also prints their root mean square as `unit_sigma_pct` and the B0 current against 1/16 of the mean MSB group as `lsb_dev_pct`. A row with a statistic takes one value for each sample, so the unit sigma row reads the estimate from each sample and averages it.
+
+| row | figure | statistic over 40 samples | limit | measured | predicted | ratio |
+|---|---|---|---|---|---|---|
+| `unit_sigma` | `array_mc.unit_sigma_pct` | mean | at most 1.5 % | 1.062 % | 1.043 % | 1.02 |
+| `lsb_sigma` | `array_mc.lsb_dev_pct` | sigma | at most 1.5 % | 1.225 % | 1.045 % | 1.17 |
+
+The measured values come from `signoff run signoff/prims.toml --only spec` at tt. The prediction and the Monte Carlo must agree within 20 %. `make sizing` checks this on the `unit_sigma` row, which it reads from `build/signoff/prims/spec/values.csv`. That row pools 19 groups in each sample, so 40 samples estimate the unit sigma to about 3 %. The `lsb_sigma` row rests on one value a sample, so its spread is about 11 %.
