@@ -7,6 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(shell awk '$$1 == "cell" {print $$2}' lib/rdp/cells.tcl)
 PAIRS := $(filter rdp_npn_pair_%,$(CELLS))
 RINGS := $(filter rdp_guard_ring_%,$(CELLS))
+ARRAYS := $(filter rdp_unit_array_%,$(CELLS))
 LIBRARY := $(wildcard lib/rdp/*.tcl lib/rdp/*.py)
 VENV := build/venv
 
@@ -23,6 +24,7 @@ build/prims/%.gds: $(LIBRARY)
 structure: prims
 	$(PYTHON_EXE) tools/structure.py $(foreach cell,$(PAIRS),build/prims/$(cell).gds)
 	$(PYTHON_EXE) tools/structure.py --ring-only $(foreach cell,$(RINGS),build/prims/$(cell).gds)
+	$(PYTHON_EXE) tools/structure.py $(foreach cell,$(ARRAYS),build/prims/$(cell).gds)
 
 $(VENV)/bin/pytest:
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)

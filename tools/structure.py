@@ -11,17 +11,30 @@ CENTROID_LIMIT_NM = 5
 LAYERS = {
     "activ": (1, 0),
     "activ_mask": (1, 20),
+    "gatpoly": (5, 0),
     "cont": (6, 0),
+    "nsd": (7, 0),
     "nsd_block": (7, 21),
     "metal1": (8, 0),
     "metal2": (10, 0),
     "psd": (14, 0),
     "via1": (19, 0),
+    "res": (24, 0),
     "trans": (26, 0),
+    "salblock": (28, 0),
     "via2": (29, 0),
     "metal3": (30, 0),
+    "nwell": (31, 0),
     "emwind": (33, 0),
+    "substrate": (40, 0),
+    "thickgateox": (44, 0),
+    "pwell_block": (46, 21),
+    "polyres": (128, 0),
 }
+
+# The kit extracts no sg13_lv_nmos where any of these layers covers the gate.
+MOS_EXCLUDE = ["nwell", "thickgateox", "pwell_block", "nsd", "trans", "emwind", "salblock",
+               "res", "polyres", "activ_mask", "substrate"]
 
 LABELS = {
     "metal1_label": ((8, 25), "metal1"),
@@ -62,13 +75,97 @@ class NpnKind:
         l2n.connect(derived["emitter"])
         l2n.connect(derived["emitter"], layers["metal1"])
 
-    def point(self, marker, derived):
-        windows = flat(derived["emitter"]).interacting(db.Region(marker))
-        box = windows.bbox()
-        return Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2)
+    def markers(self, derived):
+        return derived["marker"].merged().each()
+
+    def place(self, marker, shapes):
+        box = shapes["emitter"].interacting(db.Region(marker)).bbox()
+        return Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2), marker.bbox()
+
+    def pins(self, marker, shapes):
+        inside = db.Region(marker)
+        return [(name, name, next(shapes[name].interacting(inside).each(), None))
+                for name in self.terminals]
+
+    def settle(self, device, ring, ring_name):
+        return None
 
 
-KINDS = [NpnKind()]
+class NmosKind:
+    name = "sg13_lv_nmos"
+    terminals = ("drain", "gate", "source")
+    matched = "drain"
+
+    # As in the kit's LVS deck, the channel is GatPoly over Activ that is
+    # neither p+ nor blocked, and source and drain are the rest of that Activ.
+    # The p+ tap rails therefore never count as devices.
+    def derive(self, layers):
+        excluded = db.Region()
+        for name in MOS_EXCLUDE:
+            excluded += layers[name]
+        nactiv = layers["activ"] - layers["psd"] - layers["nsd_block"]
+        channel = (layers["gatpoly"] & nactiv) - excluded
+        return {
+            "channel": channel,
+            "diffusion": (nactiv - layers["nwell"]).interacting(channel) - channel,
+            "poly": layers["gatpoly"] - layers["polyres"] - layers["res"],
+        }
+
+    def connect(self, l2n, derived, layers):
+        for role in ("diffusion", "poly"):
+            l2n.connect(derived[role])
+            l2n.connect(derived[role], layers["cont"])
+
+    def markers(self, derived):
+        return derived["channel"].merged().each()
+
+    # The outline is the unit's Activ and gate poly, which is the same for a
+    # unit whatever side its gate contacts are on.
+    def place(self, marker, shapes):
+        inside = db.Region(marker)
+        box = marker.bbox()
+        outline = (shapes["diffusion"].interacting(inside).bbox() + box
+                   + shapes["poly"].interacting(inside).bbox())
+        return Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2), outline
+
+    def pins(self, marker, shapes):
+        inside = db.Region(marker)
+        center = marker.bbox().center()
+        sides = list(shapes["diffusion"].interacting(inside).each())
+        pins = [("gate", "poly", next(shapes["poly"].interacting(inside).each(), None))]
+        if len(sides) != 2:
+            return pins + [("source/drain pair", "diffusion", None)]
+        for side in sides:
+            point = side.bbox().center()
+            if point.x != center.x:
+                label = "left" if point.x < center.x else "right"
+            else:
+                label = "lower" if point.y < center.y else "upper"
+            pins.append((f"{label} source/drain", "diffusion", side))
+        return pins
+
+    # Source and drain are told apart by their nets, so this waits for the
+    # guard ring. A unit with both on the ring is a dummy, or a unit with its
+    # drain shorted to the ring, which the dummy check reports.
+    def settle(self, device, ring, ring_name):
+        sides = [label for label in device.nets if label not in self.terminals]
+        if len(sides) != 2:
+            return None
+        off = [label for label in sides if device.nets[label] != ring]
+        if len(off) == 2:
+            return (f"{self.name} at {where(device, device.dbu)} has neither source/drain on "
+                    f"{ring_name} ({device.names[sides[0]]} and {device.names[sides[1]]}), "
+                    f"its drain cannot be resolved")
+        drain = off[0] if off else sides[0]
+        source = sides[1] if drain == sides[0] else sides[0]
+        for terminal, label in (("drain", drain), ("source", source)):
+            device.nets[terminal] = device.nets.pop(label)
+            device.names[terminal] = device.names.pop(label)
+        return None
+
+
+KINDS = [NpnKind(), NmosKind()]
+KIND = {kind.name: kind for kind in KINDS}
 
 
 @dataclass
@@ -79,6 +176,7 @@ class Device:
     y: Fraction
     terminals: tuple
     matched: str
+    dbu: float = 0.001
     nets: dict = field(default_factory=dict)
     names: dict = field(default_factory=dict)
 
@@ -181,14 +279,17 @@ class Extraction:
         for kind in KINDS:
             kind.connect(self.l2n, self.derived[kind.name], self.layers)
         self.l2n.extract_netlist()
+        self.wired = {}
 
     def net(self, region, polygon):
         point = inner_point(polygon)
         net = self.l2n.probe_net(region, point)
         if net is None:
             return None, point
-        wired = self.l2n.shapes_of_net(net, self.layers["metal1"], True)
-        return (net if not wired.is_empty() else None), point
+        if net.cluster_id not in self.wired:
+            shapes = self.l2n.shapes_of_net(net, self.layers["metal1"], True)
+            self.wired[net.cluster_id] = not shapes.is_empty()
+        return (net if self.wired[net.cluster_id] else None), point
 
     def net_name(self, net, point):
         if net.name:
@@ -205,24 +306,22 @@ def find_devices(extraction, result):
     devices = []
     for kind in KINDS:
         derived = extraction.derived[kind.name]
-        for window in derived["stray"].each():
+        for window in derived.get("stray", db.Region()).each():
             center = window.bbox().center()
             result.faults.append(
                 f"emitter window at ({um(center.x, dbu)}, {um(center.y, dbu)}) um lies outside "
                 f"any {kind.name} outline (TRANS), the device cannot be recognised")
-        terminals = {name: flat(derived[name]) for name in kind.terminals}
-        for marker in derived["marker"].merged().each():
-            x, y = kind.point(marker, derived)
-            device = Device(kind.name, marker.bbox(), x, y, kind.terminals, kind.matched)
-            inside = db.Region(marker)
-            for name in kind.terminals:
-                pins = terminals[name].interacting(inside)
-                if pins.is_empty():
+        shapes = {role: flat(region) for role, region in derived.items()}
+        for marker in kind.markers(derived):
+            x, y, outline = kind.place(marker, shapes)
+            device = Device(kind.name, outline, x, y, kind.terminals, kind.matched, dbu)
+            for name, role, pin in kind.pins(marker, shapes):
+                if pin is None:
                     result.faults.append(
                         f"{kind.name} at {where(device, dbu)} has no {name} terminal, "
                         f"its net cannot be resolved")
                     continue
-                net, point = extraction.net(derived[name], next(pins.each()))
+                net, point = extraction.net(derived[role], pin)
                 if net is None:
                     result.faults.append(
                         f"{kind.name} at {where(device, dbu)}: its {name} does not reach Metal1, "
@@ -296,6 +395,21 @@ def rows_of(devices):
     return [sorted(row, key=lambda d: d.x) for row in rows]
 
 
+def columns_of(devices):
+    columns = []
+    for device in sorted(devices, key=lambda d: (d.marker.left, d.y)):
+        if columns and device.marker.left < max(d.marker.right for d in columns[-1]):
+            columns[-1].append(device)
+        else:
+            columns.append([device])
+    return columns
+
+
+def mean(values):
+    values = list(values)
+    return Fraction(sum(values), len(values))
+
+
 def is_dummy(device, ring):
     return all(net == ring for net in device.nets.values())
 
@@ -308,8 +422,11 @@ def check_dummies(devices, ring, ring_name, dbu, result):
             result.faults.append(
                 f"{device.kind} at {where(device, dbu)} has its {device.matched} on {ring_name} "
                 f"but its {loose[0]} on {device.names[loose[0]]}, a dummy must be tied off whole")
-    for row in rows_of(devices):
-        height = um(Fraction(sum(d.y for d in row), len(row)), dbu)
+    rows = rows_of(devices)
+    if len(rows) > 2:
+        return check_perimeter(devices, rows, ring, dbu, result)
+    for row in rows:
+        height = um(mean(d.y for d in row), dbu)
         ends = [("left", row[0]), ("right", row[-1])] if len(row) > 1 else [("only", row[0])]
         for side, device in ends:
             if is_dummy(device, ring):
@@ -321,6 +438,41 @@ def check_dummies(devices, ring, ring_name, dbu, result):
                 f"no dummy at the {side} end of the row at y = {height} um, the end device at "
                 f"{where(device, dbu)} is active with its {device.matched} on "
                 f"{device.names[device.matched]}")
+    return complete
+
+
+# Devices in three or more rows form an array, which needs a dummy in every
+# place of its outer rows and columns rather than at the row ends alone.
+def check_perimeter(devices, rows, ring, dbu, result):
+    columns = columns_of(devices)
+    column_of = {id(d): c for c, column in enumerate(columns) for d in column}
+    places = {(r, column_of[id(d)]): d for r, row in enumerate(rows) for d in row}
+    xs = [um(mean(d.x for d in column), dbu) for column in columns]
+    ys = [um(mean(d.y for d in row), dbu) for row in rows]
+    last_row, last_column = len(rows) - 1, len(columns) - 1
+
+    complete = True
+    for r in range(len(rows)):
+        for c in range(len(columns)):
+            edge = r in (0, last_row) or c in (0, last_column)
+            device = places.get((r, c))
+            if device is None:
+                if edge:
+                    complete = False
+                    result.faults.append(
+                        f"no dummy at ({xs[c]}, {ys[r]}) um on the edge of the array, "
+                        f"its perimeter is open there")
+                else:
+                    result.faults.append(f"no unit at ({xs[c]}, {ys[r]}) um inside the array")
+                continue
+            if not edge or is_dummy(device, ring):
+                continue
+            complete = False
+            if device.nets[device.matched] == ring:
+                continue
+            result.faults.append(
+                f"no dummy at {where(device, dbu)} on the edge of the array, the unit there is "
+                f"active with its {device.matched} on {device.names[device.matched]}")
     return complete
 
 
@@ -357,8 +509,9 @@ def check_centroids(devices, ring, dbu, result):
         group.dx_nm = (group.x - center_x) * scale
         group.dy_nm = (group.y - center_y) * scale
         if group.offset_nm > CENTROID_LIMIT_NM:
+            devices = f"{count} device{'s' if count > 1 else ''}"
             result.faults.append(
-                f"group on {group.terminal} net {group.net} ({count} devices): centroid "
+                f"group on {group.terminal} net {group.net} ({devices}): centroid "
                 f"{nm(group.offset_nm)} nm off the common centroid "
                 f"(x {nm(group.dx_nm, True)} nm, y {nm(group.dy_nm, True)} nm), "
                 f"limit {CENTROID_LIMIT_NM} nm")
@@ -387,11 +540,15 @@ def check_cell(layout, cell, path, ring_only=False):
     if ring is None:
         result.faults.append("dummies and centroids not checked without a guard ring")
         return result
-    if any(len(d.nets) < len(d.terminals) for d in devices):
+    for device in devices:
+        fault = KIND[device.kind].settle(device, ring, ring_name)
+        if fault:
+            result.faults.append(fault)
+    if any(set(d.terminals) - d.nets.keys() for d in devices):
         result.faults.append("dummies and centroids not checked while a device net is unresolved")
         return result
     if not check_dummies(devices, ring, ring_name, dbu, result):
-        result.faults.append("centroids not checked, the row ends hold no complete dummy frame")
+        result.faults.append("centroids not checked, the dummy frame is not complete")
         return result
     check_centroids(devices, ring, dbu, result)
 

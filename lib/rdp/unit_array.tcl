@@ -141,8 +141,10 @@ proc rdp::unit_array {args} {
             set x [expr {$j * $column_pitch}]
             set c [expr {$j - 1}]
             set dummy [expr {!$active_row || $j == 0 || $j == $total_columns - 1}]
+            # a dummy has its gate contact below, and is drawn 0.19 um lower
+            # so that its channel lines up with the active units' channels
             if {$dummy} {
-                rdp::place_unit d${i}_$j $width $length $x $y down
+                rdp::place_unit d${i}_$j $width $length $x [expr {$y - 0.19}] down
                 rdp::rect m1 [expr {$x - $half - 0.32}] [expr {$y - $a - 0.9}] \
                     [expr {$x + $half + 0.32}] [expr {$y - $a + 0.3}]
                 lappend netlist "XD${i}_$j VSS VSS VSS VSS"

@@ -1,4 +1,5 @@
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)

@@ -7,8 +7,8 @@ Each serious finding of the plan's design review is listed with the test or run 
 | id | finding | covered by |
 |---|---|---|
 | R1 | the loop holds at 180 degrees | open, release 3 (`dead_band` tests with starts at 177, 180 and 183 degrees, loop bench) |
-| R2 | centroid symmetry is impossible for an odd group in an even array | pairs: `tests/test_generators.py` rejects an odd count per side (`-devices 3`) with an option error, and the structure check (`tools/structure.py`, `tests/test_structure.py`) fails a pair whose group centroid is 10 nm off. Arrays: open, release 1 (`rdp::unit_array` with the DAC's group weights) |
-| R3 | sizing for the INL yield fails the binding Monte Carlo rows | open, release 2 (sizing script tests, unit array and static Monte Carlo) |
+| R2 | centroid symmetry is impossible for an odd group in an even array | `tests/test_generators.py` rejects an odd count per side of a pair, two odd groups, and an odd group in an even array with an option error, and checks that the DAC's group weights place point-symmetrically on 15 x 17 with `B0` at the centre. The structure check (`tests/test_structure.py`, `tests/test_structure_array.py`) passes the DAC's own `rdp_unit_array_15x17` and fails any group whose centroid is 10 nm off |
+| R3 | sizing for the INL yield fails the binding Monte Carlo rows | `tools/size_dac.tcl` sizes from the rotator's 40-sample rows and `tests/test_size_dac.py` tests it. The unit-array Monte Carlo (`unit_sigma` row of `signoff/prims.toml`) agrees with the prediction within 20 % under `make sizing`. The static Monte Carlo of the whole DAC is open, release 2 |
 | R4 | the calibrator spends the phase budget on its own objective | open, release 3 (calibrator tests) |
 | R5 | a layout fault crashes the DNL bench | open, release 2 (`msb_unit_narrow` fault) |
 | R6 | the ROM path disables either `[[rebuilt]]` or `sin_cos_swap` | open, release 3 (`sin_cos_swap` fault, `[[rebuilt]]` entry) |
@@ -28,3 +28,12 @@ Five cases were raised by reading the plan. The probes named below ran on the ki
 | 3 | the source of the two DACs' `IREF` is undefined | holds by the budget arithmetic | rule D3, open, releases 2 and 3 |
 | 4 | the sizing budget omits the offset from load mismatch | holds by the budget arithmetic | rule D4, open, release 2 |
 | 5 | no functional run covers the switch drivers at low `VDDD` and cold | holds by reading the crossings | rule D5, open, release 2 |
+
+## Findings of this project
+
+| finding | result | covered by |
+|---|---|---|
+| the plan's full-scale target of 0.3 % does not hold the 40-sample rows | at a 110 um2 reference and 10 x 19.2 um loads all 40 samples pass with a probability of only 0.15, so the reference is 240 um2 and the loads 20 x 38.4 um ("rdp_dac8 sizing", section Phase and amplitude budget) | `tools/size_dac.tcl` and its pass-probability target |
+| the step from code 127 to 128 is one 16-unit segment against the 15 binary units | its sigma is the square root of 31 times the unit's, not of 255 | `tools/size_dac.tcl` |
+| the kit draws each device's width and length with a sigma that does not scale with area | it adds about 4 % to the unit sigma of the 1.5 um wide unit | the hand calculation in `tests/test_size_dac.py` |
+| dummies drawn with their gate contacts on the other side sit 190 nm off the units' channels | the array generator now draws them in line with the channels | the structure check, which measures the frame on the channels |
