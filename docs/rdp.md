@@ -48,6 +48,17 @@ The pair bench drives each pair with 0.3 V between its bases, a common mode 0.25
 
 The figures come from `signoff run signoff/prims.toml` on the extracted cells. A plain exponential with the thermal voltage alone gives 0.0009 % at tt and 0.016 % at slow, and the simulated shares imply an ideality of 1.03 at tt and 1.05 at slow.
 
+The crossings of the plan were run once on the pair bench, outside CI, with `signoff sim benches/prims/crossings.toml pair --corner NAME`. Every crossing meets the row.
+
+| crossing | off share | collector-emitter voltage |
+|---|---|---|
+| slow_cold | 0.00005 % | 0.96 V |
+| fast_hot_low | 0.024 % | 0.78 V |
+| slow_mos_fast_passive | 0.0014 % | 0.90 V |
+| fast_mos_slow_passive | 0.0013 % | 0.88 V |
+| skew_sf | 0.024 % | 0.79 V |
+| skew_fs | 0.024 % | 0.79 V |
+
 ## rdp::unit_array
 
 R x C `sg13_lv_nmos` unit current sources in common-centroid order, with a ring of dummy units and a guard ring around the whole. Each unit comes from Magic's own device generator. The units are assigned to groups by weight. An even group is placed in pairs mirrored through the array centre, and the one odd group that an odd by odd array may hold owns the centre cell, so every group's centroid falls exactly on the centre. The pairs are filled group after group in row order from the lower left, which keeps each group in few rows and the routing channel above each row short. Linear gradients cancel in every group, while a bowl-shaped gradient does not.
