@@ -19,11 +19,16 @@ proc rdp::npn_device {generator le} {
     set cell rdp_npn13g2
     set gds [file join $outdir pcell.[pid] $cell.gds]
     file mkdir [file dirname $gds]
+
+    # The kit's PCell library writes its preprocessed modules under fixed
+    # names in the temporary folder, so parallel runs each get their own.
     if {[catch {exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+            TMPDIR=[file normalize [file dirname $gds]] \
             klayout -zz -rd out=$gds -rd cell=$cell -rd le=$le \
             -r [file join $libdir pcell.py] 2>@1} message] || ![file exists $gds]} {
         file delete -force [file dirname $gds]
-        rdp::fail $generator "klayout could not draw the npn13G2: [lindex [split $message \n] end]"
+        set lines [lsearch -all -inline -not -exact [split [string trim $message] \n] "child process exited abnormally"]
+        rdp::fail $generator "klayout could not draw the npn13G2: [lindex $lines end]"
     }
     gds readonly true
     gds read $gds
