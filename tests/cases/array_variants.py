@@ -6,19 +6,9 @@ from pathlib import Path
 import klayout.db as db
 
 from layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, VIA1, VIA2
-from pair_variants import region, replace, ring_polygon, swap_names
+from pair_variants import derive, region, replace, ring_polygon, swap_names
 
 UNIT = "sg13_lv_nmos"
-
-
-def derive(source, target, *operations):
-    layout = db.Layout()
-    layout.read(str(source))
-    top = layout.top_cells()[0]
-    for operation in operations:
-        operation(layout, top)
-    layout.write(str(target))
-    return target
 
 
 def owners(gds):
