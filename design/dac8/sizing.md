@@ -85,7 +85,7 @@ At the plan's first figures, a 110 um2 reference and loads of W 10 um and L 19.2
 
 | row | figure | statistic over 40 samples | limit | measured | predicted | ratio |
 |---|---|---|---|---|---|---|
-| `unit_sigma` | `array_mc.unit_sigma_pct` | mean | at most 1.5 % | 1.062 % | 1.043 % | 1.02 |
-| `lsb_sigma` | `array_mc.lsb_dev_pct` | sigma | at most 1.5 % | 1.225 % | 1.045 % | 1.17 |
+| `unit_sigma` | `array_mc.unit_sigma_pct` | mean | at most 1.5 % | 1.063 % | 1.043 % | 1.02 |
+| `lsb_sigma` | `array_mc.lsb_dev_pct` | sigma | at most 1.5 % | 1.043 % | 1.045 % | 1.00 |
 
-The measured values come from `signoff run signoff/prims.toml --only spec` at tt. The prediction and the Monte Carlo must agree within 20 %. `make sizing` checks this on the `unit_sigma` row, which it reads from `build/signoff/prims/spec/values.csv`. That row pools 19 groups in each sample, so 40 samples estimate the unit sigma to about 3 %. The `lsb_sigma` row rests on one value a sample, so its spread is about 11 %.
+The measured values come from `signoff run signoff/prims.toml --only spec` at tt, on the array extracted with wire resistance. The prediction and the Monte Carlo must agree within 20 %. `make sizing` checks this on the `unit_sigma` row, which it reads from `build/signoff/prims/spec/values.csv`. That row pools 19 groups in each sample, so 40 samples estimate the unit sigma to about 3 %. The `lsb_sigma` row rests on one value a sample, so its spread is about 11 %. An earlier run on the array extracted without wire resistance drew the same seeds onto the devices in another order and gave 1.225 %.
