@@ -16,7 +16,7 @@ Run the tests:
 
     make test
 
-`make` alone builds the cells, and `make structure` runs the guard ring, dummy and centroid check on every generated pair. `.ci/run` installs what it needs and runs all of it.
+`make` alone builds the cells, and `make structure` runs the guard ring, dummy and centroid check on every generated pair, ring and array. `make sizing` prints the DAC's sizing predictions and compares the unit sigma with the last sign-off run's Monte Carlo. `.ci/run` installs what it needs and runs all of it.
 
 ## Cells
 
