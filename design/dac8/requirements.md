@@ -14,7 +14,7 @@ These rules bind the design of `rdp_dac8` in addition to its specification. Each
 
 ## Evidence
 
-With the mirror collapsed the unit drain settles within 60 mV of ground and the cascode takes the whole drop from the switch emitter. At mos_ff, hbt_bcs, 2.625 V the probe gives the cascode drain-source voltages below.
+With the mirror collapsed the unit drain settles within 60 mV of ground and the cascode takes the whole drop from the switch emitter. By hand, at -40 C the emitter sits at 2.625 V less the 0.3 V driver offset and the 0.556 V Vbe that leakage leaves, 1.77 V, which the probe confirms. At mos_ff, hbt_bcs, 2.625 V the probe gives the cascode drain-source voltages below.
 
 | case | -40 C | 125 C |
 |---|---|---|
