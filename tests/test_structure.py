@@ -325,10 +325,22 @@ def test_unequal_groups_fail(tmp_path):
     assert code == 1
 
 
-@pytest.mark.xfail(strict=True, reason="the check does not hold the end dummies to the row pitch, "
-                   "so dummies one empty pitch away from the row still pass")
 def test_detached_dummies_fail(tmp_path):
     row = [(0, "D"), (11600, "A"), (17400, "B"), (23200, "B"), (29000, "A"), (40600, "D")]
     layout = npn_grid.draw(generated("rdp_npn_pair_x2"), tmp_path / "row.gds", [(0, row)])
-    code, _ = check(layout)
+    code, lines = check(layout)
     assert code == 1
+    assert len(faults_with(lines, "stands 11.6 um from its neighbour in x, the pitch there is 5.8 um")) == 2
+
+
+# A tenth of the 5.8 um pitch is 580 nm. Both end dummies move out, by
+# unequal amounts in either order, which keeps the frame within 2.5 nm.
+@pytest.mark.parametrize("left,right,faults", [
+    (580, 580, 0), (585, 585, 2), (585, 580, 1), (580, 585, 1)])
+def test_dummy_pitch_limit(tmp_path, left, right, faults):
+    row = [(-left, "D"), (5800, "A"), (11600, "B"), (17400, "B"), (23200, "A"), (29000 + right, "D")]
+    layout = npn_grid.draw(generated("rdp_npn_pair_x2"), tmp_path / "row.gds", [(0, row)])
+    code, lines = check(layout)
+    assert code == (1 if faults else 0), lines
+    assert len(faults_with(lines, "from its neighbour in x")) == faults, lines
+    assert not faults_with(lines, "centroid"), lines

@@ -352,29 +352,33 @@ def test_unresolved_drain_fails(tmp_path):
 
 # known weaknesses
 
-@pytest.mark.xfail(strict=True, reason="the check does not hold the dummy columns to the array "
-                   "pitch, so a dummy ring one empty pitch away on both sides still passes")
 def test_detached_dummy_columns_fail(tmp_path):
     plan = ["D.DD.D",
             "D.BA.D",
             "D.AB.D",
             "D.DD.D"]
     layout = unit_grid.draw(generated(SMALL), tmp_path / "grid.gds", plan)
-    code, _ = check(layout)
+    code, lines = check(layout)
     assert code == 1
+    assert faults_with(lines, "from its neighbour in x"), lines
 
 
-@pytest.mark.xfail(strict=True, reason="units are counted, not weighted by gate area, so a group "
-                   "with one wider unit keeps its centroid and passes")
 def test_wider_unit_fails(tmp_path):
     layout = derive(tmp_path, SMALL, arrays.widen_unit((1, 1), 100))
-    code, _ = check(layout)
+    code, lines = check(layout)
     assert code == 1
+    assert len(faults_with(lines, "a matched structure takes one unit size")) == 1, lines
 
 
-@pytest.mark.xfail(strict=True, reason="dummies are not compared with the units, so a perimeter "
-                   "dummy of another width still passes")
 def test_wider_dummy_fails(tmp_path):
     layout = derive(tmp_path, SMALL, arrays.widen_unit((0, 2), 100))
-    code, _ = check(layout)
+    code, lines = check(layout)
     assert code == 1
+    assert len(faults_with(lines, "a matched structure takes one unit size")) == 1, lines
+
+
+def test_unit_ten_nm_wider_fails(tmp_path):
+    layout = derive(tmp_path, SMALL, arrays.widen_unit((2, 2), 5))
+    code, lines = check(layout)
+    assert code == 1
+    assert len(faults_with(lines, "a matched structure takes one unit size")) == 1, lines

@@ -1,5 +1,6 @@
 import argparse
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
@@ -177,6 +178,7 @@ class Device:
     terminals: tuple
     matched: str
     dbu: float = 0.001
+    size: tuple = ()
     nets: dict = field(default_factory=dict)
     names: dict = field(default_factory=dict)
 
@@ -314,7 +316,9 @@ def find_devices(extraction, result):
         shapes = {role: flat(region) for role, region in derived.items()}
         for marker in kind.markers(derived):
             x, y, outline = kind.place(marker, shapes)
-            device = Device(kind.name, outline, x, y, kind.terminals, kind.matched, dbu)
+            box = marker.bbox()
+            device = Device(kind.name, outline, x, y, kind.terminals, kind.matched, dbu,
+                            (box.width(), box.height()))
             for name, role, pin in kind.pins(marker, shapes):
                 if pin is None:
                     result.faults.append(
@@ -476,6 +480,44 @@ def check_perimeter(devices, rows, ring, dbu, result):
     return complete
 
 
+# Units, dummies included, share one size, taken from the channel of a MOS
+# unit and from the outline of an npn13G2.
+def check_sizes(devices, dbu, result):
+    for kind in sorted({d.kind for d in devices}):
+        sizes = Counter(d.size for d in devices if d.kind == kind)
+        if len(sizes) < 2:
+            continue
+        common, _ = sizes.most_common(1)[0]
+        for device in devices:
+            if device.kind == kind and device.size != common:
+                result.faults.append(
+                    f"{kind} at {where(device, dbu)} is {um(device.size[0], dbu)} x "
+                    f"{um(device.size[1], dbu)} um, the other units {um(common[0], dbu)} x "
+                    f"{um(common[1], dbu)} um, a matched structure takes one unit size")
+
+
+# A dummy stands one pitch from its neighbour, within a tenth of the pitch,
+# so that it shades the end unit as the units shade each other.
+def check_dummy_pitch(devices, ring, dbu, result):
+    lines = [(row, "x") for row in rows_of(devices)]
+    if len(lines) > 2:
+        lines += [(sorted(column, key=lambda d: d.y), "y") for column in columns_of(devices)]
+    for line, axis in lines:
+        if len(line) < 3:
+            continue
+        positions = [getattr(d, axis) for d in line]
+        steps = [b - a for a, b in zip(positions, positions[1:])]
+        pitch = sorted(steps)[len(steps) // 2]
+        for (first, second), step in zip(zip(line, line[1:]), steps):
+            if not (is_dummy(first, ring) or is_dummy(second, ring)):
+                continue
+            if abs(step - pitch) * 10 > pitch:
+                dummy = first if is_dummy(first, ring) else second
+                result.faults.append(
+                    f"dummy at {where(dummy, dbu)} stands {um(step, dbu)} um from its neighbour "
+                    f"in {axis}, the pitch there is {um(pitch, dbu)} um")
+
+
 def check_centroids(devices, ring, dbu, result):
     dummies = [d for d in devices if is_dummy(d, ring)]
     active = [d for d in devices if not is_dummy(d, ring)]
@@ -547,9 +589,11 @@ def check_cell(layout, cell, path, ring_only=False):
     if any(set(d.terminals) - d.nets.keys() for d in devices):
         result.faults.append("dummies and centroids not checked while a device net is unresolved")
         return result
+    check_sizes(devices, dbu, result)
     if not check_dummies(devices, ring, ring_name, dbu, result):
         result.faults.append("centroids not checked, the dummy frame is not complete")
         return result
+    check_dummy_pitch(devices, ring, dbu, result)
     check_centroids(devices, ring, dbu, result)
 
     kinds = sorted({d.kind for d in devices})

@@ -106,14 +106,6 @@ The areas are the `area_um2` figures of the same run.
 
 `tools/structure.py` reads a generated GDS and finds the devices from the layout's recognition layers. An `npn13G2` is a TRANS outline around an emitter window, and an `sg13_lv_nmos` is GatPoly over Activ that is neither p+ nor blocked, so the tap rails never count. Devices are grouped by the net of their collector or drain, taken from KLayout's connectivity and not from the generator's options. For a MOS unit the drain is the source or drain terminal that is not on the ring's net, and a device with every terminal on that net is a dummy.
 
-A cell fails unless a closed Metal1 ring over contacted p+ Activ encloses every device, both ends of every row of a pair and the whole perimeter of an array hold dummies, and the centroid of each group lies within 5 nm of the centre of the dummy frame in both axes. The frame is measured on the emitter windows and channels, which is why the array generator draws its dummies with their channels in line with the active units'. `make structure` runs the check on every pair and array, and on every guard ring cell with `--ring-only`.
+A cell fails unless a closed Metal1 ring over contacted p+ Activ encloses every device, every device of a kind has the same size, both ends of every row of a pair and the whole perimeter of an array hold dummies one pitch from their neighbours, and the centroid of each group lies within 5 nm of the centre of the dummy frame in both axes. A dummy may stand a tenth of the pitch off before it fails. The size is the channel of a MOS unit and the outline of an `npn13G2`, and dummies are held to it too. The frame is measured on the emitter windows and channels, which is why the array generator draws its dummies with their channels in line with the active units'. `make structure` runs the check on every pair and array, and on every guard ring cell with `--ring-only`.
 
-Five cases that the check passes wrongly are kept as listed misses in its tests.
-
-| case | why it passes |
-|---|---|
-| a pair with four A devices against two B devices on one centroid | group sizes are not compared, as arrays and mirrors have unequal groups by design |
-| end dummies of a pair one empty pitch away from the row | dummies are not held to the row pitch |
-| dummy columns of an array one empty pitch away | the same, for arrays |
-| a group with one wider unit | units are counted, not weighted by gate area |
-| a perimeter dummy of another width | dummies are not compared with the units |
+One case that the check passes wrongly is kept as a listed miss in its tests. A pair with four A devices against two B devices on one centroid passes, because group sizes are not compared, as arrays and mirrors have unequal groups by design.
