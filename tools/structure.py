@@ -389,24 +389,24 @@ def check_ring(extraction, devices, result):
     return None, None
 
 
-def rows_of(devices):
-    rows = []
-    for device in sorted(devices, key=lambda d: (d.marker.bottom, d.x)):
-        if rows and device.marker.bottom < max(d.marker.top for d in rows[-1]):
-            rows[-1].append(device)
+# Devices whose outlines overlap across the line's direction share a line.
+def lines_of(devices, along):
+    low, high, position = ("bottom", "top", "x") if along == "x" else ("left", "right", "y")
+    lines = []
+    for device in sorted(devices, key=lambda d: (getattr(d.marker, low), getattr(d, position))):
+        if lines and getattr(device.marker, low) < max(getattr(d.marker, high) for d in lines[-1]):
+            lines[-1].append(device)
         else:
-            rows.append([device])
-    return [sorted(row, key=lambda d: d.x) for row in rows]
+            lines.append([device])
+    return [sorted(line, key=lambda d: getattr(d, position)) for line in lines]
+
+
+def rows_of(devices):
+    return lines_of(devices, "x")
 
 
 def columns_of(devices):
-    columns = []
-    for device in sorted(devices, key=lambda d: (d.marker.left, d.y)):
-        if columns and device.marker.left < max(d.marker.right for d in columns[-1]):
-            columns[-1].append(device)
-        else:
-            columns.append([device])
-    return columns
+    return lines_of(devices, "y")
 
 
 def mean(values):
@@ -501,7 +501,7 @@ def check_sizes(devices, dbu, result):
 def check_dummy_pitch(devices, ring, dbu, result):
     lines = [(row, "x") for row in rows_of(devices)]
     if len(lines) > 2:
-        lines += [(sorted(column, key=lambda d: d.y), "y") for column in columns_of(devices)]
+        lines += [(column, "y") for column in columns_of(devices)]
     for line, axis in lines:
         if len(line) < 3:
             continue
