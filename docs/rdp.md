@@ -83,6 +83,7 @@ Each row has a p+ tap rail under its source connections, which keeps every n+ Ac
 The unit-array bench runs the extracted `rdp_unit_array_15x17` over 40 mismatch samples at tt, with every drain at 0.6 V and `VB` from a diode-connected replica at 16 units' current. It estimates one unit's sigma in each sample from the spread of the 19 groups. `signoff run signoff/prims.toml` gives 1.06 % as the mean of the 40 estimates (row `unit_sigma`, at most 1.5 %) and 1.04 % as the spread of the one-unit `B0` group (row `lsb_sigma`, at most 1.5 %). `tools/size_dac.tcl` predicts 1.04 %, and `make sizing` holds the two within 20 %.
 
 The same array, extracted with wire resistance, carries a systematic error from the drops along its source rails and taps. The DC bench compares each group's current with its weight at the three corners, and the row `weight_error` allows 0.3 %. That keeps a 16-unit segment's systematic step error below 0.05 LSB, a tenth of the DNL row. The same run gives -0.003 % to +0.010 %, the largest on the `B0` unit at the centre.
+The crossings, run once outside CI with `signoff sim benches/prims/crossings.toml array_dc --corner NAME`, give at most +0.010 % at slow_cold and no error below -0.003 %.
 
 ## Sizes
 
