@@ -4,7 +4,7 @@ CI must end within 60 minutes on a 2-core machine. Each release records here the
 
 ## Release 1, guard ring, npn pair and unit array
 
-The whole `.ci/run` on a clean clone took 213 s of wall time on 8 cores, including the package install. The steps were then timed one by one on a clean clone pinned to 2 cores with `taskset -c 0,1`, 225 s in all.
+The whole `.ci/run` on a clean clone took 197 s of wall time on 8 cores, including the package install. The steps were then timed one by one on a clean clone pinned to 2 cores with `taskset -c 0,1`, 225 s in all.
 
 | step | command | 2 cores |
 |---|---|---|
