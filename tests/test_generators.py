@@ -15,6 +15,13 @@ def check_options(generator, words):
     return tcl(f"rdp::options rdp::{generator} [rdp::{generator}_spec] {{{words}}}")
 
 
+def assert_rejected(result, generator, option):
+    assert result.returncode == 1
+    assert result.stdout.startswith(f"error: rdp::{generator}: ")
+    assert option in result.stdout
+    assert len(result.stdout.strip().splitlines()) == 1
+
+
 RING = "-width 10 -height 6"
 PAIR = "-devices 4"
 
@@ -46,11 +53,7 @@ rejected = [
 
 @pytest.mark.parametrize("generator,words,option", rejected)
 def test_option_rejected(generator, words, option):
-    result = check_options(generator, words)
-    assert result.returncode == 1
-    assert result.stdout.startswith(f"error: rdp::{generator}: ")
-    assert option in result.stdout
-    assert len(result.stdout.strip().splitlines()) == 1
+    assert_rejected(check_options(generator, words), generator, option)
 
 
 accepted = [
@@ -137,11 +140,7 @@ array_rejected = [
 
 @pytest.mark.parametrize("words,option", array_rejected)
 def test_array_option_rejected(words, option):
-    result = tcl(f"rdp::unit_array rdp_unit_array_bad {words}")
-    assert result.returncode == 1
-    assert result.stdout.startswith("error: rdp::unit_array: ")
-    assert option in result.stdout
-    assert len(result.stdout.strip().splitlines()) == 1
+    assert_rejected(tcl(f"rdp::unit_array rdp_unit_array_bad {words}"), "unit_array", option)
 
 
 @pytest.mark.parametrize("rows,columns,groups", [

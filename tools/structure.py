@@ -436,13 +436,15 @@ def check_dummies(devices, ring, ring_name, dbu, result):
             if is_dummy(device, ring):
                 continue
             complete = False
-            if device.nets[device.matched] == ring:
-                continue
-            result.faults.append(
-                f"no dummy at the {side} end of the row at y = {height} um, the end device at "
-                f"{where(device, dbu)} is active with its {device.matched} on "
-                f"{device.names[device.matched]}")
+            if device.nets[device.matched] != ring:
+                result.faults.append(
+                    f"no dummy at the {side} end of the row at y = {height} um, the end device at "
+                    f"{where(device, dbu)} {active_on(device)}")
     return complete
+
+
+def active_on(device):
+    return f"is active with its {device.matched} on {device.names[device.matched]}"
 
 
 # Devices in three or more rows form an array, which needs a dummy in every
@@ -472,11 +474,10 @@ def check_perimeter(devices, rows, ring, dbu, result):
             if not edge or is_dummy(device, ring):
                 continue
             complete = False
-            if device.nets[device.matched] == ring:
-                continue
-            result.faults.append(
-                f"no dummy at {where(device, dbu)} on the edge of the array, the unit there is "
-                f"active with its {device.matched} on {device.names[device.matched]}")
+            if device.nets[device.matched] != ring:
+                result.faults.append(
+                    f"no dummy at {where(device, dbu)} on the edge of the array, the unit there "
+                    f"{active_on(device)}")
     return complete
 
 
