@@ -1,0 +1,240 @@
+Design review
+=============
+
+Every design review of the phase rotator keeps its findings here, one row each, with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. A finding that no part built yet can cover is open, with the release that will cover it.
+
+A finding is of high severity when the design as planned would miss a locked row or damage a device, of medium severity when a check or figure would pass or stop wrongly, and of low severity when a document or a secondary figure is wrong.
+
+Architecture, first round
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Started 180 degrees away, a single quadrature product sits inside the dead band, the counter holds, and ``loop.final_err_deg`` reads about 180 against 3.5.
+     - high
+     - An in-phase product with a sign comparator. ``dead_band`` holds only while it is positive and steps in a fixed direction while it is negative.
+     - open, release 3 (``dead_band`` tests from 177, 180 and 183 degrees, loop bench)
+   * - R2
+     - In a 16 x 16 array the 1-unit LSB cannot sit on the centre, so its centroid is half a pitch off, and the DAC's own array fails on every run.
+     - high
+     - Even groups are mirrored through the centre, one odd group owns the centre of an odd by odd array (15 x 17 for the DAC), a pair takes an even count per side, and anything else is an option error.
+     - ``tests/test_generators.py`` (``test_array_option_rejected``, ``test_dac_assignment_is_point_symmetric``), ``tests/test_structure_array.py::test_dac_weights_on_its_own_array``
+   * - R3
+     - At a unit sigma near 4 %, which the INL yield alone allows, all 40 phase samples pass with a probability of about 0.002.
+     - high
+     - Sizing from the rotator's 40-sample rows, with the predicted pass probability printed and the unit sigma held to the Monte Carlo within 20 %.
+     - ``tests/test_size_dac.py``, ``make sizing`` against the ``unit_sigma`` row; the DAC's static Monte Carlo is open, release 2
+   * - R4
+     - Aiming each code at the absolute angle gives a worst phase error near 0.5 degree on ideal weights.
+     - high
+     - Code 0 first, every other code aimed at the achieved angle of code 0, radius and rotation chosen for the worst phase error.
+     - open, release 3 (calibrator tests)
+   * - R5
+     - The static deck probed inner nets, so under a layout fault the run stops and ``msb_unit_narrow`` is caught by a crash.
+     - medium
+     - Voltage limits on their own soa bench. The static bench probes pins only.
+     - open, release 2 (``msb_unit_narrow`` fault)
+   * - R6
+     - With the benches on the committed ROM a patched calibrator changes nothing that is judged, and with ``make`` writing the committed file a stale ROM passes ``[[rebuilt]]``.
+     - medium
+     - ``make rom`` writes ``build/rom/phase_rom.hex``, which benches and ``$readmemh`` read, and ``[[rebuilt]]`` holds the committed copy to it.
+     - open, release 3 (``sin_cos_swap`` fault, ``[[rebuilt]]``)
+   * - R7
+     - The off switch's worst collector-emitter voltage is at high supply, cold and high ``rppd`` together, which no corner holds.
+     - high
+     - The soa rows are judged at -40 and 125 C and at 2.375 and 2.625 V at every corner, and the driver offset does not follow the resistor corner.
+     - open, release 2 (locked ``at`` of the soa rows, crossing runs)
+   * - R8
+     - With switch bases near ``VDD`` a core under a Gilbert quad would need the quad's bases above ``VDD``.
+     - high
+     - A voltage-output DAC with ``rppd`` loads, an emitter follower into the modulator's tail pair, and the whole stack budgeted before layout.
+     - open, release 2 (stack budget in the DAC's design record)
+   * - R9
+     - One ``op`` for each of 256 codes takes 1.5 to 2.9 s on a core of 330 devices, several CPU hours for the DAC benches.
+     - medium
+     - One ``dc`` sweep of a code source, the Verilog-A model in the loop bench, and every bench timed before layout.
+     - ``doc/ci-time.md`` for release 1; the DAC benches are open, release 2
+   * - R10
+     - A well-sized DAC passes every one of 400 samples, so the yield reads 1.0 at 1 % and at 2 % unit sigma alike.
+     - medium
+     - ``make mc400``, the 40-sample run and the sizing compared on the sigma of the midscale step and the mean of the largest INL.
+     - open, release 2 (``make mc400``)
+
+Architecture, second round
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - Each DAC's ``IREF`` pin sinks into its nmos reference, so an nmos splitter feeds nothing and both DACs have zero full scale.
+     - high
+     - ``rdp_iref_split`` as an ``sg13_hv_pmos`` cascode mirror on ``VDD``, with the hv pmos coefficients in the budget.
+     - open, release 2 (``unbuilt:dac:iref_split``)
+   * - R12
+     - With ``npn13G2`` self-heating on, one 256-code ``dc`` at ss, wcs, 2.375 V and -40 C gives DNL of -1.64 to +1.66 LSB, and at ff, bcs, 2.375 V and 125 C the operating point fails.
+     - high
+     - ``.option rshunt=1e12`` in the static and soa decks, and the static bench fails its own run when the supply current spreads by more than 0.05 unit currents.
+     - open, release 2 (static bench self-check, crossing runs)
+   * - R13
+     - A 100 ohm load at 20 um width is 7.7 um long and gives an offset sigma of 0.094 % against 0.06 % in a 60-seed run.
+     - medium
+     - Loads keep about 770 um2 with fewer squares, and the sizing is run again with the real loads.
+     - open, release 2 (sizing record and offset row once the stack budget sets the load value)
+   * - R14
+     - With loads to ``VDD`` and a constant full-scale current the output common mode is ``VDD`` minus a quarter of the span, so swing and common mode cannot be set apart.
+     - low
+     - The stack budget takes the common mode from that formula, with a shared resistor or a bleed current only if needed.
+     - open, release 2 (``unbuilt:dac:stack_budget``)
+
+DAC requirements
+----------------
+
+These cases came from a reading of the plan, each confirmed by a probe under ``benches/review/`` (run by ``benches/review/run.sh``) or by the budget arithmetic. Their rules are in "rdp_dac8 design requirements", section Rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - With ``VDD`` up and ``IREF`` at zero a thin-oxide cascode sees 1.74 V at -40 C and 1.89 V at 125 C (``iref_off`` at mos_ff, 2.625 V) against 1.32 V.
+     - high
+     - Segment cascodes and their bias replica on ``sg13_hv_nmos``.
+     - open, release 2 (soa bench with an ``IREF`` zero point)
+   * - D2
+     - With a 0.4 V swing and a 0.4 V degeneration drop the tail source is left -0.15 V at 100 uA, 2.375 V and -40 C (``stack_budget`` at hbt_wcs).
+     - high
+     - The DAC's swing and common mode are set from the stack budget at the four extremes before layout.
+     - open, release 2 (``unbuilt:dac:stack_budget``)
+   * - D3
+     - The ``IREF`` of the X and the Y DAC has no defined source, and its split is X to Y gain error.
+     - high
+     - A transistor-level splitter delivered with the DAC and counted in the sizing budget.
+     - ``tools/size_dac.tcl`` (``splitter_sigma_pct``); the splitter is open, release 2
+   * - D4
+     - The sizing budget left out the offset from unequal loads, which moves code 128 against code 0 by 0.61 degree at 2.5 sigma with 0.3 % loads.
+     - medium
+     - An offset sigma limit in the sizing and in the static Monte Carlo.
+     - ``tools/size_dac.tcl`` (``--offset-sigma-max``); the static Monte Carlo is open, release 2
+   * - D5
+     - No functional run covers the switch drivers at low ``VDDD`` and cold.
+     - medium
+     - The ``slow_cold`` crossing runs at 1.08 V with the static and settle benches.
+     - open, release 2 (``unbuilt:dac:crossings``)
+
+Found in the project's own work
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - At a 110 um2 mirror reference and 10 x 19.2 um loads, all 40 rotator samples pass with a probability of only 0.15.
+     - high
+     - A 240 um2 reference and 20 x 38.4 um loads ("rdp_dac8 sizing", section Sizes).
+     - ``tools/size_dac.tcl`` with its pass-probability target, ``tests/test_size_dac.py``
+   * - P2
+     - The step from code 127 to 128 was taken to carry the square root of 255 unit sigmas.
+     - low
+     - It turns one segment on and the 15 binary units off, so it carries the square root of 31.
+     - ``tools/size_dac.tcl`` (``midscale_step_sigma_pct``)
+   * - P3
+     - The kit draws each device's width and length with a sigma that does not scale with area, which adds about 4 % to the unit sigma.
+     - low
+     - The sizing carries both terms.
+     - ``tests/test_size_dac.py::test_unit_sigma_by_hand``
+   * - P4
+     - Dummies drawn with their gate contacts on the other side sit 190 nm off the units' channels.
+     - medium
+     - The array generator draws them in line with the channels.
+     - ``tests/test_structure_array.py::test_generated_array_passes``, ``test_dummy_place_limit``
+
+Release 1 library
+-----------------
+
+The library was tried with new sizes and bad options, 64 random layout mutations (seed 20261222) were planted in copies of four generated cells, and the extracted pair was measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - B's buses ran outboard of A's along the whole row, so on ``rdp_npn_pair_x16`` the collector wiring to ``VSS`` was 12.85 fF on ``CA`` and 19.98 fF on ``CB``, and to the emitter 4.40 against 2.48 fF. The DC pair bench gives the same off share on both sides.
+     - medium
+     - The buses swap tracks at the row centre, with one Metal3 bridge. The pair bench measures each collector's capacitance, side on and side off.
+     - row ``collector_balance`` of ``signoff/prims.toml`` (at most 2 %, the old routing gives -5.7 to -9.0 %), hand calculation in "rdp layout primitive library", section Collector capacitance
+   * - L2
+     - An ``npn13G2`` with its emitter widened from 0.07 to 0.09 um, or halved in length to 0.45 um, passed the structure check with 0 nm offset.
+     - medium
+     - Emitter windows and MOS gates are compared.
+     - ``tests/test_structure.py::test_resized_emitter_fails``, ``tests/test_structure_array.py::test_resized_gate_fails``
+   * - L3
+     - The left dummy of ``rdp_npn_pair_x4`` moved by 20 nm failed as a 10 nm centroid offset of both groups, and the library reference allowed a dummy a tenth of the pitch off.
+     - low
+     - The common centroid comes from a lattice fitted to all devices, and a dummy more than 5 nm off its place is a dummy fault.
+     - ``tests/test_structure.py::test_dummy_twenty_nm_off_fails``, ``test_dummy_place_limit``, the same in ``tests/test_structure_array.py``
+   * - L4
+     - ``-devices 010`` built 8 per side and ``-width 0x10`` a 16 um ring. ``NaN``, ``Inf`` and ``1e400`` stopped with a Tcl message. Group names ``vss`` or ``a`` beside ``A`` were accepted, a KLayout failure showed a traceback location, and ``--measured`` on a folder or ``--unit-width 1e-300`` gave a stack trace.
+     - medium
+     - Plain decimals only, group names distinct in any case and none a port name, KLayout's exception line in the error, one-line failures in the sizing.
+     - ``tests/test_generators.py`` (``test_option_rejected``, ``test_array_option_rejected``, ``test_klayout_failure_reason``, ``test_klayout_reason_in_error``), ``tests/test_size_dac.py`` (``test_monte_carlo_values_file``, ``test_sigma_beyond_the_model``)
+   * - L5
+     - The review was kept without severities, away from where the plan keeps it.
+     - low
+     - This table.
+     - this document
+   * - L6
+     - Each source rail of the unit array sits on a contacted p+ tap, which Magic extracts as one ideal substrate node, so the 255 source nodes lie within 6.5 uV of each other. A probe copy with the taps off the rails, fed from its one ``VSS`` pin, gave -0.27 to +0.49 % against the 0.3 % ``weight_error`` row.
+     - high
+     - Sources rise to a Metal4 strap over each row, the straps end on a Metal4 and Metal5 frame tied to the ring only under the four ``VSS`` pins, and the taps carry no source.
+     - ``tests/test_array_rails.py`` (source nodes spread over about 190 uV, a netlist with collapsed rails is caught, strap bow 19.19 uV by hand against 19.23 uV extracted), row ``weight_error`` at -0.016 to +0.011 %
+   * - L7
+     - With the bottom side of the guard ring removed from ``rdp_unit_array_7x9`` or ``rdp_unit_array_15x17``, or a 0.5 um gap cut in it, the structure check passes on the ring formed by the row-0 tap rail and the two sides.
+     - medium
+     - The ring's Metal1 and the p+ loop under it must each fill their bounding box, so a missing or cut side leaves the outer edge open.
+     - ``tests/test_structure_array.py`` (``test_bottom_side_of_ring_fails``, ``test_other_side_of_ring_fails``), ``tests/test_structure.py::test_side_of_pair_ring_fails``; a ring whose sides are also cut back level with the row-0 tap rail still passes, listed miss ``test_ring_cut_back_to_tap_rail_fails``
+   * - L8
+     - Segments are filled in row order and mirrored, so T01 lies in the outer rows and T15 in the middle, and a 1 mV bowl-shaped threshold gradient gives group errors of -0.15 to +0.26 % and an INL down to -0.09 LSB.
+     - medium
+     - Pair swaps from the row fill balance every group's second moments and spread each segment over the four quadrants on four rows, and the segments switch in an order that keeps the moment errors from building up. The order is written beside the netlist.
+     - ``make gradient`` (INL under the bowl -0.0093 to +0.0099 LSB against -0.088 to +0.018), ``tests/test_gradient.py``, ``tests/test_generators.py`` (quadrants, rows, order)
+   * - L9
+     - ``B0`` and ``B1`` drain tracks ran side by side, 12.3 fF of the 16 fF on ``B0`` coupling to ``B1``.
+     - low
+     - The two smallest groups share no row and their trunks are not neighbours.
+     - ``tests/test_generators.py`` (``test_two_smallest_groups_share_no_row``, ``test_trunks_keep_the_smallest_groups_apart``)
+   * - L10
+     - With full-width tracks the segments' drain capacitance still differs by up to 37 % (175.5 to 240.2 fF), and the binary groups B2, B1 and B0 carry two to five times a segment's capacitance per unit.
+     - low
+     - none yet. The track's place in its channel sets 44 to 58 fF a track, and two segments carry a fifth track on the centre row.
+     - drain capacitance printed by the array bench, "rdp layout primitive library", section Figures

@@ -16,22 +16,8 @@ Run the tests:
 
     make test
 
-`make` alone builds the cells, and `make structure` runs the guard ring, dummy and centroid check on every generated pair, ring and array. `make sizing` prints the DAC's sizing predictions and compares the unit sigma with the last sign-off run's Monte Carlo. `.ci/run` installs what it needs and runs all of it.
+`make` alone builds the cells, and `make structure` runs the guard ring, dummy and centroid check on every generated pair, ring and array. `make sizing` prints the DAC's sizing predictions and compares the unit sigma with the last sign-off run's Monte Carlo. `make gradient` prints the INL and DNL of the DAC's unit array under threshold gradients, for the row fill and for the spread placement. `.ci/run` installs what it needs and runs all of it.
 
 ## Cells
 
-| cell | generator call |
-|---|---|
-| `rdp_guard_ring_w1h1` | `rdp::guard_ring -width 1 -height 1 -ring 0.3` |
-| `rdp_guard_ring_w10h6` | `rdp::guard_ring -width 10 -height 6` |
-| `rdp_guard_ring_w40h20` | `rdp::guard_ring -width 40 -height 20 -ring 1.0` |
-| `rdp_guard_ring_w500h500` | `rdp::guard_ring -width 500 -height 500 -ring 5.0` |
-| `rdp_npn_pair_x2` | `rdp::npn_pair -devices 2` |
-| `rdp_npn_pair_x4` | `rdp::npn_pair -devices 4` |
-| `rdp_npn_pair_x8` | `rdp::npn_pair -devices 8` |
-| `rdp_npn_pair_x16` | `rdp::npn_pair -devices 16 -dummies 4 -ring 5.0` |
-| `rdp_unit_array_3x3` | `rdp::unit_array -rows 3 -columns 3 -width 1.0 -length 2.0 -groups {A 4 B 4 C 1}` |
-| `rdp_unit_array_7x9` | `rdp::unit_array -rows 7 -columns 9 -width 4.0 -length 8.0 -groups {B5 32 B4 16 B3 8 B2 4 B1 2 B0 1}` |
-| `rdp_unit_array_15x17` | `rdp::unit_array -rows 15 -columns 17` with the DAC's groups `T01` to `T15` of 16 units and `B3` to `B0` of 8, 4, 2 and 1 |
-
-The sizes are kept in `lib/rdp/cells.tcl` and listed again in `signoff/prims.toml`. They include the smallest and the largest size that each generator accepts.
+Every cell that the library builds and signs off, with its generator call, is listed once in `lib/rdp/cells.tcl`. The list holds the smallest and the largest size that each generator accepts.
