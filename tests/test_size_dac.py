@@ -81,8 +81,60 @@ def test_full_scale_target_below_the_units_alone():
     refused(size("--full-scale-sigma-max", "0.06"), "no reference reaches it")
 
 
+# 8.4 nm gives a unit sigma of 49.5 % and 8.3 nm of 50.1 %
+@pytest.mark.parametrize("width, words", [
+    ("0.0084", "exceeds --unit-sigma-max"),
+    ("0.0083", "beyond the linear mismatch model"),
+    ("1e-300", "beyond the linear mismatch model"),
+])
+def test_sigma_beyond_the_model(width, words):
+    refused(size("--unit-width", width), words)
+
+
+@pytest.mark.parametrize("name", ["load-length", "reference-area"])
+def test_other_sigmas_beyond_the_model(name):
+    refused(size(f"--{name}", "1e-300"), "beyond the linear mismatch model")
+
+
 def test_negative_target():
     refused(size("--unit-sigma-max", "-1"), "--unit-sigma-max")
+
+
+@pytest.mark.parametrize("name, value", [
+    ("trials", "010"),
+    ("trials", "0x10"),
+    ("trials", "4.0"),
+    ("trials", "5e1"),
+    ("samples", "0o7"),
+    ("seed", "010"),
+    ("seed", "0x10"),
+    ("seed", "0b1"),
+    ("seed", "NaN"),
+    ("unit-width", "01.5"),
+    ("unit-width", "0x1p0"),
+    ("unit-width", "1e400"),
+    ("unit-width", "NaN"),
+    ("unit-width", "Inf"),
+    ("unit-width", "-Inf"),
+    ("unit-width", " 1.5"),
+    ("gm-id", "Inf"),
+    ("ripple-db", "-1e400"),
+])
+def test_number_forms_refused(name, value):
+    refused(size(f"--{name}", value), f"--{name}")
+
+
+@pytest.mark.parametrize("name, value", [
+    ("unit-width", "1.5e0"),
+    ("unit-width", "+1.50"),
+    ("unit-width", "15e-1"),
+    ("trials", "+50"),
+    ("seed", "-1"),
+])
+def test_number_forms_accepted(name, value):
+    result = size(f"--{name}", value)
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["unit_sigma_pct"] == pytest.approx(figures(size())["unit_sigma_pct"])
 
 
 def test_missing_model_file(tmp_path):
@@ -136,10 +188,29 @@ def test_monte_carlo_agreement(tmp_path, ratio, passes):
 @pytest.mark.parametrize("row, value, words", [
     ("lsb_sigma", "1.0", "no unit_sigma row"),
     ("unit_sigma", "nan", "garbled"),
+    ("unit_sigma", "Inf", "garbled"),
+    ("unit_sigma", "1e400", "garbled"),
+    ("unit_sigma", "01.06", "garbled"),
+    ("unit_sigma", "0x1", "garbled"),
+    ("unit_sigma", "", "garbled"),
 ])
 def test_monte_carlo_values_unreadable(tmp_path, row, value, words):
     refused(size("--measured", str(values(tmp_path, row, value))), words)
 
 
-def test_monte_carlo_values_missing(tmp_path):
-    refused(size("--measured", str(tmp_path / "values.csv")), "missing")
+@pytest.mark.parametrize("kind, words", [
+    ("missing", "missing"),
+    ("folder", "is not a file"),
+    ("empty", "no unit_sigma row"),
+    ("two rows", "2 unit_sigma rows"),
+])
+def test_monte_carlo_values_file(tmp_path, kind, words):
+    path = tmp_path / "values.csv"
+    if kind == "folder":
+        path.mkdir()
+    elif kind == "empty":
+        path.write_text("")
+    elif kind == "two rows":
+        values(tmp_path, "unit_sigma", 1.04)
+        path.write_text(path.read_text() + "unit_sigma,ss,1.05,%,layout\n")
+    refused(size("--measured", str(path)), words)

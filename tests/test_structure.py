@@ -121,6 +121,38 @@ def test_deleted_ring_fails(tmp_path):
     assert faults_with(lines, "guard ring"), lines
 
 
+# A pair has no tap rails, so a side that is missing or cut leaves no loop
+# around the devices.
+OPEN = "no closed guard ring on Metal1 encloses all 10 devices"
+SIDE_FAULTS = {
+    "removed": (lambda side: variants.remove_side(side), OPEN),
+    "gap": (lambda side: variants.side_gap(side, 500), OPEN),
+    "one_step": (lambda side: variants.side_gap(side, 5), OPEN),
+    "activ_gap": (lambda side: variants.side_gap(side, 500, variants.ACTIV),
+                  "the guard ring's Metal1 is closed but the p+ Activ under it is open"),
+}
+SIDES = pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+
+
+@SIDES
+@pytest.mark.parametrize("fault", SIDE_FAULTS)
+def test_side_of_pair_ring_fails(tmp_path, side, fault):
+    operation, text = SIDE_FAULTS[fault]
+    layout = derive(tmp_path, "rdp_npn_pair_x4", operation(side))
+    code, lines = check(layout)
+    assert code == 1
+    assert faults_with(lines, text), lines
+
+
+@SIDES
+def test_narrowed_side_of_pair_ring_passes(tmp_path, side):
+    layout = derive(tmp_path, "rdp_npn_pair_x4", variants.narrow_side(side, 200))
+    code, lines = check(layout)
+    assert code == 0, lines
+    assert lines == [f"PASS rdp_npn_pair_x4 ({layout}): 10 npn13G2, 2 dummies, 2 groups, "
+                     "worst centroid offset 0 nm"]
+
+
 @pytest.mark.parametrize("cell", RINGS)
 def test_ring_cell_passes_ring_only(cell):
     code, lines = check("--ring-only", generated(cell))
@@ -161,6 +193,72 @@ def test_dummy_with_loose_emitter_fails(tmp_path):
     assert code == 1
     found = faults_with(lines, "a dummy must be tied off whole")
     assert len(found) == 1 and "at (0, 0) um" in found[0] and "its emitter on" in found[0]
+
+
+# A dummy off its place is charged to the dummy and never to a group.
+DUMMY_FAULTS = {
+    ("left", "x"): "dummy at (0.02, 0) um at the left end of the row at y = 0 um stands 5.78 um "
+                   "from its neighbour in x, the pitch there is 5.8 um, which leaves it 20 nm off "
+                   "its place, limit 5 nm",
+    ("right", "x"): "dummy at (52.22, 0) um at the right end of the row at y = 0 um stands 5.82 um "
+                    "from its neighbour in x, the pitch there is 5.8 um, which leaves it 20 nm off "
+                    "its place, limit 5 nm",
+    ("left", "y"): "dummy at (0, 0.02) um at the left end of the row at y = 0 um stands 20 nm off "
+                   "its place in y, limit 5 nm",
+    ("right", "y"): "dummy at (52.2, 0.02) um at the right end of the row at y = 0 um stands 20 nm "
+                    "off its place in y, limit 5 nm",
+}
+DUMMY_MOVES = pytest.mark.parametrize("side,axis", DUMMY_FAULTS, ids=lambda value: value)
+END = {"left": 0, "right": -1}
+ALONG = {"x": (1, 0), "y": (0, 1)}
+
+
+@ORDERS
+@DUMMY_MOVES
+def test_dummy_twenty_nm_off_fails(tmp_path, swap, side, axis):
+    dx, dy = ALONG[axis]
+    layout = derive(tmp_path, "rdp_npn_pair_x4", variants.move_device(END[side], 20 * dx, 20 * dy),
+                    swap=swap)
+    code, lines = check(layout)
+    assert code == 1
+    assert lines[1:] == [f"  rdp_npn_pair_x4: {DUMMY_FAULTS[(side, axis)]}"]
+
+
+@DUMMY_MOVES
+def test_dummy_five_nm_off_passes(tmp_path, side, axis):
+    dx, dy = ALONG[axis]
+    layout = derive(tmp_path, "rdp_npn_pair_x4", variants.move_device(END[side], 5 * dx, 5 * dy))
+    code, lines = check(layout)
+    assert code == 0, lines
+    assert lines[0].endswith("worst centroid offset 0 nm")
+
+
+# sizes
+
+EMITTERS = {"wider": (90, 900, "0.09 x 0.9"), "shorter": (70, 450, "0.07 x 0.45")}
+
+
+@pytest.mark.parametrize("cell,index,place", [
+    ("rdp_npn_pair_x2", OUTER, "5.8"), ("rdp_npn_pair_x2", INNER, "11.6"),
+    ("rdp_npn_pair_x4", OUTER, "5.8"), ("rdp_npn_pair_x4", INNER, "11.6"),
+    ("rdp_npn_pair_x4", 0, "0")], ids=["x2_outer", "x2_inner", "x4_outer", "x4_inner", "x4_dummy"])
+@pytest.mark.parametrize("change", EMITTERS)
+def test_resized_emitter_fails(tmp_path, cell, index, place, change):
+    width, length, size = EMITTERS[change]
+    layout = derive(tmp_path, cell, variants.resize_emitter(index, width, length))
+    code, lines = check(layout)
+    assert code == 1
+    assert lines[1:] == [f"  {cell}: npn13G2 at ({place}, 0) um has an emitter window of {size} um, "
+                         f"the other units 0.07 x 0.9 um, a matched structure takes one unit size"]
+
+
+def test_larger_outline_fails(tmp_path):
+    layout = derive(tmp_path, "rdp_npn_pair_x4", variants.grow_outline(INNER, 5))
+    code, lines = check(layout)
+    assert code == 1
+    assert lines[1:] == ["  rdp_npn_pair_x4: npn13G2 at (11.6, 0) um has an outline (TRANS) of "
+                         "4.91 x 5.32 um, the other units 4.9 x 5.31 um, a matched structure takes "
+                         "one unit size"]
 
 
 # centroid
@@ -219,8 +317,8 @@ def test_drawn_row_names_the_displaced_group(tmp_path, order, moved):
 
 def test_centroid_matches_hand_calculation(tmp_path):
     rows = [
-        (0, [(0, "D"), (5800, "A"), (11600, "B"), (17400, "D")]),
-        (14000, [(0, "D"), (5800, "B"), (11630, "A", 10), (17400, "D")]),
+        (3000, [(980, "D"), (6800, "A"), (12600, "B"), (18400, "D")]),
+        (17000, [(1000, "D"), (6800, "B"), (12630, "A", 10), (18400, "D")]),
     ]
     layout = npn_grid.draw(generated("rdp_npn_pair_x2"), tmp_path / "grid.gds", rows)
     result, = structure.check_file(layout)
@@ -228,14 +326,23 @@ def test_centroid_matches_hand_calculation(tmp_path):
     offsets = {group.net: (group.dx_nm, group.dy_nm) for group in result.groups}
 
     # by hand, in um
-    # A at (5.8, 0) and (11.63, 14.01) gives ((5.8 + 11.63) / 2, (0 + 14.01) / 2)
-    # B at (11.6, 0) and (5.8, 14) gives ((11.6 + 5.8) / 2, (0 + 14) / 2)
-    # dummies at x 0 and 17.4, y 0 and 14 put the common centroid at (8.7, 7)
-    assert groups["CA"] == pytest.approx((8.715, 7.005))
-    assert groups["CB"] == pytest.approx((8.7, 7.0))
+    # steps along the rows 5.82 5.8 5.8 and 5.8 5.83 5.77, median pitch 5.8
+    # x minus column times pitch 0.98 1 1 1 and 1 1 1.03 1, median origin 1
+    # steps along the columns 14 14 14.01 14, median pitch 14
+    # y minus row times pitch 3 3 3 3 and 3 3 3.01 3, median origin 3
+    # active devices in columns 1 to 2 and rows 0 to 1 put the common centroid
+    # at (1 + 1.5 x 5.8, 3 + 0.5 x 14) = (9.7, 10)
+    # A at (6.8, 3) and (12.63, 17.01) gives (9.715, 10.005)
+    # B at (12.6, 3) and (6.8, 17) gives (9.7, 10)
+    # the left dummy of the lower row stands at 0.98, 20 nm off its place at 1
+    # the centre of the dummy frame, (0.98 + 18.4) / 2 = 9.69, would blame B
+    assert groups["CA"] == pytest.approx((9.715, 10.005))
+    assert groups["CB"] == pytest.approx((9.7, 10.0))
     assert offsets["CA"] == (15, 5)
     assert offsets["CB"] == (0, 0)
     assert result.faults == [
+        "dummy at (0.98, 3) um at the left end of the row at y = 3 um stands 5.82 um from its "
+        "neighbour in x, the pitch there is 5.8 um, which leaves it 20 nm off its place, limit 5 nm",
         "group on collector net CA (2 devices): centroid 15 nm off the common centroid "
         "(x +15 nm, y +5 nm), limit 5 nm"]
 
@@ -333,14 +440,16 @@ def test_detached_dummies_fail(tmp_path):
     assert len(faults_with(lines, "stands 11.6 um from its neighbour in x, the pitch there is 5.8 um")) == 2
 
 
-# A tenth of the 5.8 um pitch is 580 nm. Both end dummies move out, by
-# unequal amounts in either order, which keeps the frame within 2.5 nm.
-@pytest.mark.parametrize("left,right,faults", [
-    (580, 580, 0), (585, 585, 2), (585, 580, 1), (580, 585, 1)])
-def test_dummy_pitch_limit(tmp_path, left, right, faults):
+# Both end dummies move out, by unequal amounts in either order. The
+# generators draw dummies exactly on the pitch, so one grid step passes and
+# two fail, and the groups are never blamed.
+@pytest.mark.parametrize("left,right,faults", [(5, 5, 0), (10, 10, 2), (10, 5, 1), (5, 10, 1)])
+def test_dummy_place_limit(tmp_path, left, right, faults):
     row = [(-left, "D"), (5800, "A"), (11600, "B"), (17400, "B"), (23200, "A"), (29000 + right, "D")]
     layout = npn_grid.draw(generated("rdp_npn_pair_x2"), tmp_path / "row.gds", [(0, row)])
     code, lines = check(layout)
     assert code == (1 if faults else 0), lines
-    assert len(faults_with(lines, "from its neighbour in x")) == faults, lines
+    found = faults_with(lines, "from its neighbour in x, the pitch there is 5.8 um, which leaves it 10 nm")
+    assert len(found) == faults, lines
+    assert len(lines) == 1 + faults, lines
     assert not faults_with(lines, "centroid"), lines

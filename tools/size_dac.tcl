@@ -7,9 +7,16 @@ proc fail {message} {
     exit 1
 }
 
-# Tcl's own test would take Inf and NaN as numbers
+# Tcl's own tests would take Inf, NaN, 0x10 and octal 010 as numbers. A
+# leading zero is refused rather than read in base 10, and so is a decimal
+# that overflows a double to Inf.
 proc is_number {text} {
-    return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]
+    return [expr {[regexp {^[+-]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]
+        && abs(double($text)) < Inf}]
+}
+
+proc is_whole {text} {
+    return [regexp {^[+-]?(0|[1-9][0-9]*)$} $text]
 }
 
 # options
@@ -75,7 +82,7 @@ foreach name {gm-id reference-gm-id} {
     }
 }
 foreach name {samples trials seed} {
-    if {![string is integer -strict $option($name)]} {
+    if {![is_whole $option($name)]} {
         fail "option --$name must be a whole number, not '$option($name)'"
     }
 }
@@ -90,6 +97,35 @@ if {$option(ripple-db) >= $option(amplitude-max-db)} {
 }
 if {$option(load-width) < 2.0} {
     fail "option --load-width: rppd needs at least 2 um for precision use"
+}
+
+# signoff's values
+# They are read before the Monte Carlo run, so that a wrong path fails at once.
+if {$option(measured) ne ""} {
+    set path $option(measured)
+    if {![file exists $path]} {
+        fail "signoff's values $path are missing, run signoff on signoff/prims.toml first"
+    }
+    if {![file isfile $path]} {
+        fail "$path is not a file, --measured takes signoff's values.csv"
+    }
+    if {[catch {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+    } reason]} {
+        fail "cannot read signoff's values $path: $reason"
+    }
+    set rows [regexp -all -line {^unit_sigma,} $text]
+    if {$rows > 1} {
+        fail "$path has $rows unit_sigma rows, not one"
+    }
+    if {![regexp -line {^unit_sigma,(?:"[^"]*"|[^,]*),([^,]*),} $text -> measured]} {
+        fail "$path has no unit_sigma row"
+    }
+    if {![is_number $measured] || $measured <= 0} {
+        fail "$path gives unit_sigma a garbled value '$measured'"
+    }
 }
 
 # kit files
@@ -251,6 +287,14 @@ set load_length $option(load-length)
 set load_sigma [expr {sqrt(($rppd(smm_rsh) / 100.0) ** 2 / ($load_width * $load_length)
     + ($rppd(smm_w) / $load_width) ** 2 / $load_length
     + ($rppd(smm_l) / $load_length) ** 2 / $load_width)}]
+
+# A relative sigma near one would give negative currents, where the linear
+# mismatch model and its Monte Carlo no longer hold.
+foreach {name sigma} [list unit $unit_sigma reference $reference_sigma splitter $splitter_sigma load $load_sigma] {
+    if {!($sigma < 0.5)} {
+        fail "the sizes give a $name sigma of [format %.3g [expr {100 * $sigma}]] %, beyond the linear mismatch model"
+    }
+}
 
 # budget
 set midscale_sigma [expr {sqrt(16 + 15) * $unit_sigma}]
@@ -427,18 +471,6 @@ if {$pass < $option(pass-min)} {
 
 # Monte Carlo agreement
 if {$option(measured) ne ""} {
-    if {![file readable $option(measured)]} {
-        fail "signoff's values $option(measured) are missing, run signoff on signoff/prims.toml first"
-    }
-    set channel [open $option(measured)]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^unit_sigma,(?:"[^"]*"|[^,]*),([^,]*),} $text -> measured]} {
-        fail "$option(measured) has no unit_sigma row"
-    }
-    if {![is_number $measured] || $measured <= 0} {
-        fail "$option(measured) gives unit_sigma a garbled value '$measured'"
-    }
     set ratio [expr {$measured / (100 * $unit_sigma)}]
     figure measured_unit_sigma_pct $measured
     figure measured_ratio $ratio

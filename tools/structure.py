@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 CENTROID_LIMIT_NM = 5
+DUMMY_LIMIT_NM = 5
 
 LAYERS = {
     "activ": (1, 0),
@@ -30,6 +31,10 @@ LAYERS = {
     "substrate": (40, 0),
     "thickgateox": (44, 0),
     "pwell_block": (46, 21),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "via4": (66, 0),
+    "metal5": (67, 0),
     "polyres": (128, 0),
 }
 
@@ -41,9 +46,11 @@ LABELS = {
     "metal1_label": ((8, 25), "metal1"),
     "metal2_label": ((10, 25), "metal2"),
     "metal3_label": ((30, 25), "metal3"),
+    "metal4_label": ((50, 25), "metal4"),
+    "metal5_label": ((67, 25), "metal5"),
 }
 
-WIRING = ["cont", "metal1", "via1", "metal2", "via2", "metal3"]
+WIRING = ["cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5"]
 
 
 class NpnKind:
@@ -82,6 +89,20 @@ class NpnKind:
     def place(self, marker, shapes):
         box = shapes["emitter"].interacting(db.Region(marker)).bbox()
         return Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2), marker.bbox()
+
+    # The outline is compared besides the emitter window, because a device
+    # drawn with another collector or base around the same emitter shows only
+    # there.
+    def measure(self, marker, shapes, dbu):
+        windows = shapes["emitter"].interacting(db.Region(marker))
+        window = windows.bbox()
+        outline = marker.bbox()
+        return [
+            Measure("an emitter window of", shape_of(windows),
+                    f"{um(window.width(), dbu)} x {um(window.height(), dbu)} um"),
+            Measure("an outline (TRANS) of", (outline.width(), outline.height()),
+                    f"{um(outline.width(), dbu)} x {um(outline.height(), dbu)} um"),
+        ]
 
     def pins(self, marker, shapes):
         inside = db.Region(marker)
@@ -128,6 +149,16 @@ class NmosKind:
         outline = (shapes["diffusion"].interacting(inside).bbox() + box
                    + shapes["poly"].interacting(inside).bbox())
         return Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2), outline
+
+    # L runs from source to drain, so it lies along x when the diffusion
+    # reaches past the channel to the left or right.
+    def measure(self, marker, shapes, dbu):
+        box = marker.bbox()
+        diffusion = shapes["diffusion"].interacting(db.Region(marker)).bbox()
+        along_x = diffusion.left < box.left or diffusion.right > box.right
+        length, width = (box.width(), box.height()) if along_x else (box.height(), box.width())
+        return [Measure("a gate of", (shape_of(db.Region(marker)), along_x),
+                        f"W {um(width, dbu)} um and L {um(length, dbu)} um")]
 
     def pins(self, marker, shapes):
         inside = db.Region(marker)
@@ -178,9 +209,28 @@ class Device:
     terminals: tuple
     matched: str
     dbu: float = 0.001
-    size: tuple = ()
+    measures: list = field(default_factory=list)
     nets: dict = field(default_factory=dict)
     names: dict = field(default_factory=dict)
+
+
+@dataclass
+class Measure:
+    what: str
+    key: tuple
+    text: str
+
+
+@dataclass
+class Axis:
+    name: str
+    runs: list
+    index: dict
+    pitch: Fraction
+    origin: Fraction
+
+    def place(self, device):
+        return self.origin + self.index[id(device)] * self.pitch
 
 
 @dataclass
@@ -236,8 +286,17 @@ def inner_point(polygon):
 
 
 def um(value, dbu):
-    text = f"{float(value) * dbu:.3f}".rstrip("0").rstrip(".")
+    text = f"{float(value) * dbu:.4f}".rstrip("0").rstrip(".")
     return "0" if text in ("-0", "") else text
+
+
+def nm_per_unit(dbu):
+    return Fraction(dbu).limit_denominator(10**9) * 1000
+
+
+def shape_of(region):
+    box = region.bbox()
+    return tuple(sorted(str(polygon.moved(-box.left, -box.bottom)) for polygon in region.merged().each()))
 
 
 def nm(value, sign=False):
@@ -316,9 +375,8 @@ def find_devices(extraction, result):
         shapes = {role: flat(region) for role, region in derived.items()}
         for marker in kind.markers(derived):
             x, y, outline = kind.place(marker, shapes)
-            box = marker.bbox()
             device = Device(kind.name, outline, x, y, kind.terminals, kind.matched, dbu,
-                            (box.width(), box.height()))
+                            kind.measure(marker, shapes, dbu))
             for name, role, pin in kind.pins(marker, shapes):
                 if pin is None:
                     result.faults.append(
@@ -354,38 +412,76 @@ def in_holes(polygon, points):
     return all(any(hole.inside(point) for hole in holes) for point in points)
 
 
-# A dummy may be tied to the ring by Metal1 that merges with it, so a device
-# only has to lie inside the outline of the ring's Metal1. The p+ Activ under
-# that Metal1 must then form a loop with every device inside its holes.
+# Stretches of each side of the polygon's bounding box that the polygon does
+# not reach, measured on a strip one database unit deep inside the box.
+def open_sides(polygon, dbu):
+    shape = db.Region(polygon)
+    box = polygon.bbox()
+    strips = [
+        ("bottom", "x", db.Box(box.left, box.bottom, box.right, box.bottom + 1)),
+        ("top", "x", db.Box(box.left, box.top - 1, box.right, box.top)),
+        ("left", "y", db.Box(box.left, box.bottom, box.left + 1, box.top)),
+        ("right", "y", db.Box(box.right - 1, box.bottom, box.right, box.top)),
+    ]
+    found = []
+    for side, axis, strip in strips:
+        gaps = [gap.bbox() for gap in (db.Region(strip) - shape).merged().each()]
+        if not gaps:
+            continue
+        spans = sorted((gap.left, gap.right) if axis == "x" else (gap.bottom, gap.top) for gap in gaps)
+        stretches = " and ".join(f"{um(low, dbu)} to {um(high, dbu)}" for low, high in spans)
+        found.append(f"on its {side} side from {axis} = {stretches} um")
+    return found
+
+
+# The guard ring is the merged Metal1 polygon around every device, and its
+# outline and that of the p+ Activ loop under it must each fill their bounding
+# box, so that all four sides run unbroken along the outer edge. A tap rail
+# can close a loop in place of a missing or cut side, but it lies set back
+# from that edge and so leaves the edge open there.
 def check_ring(extraction, devices, result):
+    dbu = extraction.dbu
     points = [db.Point(int(d.x), int(d.y)) for d in devices]
     tap = flat(extraction.tap).merged()
     contacts = flat(extraction.layers["cont"])
-    fault = None
+    if devices:
+        missing = f"no closed guard ring on Metal1 encloses all {len(devices)} devices"
+        around = "the outer Metal1 loop around them"
+    else:
+        missing = "no closed guard ring on Metal1 found"
+        around = "the outer Metal1 loop"
+    faults = []
     for polygon in ring_candidates(extraction):
         outline = db.Polygon(list(polygon.each_point_hull()))
         if not all(outline.inside(point) for point in points):
             continue
+        gaps = open_sides(polygon, dbu)
+        if gaps:
+            faults.append((0, f"{missing}, {around} is open {' and '.join(gaps)}"))
+            continue
         under = (tap & db.Region(polygon)).merged()
         loops = [p for p in under.each() if p.holes() and in_holes(p, points)]
         if not loops:
-            fault = fault or "the guard ring's Metal1 is closed but the p+ Activ under it is open"
+            faults.append((1, "the guard ring's Metal1 is closed but the p+ Activ under it is open"))
+            continue
+        gaps = open_sides(loops[0], dbu)
+        if gaps:
+            faults.append((1, f"the guard ring's Metal1 is closed but the p+ Activ under it is open "
+                              f"{' and '.join(gaps)}"))
             continue
         ties = contacts & db.Region(loops[0])
         if ties.is_empty():
-            fault = "the guard ring has no contacts between its p+ Activ and its Metal1"
+            faults.append((2, "the guard ring has no contacts between its p+ Activ and its Metal1"))
             continue
         net = extraction.l2n.probe_net(extraction.layers["cont"], next(ties.each()).bbox().center())
         if net is None:
-            fault = "the guard ring's net cannot be resolved"
+            faults.append((3, "the guard ring's net cannot be resolved"))
             continue
         return net.cluster_id, net.name or "the guard ring net"
-    if fault is None:
-        if devices:
-            fault = f"no closed guard ring on Metal1 encloses all {len(devices)} devices"
-        else:
-            fault = "no closed guard ring on Metal1 found"
-    result.faults.append(fault)
+    if faults:
+        result.faults.append(max(faults, key=lambda fault: fault[0])[1])
+    else:
+        result.faults.append(missing)
     return None, None
 
 
@@ -481,45 +577,114 @@ def check_perimeter(devices, rows, ring, dbu, result):
     return complete
 
 
-# Units, dummies included, share one size, taken from the channel of a MOS
-# unit and from the outline of an npn13G2.
+# Units, dummies included, share one size, taken from the gate of a MOS unit
+# and from the emitter window and outline of an npn13G2.
 def check_sizes(devices, dbu, result):
     for kind in sorted({d.kind for d in devices}):
-        sizes = Counter(d.size for d in devices if d.kind == kind)
-        if len(sizes) < 2:
-            continue
-        common, _ = sizes.most_common(1)[0]
-        for device in devices:
-            if device.kind == kind and device.size != common:
-                result.faults.append(
-                    f"{kind} at {where(device, dbu)} is {um(device.size[0], dbu)} x "
-                    f"{um(device.size[1], dbu)} um, the other units {um(common[0], dbu)} x "
-                    f"{um(common[1], dbu)} um, a matched structure takes one unit size")
-
-
-# A dummy stands one pitch from its neighbour, within a tenth of the pitch,
-# so that it shades the end unit as the units shade each other.
-def check_dummy_pitch(devices, ring, dbu, result):
-    lines = [(row, "x") for row in rows_of(devices)]
-    if len(lines) > 2:
-        lines += [(column, "y") for column in columns_of(devices)]
-    for line, axis in lines:
-        if len(line) < 3:
-            continue
-        positions = [getattr(d, axis) for d in line]
-        steps = [b - a for a, b in zip(positions, positions[1:])]
-        pitch = sorted(steps)[len(steps) // 2]
-        for (first, second), step in zip(zip(line, line[1:]), steps):
-            if not (is_dummy(first, ring) or is_dummy(second, ring)):
+        same = [d for d in devices if d.kind == kind]
+        for position in range(len(same[0].measures)):
+            keys = Counter(d.measures[position].key for d in same)
+            if len(keys) < 2:
                 continue
-            if abs(step - pitch) * 10 > pitch:
-                dummy = first if is_dummy(first, ring) else second
+            common_key, _ = keys.most_common(1)[0]
+            common = next(d.measures[position] for d in same if d.measures[position].key == common_key)
+            for device in same:
+                own = device.measures[position]
+                if own.key == common_key:
+                    continue
+                if own.text == common.text:
+                    differs = f"{own.what} {own.text} in another shape or orientation than the other units"
+                else:
+                    differs = f"{own.what} {own.text}, the other units {common.text}"
                 result.faults.append(
-                    f"dummy at {where(dummy, dbu)} stands {um(step, dbu)} um from its neighbour "
-                    f"in {axis}, the pitch there is {um(pitch, dbu)} um")
+                    f"{kind} at {where(device, dbu)} has {differs}, "
+                    f"a matched structure takes one unit size")
 
 
-def check_centroids(devices, ring, dbu, result):
+def median(values):
+    values = sorted(values)
+    middle = len(values) // 2
+    if len(values) % 2:
+        return values[middle]
+    return (values[middle - 1] + values[middle]) / 2
+
+
+# Pitch and origin are medians over every device, dummies included, so that a
+# displaced dummy, device or whole group is a minority that moves neither and
+# is charged with its own offset. Over the active devices alone, two groups
+# moved by different amounts would carry the median with them.
+def fit_axis(devices, name):
+    runs = rows_of(devices) if name == "x" else columns_of(devices)
+    lines = columns_of(devices) if name == "x" else rows_of(devices)
+    index = {id(d): k for k, line in enumerate(lines) for d in line}
+    steps = [getattr(b, name) - getattr(a, name) for run in runs for a, b in zip(run, run[1:])]
+    pitch = median(steps) if steps else Fraction(0)
+    origin = median(getattr(d, name) - index[id(d)] * pitch for d in devices)
+    return Axis(name, runs, index, pitch, origin)
+
+
+def fit_lattice(devices):
+    return [fit_axis(devices, "x"), fit_axis(devices, "y")]
+
+
+def run_of(axis, device):
+    for run in axis.runs:
+        for k, other in enumerate(run):
+            if other is device:
+                return run, k
+    raise ValueError("device on no line of the lattice")
+
+
+def place_name(device, lattice, array, dbu):
+    across, up = lattice
+    if not array:
+        row, k = run_of(across, device)
+        side = "left" if k < len(row) / 2 else "right"
+        return f"at the {side} end of the row at y = {um(up.place(device), dbu)} um"
+    column, row = across.index[id(device)], up.index[id(device)]
+    last_column = max(across.index.values())
+    last_row = max(up.index.values())
+    vertical = {0: "lower", last_row: "upper"}.get(row)
+    horizontal = {0: "left", last_column: "right"}.get(column)
+    if vertical and horizontal:
+        return f"in the {vertical} {horizontal} corner of the array"
+    if vertical:
+        return f"on the {'bottom' if row == 0 else 'top'} edge of the array"
+    if horizontal:
+        return f"on the {horizontal} edge of the array"
+    return "inside the array"
+
+
+# The generators draw every dummy exactly on the pitch, so a dummy may stand
+# one grid step off its place, the same as a group's centroid.
+def check_dummy_places(devices, lattice, ring, dbu, result):
+    scale = nm_per_unit(dbu)
+    array = len(lattice[0].runs) > 2
+    for device in devices:
+        if not is_dummy(device, ring):
+            continue
+        for axis in lattice:
+            offset_nm = abs(getattr(device, axis.name) - axis.place(device)) * scale
+            if offset_nm <= DUMMY_LIMIT_NM:
+                continue
+            place = place_name(device, lattice, array, dbu)
+            run, k = run_of(axis, device)
+            step = None
+            if len(run) > 1:
+                neighbour = run[k - 1] if k > 0 else run[k + 1]
+                step = abs(getattr(device, axis.name) - getattr(neighbour, axis.name))
+            if step is None or abs(step - axis.pitch) * scale <= DUMMY_LIMIT_NM:
+                result.faults.append(
+                    f"dummy at {where(device, dbu)} {place} stands {nm(offset_nm)} nm off its place "
+                    f"in {axis.name}, limit {DUMMY_LIMIT_NM} nm")
+                continue
+            result.faults.append(
+                f"dummy at {where(device, dbu)} {place} stands {um(step, dbu)} um from its "
+                f"neighbour in {axis.name}, the pitch there is {um(axis.pitch, dbu)} um, which "
+                f"leaves it {nm(offset_nm)} nm off its place, limit {DUMMY_LIMIT_NM} nm")
+
+
+def check_centroids(devices, lattice, ring, dbu, result):
     dummies = [d for d in devices if is_dummy(d, ring)]
     active = [d for d in devices if not is_dummy(d, ring)]
     groups = {}
@@ -537,14 +702,16 @@ def check_centroids(devices, ring, dbu, result):
         if not groups:
             return
 
-    # The common centroid is the centre of the dummy frame, not the mean of
-    # the active devices, so a displaced group is charged with its own offset
-    # and does not drag the reference half way after it.
-    xs = [d.x for d in dummies]
-    ys = [d.y for d in dummies]
-    center_x = (min(xs) + max(xs)) / 2
-    center_y = (min(ys) + max(ys)) / 2
-    scale = Fraction(dbu).limit_denominator(10**9) * 1000
+    # The common centroid is the middle of the lattice places that the active
+    # devices hold. The centre of the dummy frame would follow a displaced
+    # dummy and blame the groups for it.
+    center = []
+    for axis in lattice:
+        indices = [axis.index[id(d)] for d in active]
+        center.append(axis.origin + Fraction(min(indices) + max(indices), 2) * axis.pitch)
+    center_x, center_y = center
+
+    scale = nm_per_unit(dbu)
     for group in result.groups:
         count = len(group.devices)
         group.x = sum(d.x for d in group.devices) / count
@@ -594,8 +761,9 @@ def check_cell(layout, cell, path, ring_only=False):
     if not check_dummies(devices, ring, ring_name, dbu, result):
         result.faults.append("centroids not checked, the dummy frame is not complete")
         return result
-    check_dummy_pitch(devices, ring, dbu, result)
-    check_centroids(devices, ring, dbu, result)
+    lattice = fit_lattice(devices)
+    check_dummy_places(devices, lattice, ring, dbu, result)
+    check_centroids(devices, lattice, ring, dbu, result)
 
     kinds = sorted({d.kind for d in devices})
     worst = max((g.offset_nm for g in result.groups), default=Fraction(0))

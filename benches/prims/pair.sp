@@ -1,4 +1,4 @@
-npn pair steering at 0.3 V differential drive
+npn pair steering at 0.3 V differential drive, and the capacitance of each collector
 
 .param drive=0.3
 .param tail=50u
@@ -46,23 +46,47 @@ I16b e16b vss {2*16*tail}
 
 .control
 op
-let share = 100 * i(vcb2a) / (i(vca2a) + i(vcb2a))
-echo "off_share_pct = $&share"
-let share = 100 * i(vca2b) / (i(vca2b) + i(vcb2b))
-echo "off_share_pct = $&share"
-let share = 100 * i(vcb4a) / (i(vca4a) + i(vcb4a))
-echo "off_share_pct = $&share"
-let share = 100 * i(vca4b) / (i(vca4b) + i(vcb4b))
-echo "off_share_pct = $&share"
-let share = 100 * i(vcb8a) / (i(vca8a) + i(vcb8a))
-echo "off_share_pct = $&share"
-let share = 100 * i(vca8b) / (i(vca8b) + i(vcb8b))
-echo "off_share_pct = $&share"
-let share = 100 * i(vcb16a) / (i(vca16a) + i(vcb16a))
-echo "off_share_pct = $&share"
-let share = 100 * i(vca16b) / (i(vca16b) + i(vcb16b))
-echo "off_share_pct = $&share"
+foreach n 2 4 8 16
+  let share = 100 * i(vcb{$n}a) / (i(vca{$n}a) + i(vcb{$n}a))
+  echo "off_share_pct = $&share"
+  let share = 100 * i(vca{$n}b) / (i(vca{$n}b) + i(vcb{$n}b))
+  echo "off_share_pct = $&share"
+end
 let vce = v(vdd) - v(e8a)
 echo "vce_v = $&vce"
+
+* The collector is driven through its meter source, whose current leaves the
+* negative node, so the displacement current reads as a negative imaginary part.
+* Side A is on in copy a and off in copy b.
+foreach n 2 4 8 16
+  alter @vca{$n}a[acmag] = 1
+  alter @vca{$n}b[acmag] = 1
+  ac lin 1 10Meg 10Meg
+  let cap = -1e15 * imag(i(vca{$n}a)) / (2 * pi * frequency)
+  set a_on = "$&cap"
+  let cap = -1e15 * imag(i(vca{$n}b)) / (2 * pi * frequency)
+  set a_off = "$&cap"
+  alter @vca{$n}a[acmag] = 0
+  alter @vca{$n}b[acmag] = 0
+
+  alter @vcb{$n}a[acmag] = 1
+  alter @vcb{$n}b[acmag] = 1
+  ac lin 1 10Meg 10Meg
+  let a_on = $a_on
+  let a_off = $a_off
+  let b_on = -1e15 * imag(i(vcb{$n}b)) / (2 * pi * frequency)
+  let b_off = -1e15 * imag(i(vcb{$n}a)) / (2 * pi * frequency)
+  alter @vcb{$n}a[acmag] = 0
+  alter @vcb{$n}b[acmag] = 0
+
+  let mismatch_on = 200 * (a_on - b_on) / (a_on + b_on)
+  let mismatch_off = 200 * (a_off - b_off) / (a_off + b_off)
+  echo "collector_cap_ff = $&a_on"
+  echo "collector_cap_ff = $&b_on"
+  echo "collector_cap_ff = $&a_off"
+  echo "collector_cap_ff = $&b_off"
+  echo "collector_cap_mismatch_pct = $&mismatch_on"
+  echo "collector_cap_mismatch_pct = $&mismatch_off"
+end
 .endc
 .end

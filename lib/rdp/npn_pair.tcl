@@ -1,5 +1,9 @@
 namespace eval rdp {
     variable npn_pitch 5.8
+
+    # npn13G2 PCell edges
+    variable npn_collector_edge 1.01
+    variable npn_base_edge -1.01
 }
 
 # The SG13_dev npn13G2 has a fixed 0.07 x 0.9 um emitter, the only size the
@@ -16,6 +20,9 @@ proc rdp::npn_pair_spec {} {
 proc rdp::npn_device {generator le} {
     variable libdir
     variable outdir
+    if {![info exists ::env(PDK_ROOT)]} {
+        rdp::fail $generator "PDK_ROOT is not set, so klayout cannot find the SG13_dev library"
+    }
     set cell rdp_npn13g2
     set gds [file join $outdir pcell.[pid] $cell.gds]
     file mkdir [file dirname $gds]
@@ -27,8 +34,7 @@ proc rdp::npn_device {generator le} {
             klayout -zz -rd out=$gds -rd cell=$cell -rd le=$le \
             -r [file join $libdir pcell.py] 2>@1} message] || ![file exists $gds]} {
         file delete -force [file dirname $gds]
-        set lines [lsearch -all -inline -not -exact [split [string trim $message] \n] "child process exited abnormally"]
-        rdp::fail $generator "klayout could not draw the npn13G2: [lindex $lines end]"
+        rdp::fail $generator "klayout could not draw the npn13G2: [rdp::failure_reason $message]"
     }
     gds readonly true
     gds read $gds
@@ -44,8 +50,32 @@ proc rdp::abba {count} {
     return $order
 }
 
+# Two buses that swap tracks at x = middle. The net that starts on the inner
+# track crosses over on metal3, the other jogs on metal2 beneath it.
+proc rdp::twisted_buses {first last middle inner outer width starts_inner starts_outer} {
+    set half [expr {$width / 2}]
+    set jog [expr {$middle - 2 * $width}]
+    set landing [expr {$middle + 2 * $width}]
+
+    rdp::track m2 [expr {$first - $half}] [expr {$jog + $half}] $inner $width
+    rdp::bar via2 $jog $width [expr {$inner - $half}] [expr {$inner + $half}]
+    rdp::bar m3 $jog $width [expr {min($inner, $outer) - $half}] [expr {max($inner, $outer) + $half}]
+    rdp::track m3 [expr {$jog - $half}] [expr {$landing + $half}] $outer $width
+    rdp::bar via2 $landing $width [expr {$outer - $half}] [expr {$outer + $half}]
+    rdp::track m2 [expr {$landing - $half}] [expr {$last + $half}] $outer $width
+
+    rdp::track m2 [expr {$first - $half}] [expr {$middle + $half}] $outer $width
+    rdp::bar m2 $middle $width [expr {min($inner, $outer) - $half}] [expr {max($inner, $outer) + $half}]
+    rdp::track m2 [expr {$middle - $half}] [expr {$last + $half}] $inner $width
+
+    rdp::pin $starts_inner metal2 $first [expr {$inner - $half}] [expr {$first + $half}] [expr {$inner + $half}]
+    rdp::pin $starts_outer metal2 $first [expr {$outer - $half}] [expr {$first + $half}] [expr {$outer + $half}]
+}
+
 proc rdp::npn_pair {args} {
     variable npn_pitch
+    variable npn_collector_edge
+    variable npn_base_edge
     set generator rdp::npn_pair
     set name [rdp::cell_name $generator {*}$args]
     set opts [rdp::options $generator [rdp::npn_pair_spec] [lrange $args 1 end]]
@@ -65,43 +95,46 @@ proc rdp::npn_pair {args} {
 
     # bus heights
     set bus 0.5
-    set upper {A 4.6 B 5.6}
-    set lower {A -4.6 B -5.6}
+    set inner 4.6
+    set outer 5.6
     set first [expr {$dummies * $npn_pitch}]
     set last [expr {($count - $dummies - 1) * $npn_pitch}]
+    set middle [expr {($first + $last) / 2}]
     set left -3.35
     set right [expr {($count - 1) * $npn_pitch + 3.35}]
     set gap 0.4
     set x1 [expr {$left - $gap}]
     set x2 [expr {$right + $gap}]
-    set y1 [expr {[dict get $lower B] - $bus / 2 - $gap}]
-    set y2 [expr {[dict get $upper B] + $bus / 2 + $gap}]
+    set y1 [expr {-$outer - $bus / 2 - $gap}]
+    set y2 [expr {$outer + $bus / 2 + $gap}]
+
+    # The two buses of each terminal swap tracks at the row centre, so that
+    # each side has as many risers to the inner track as to the outer one and
+    # crosses the other side's bus as often.
+    set collector_track {A {inner outer} B {outer inner}}
+    set base_track {A {outer inner} B {inner outer}}
 
     # collector and base risers
     for {set k 0} {$k < $count} {incr k} {
         set x [expr {$k * $npn_pitch}]
         set side [lindex $order $k]
         if {$side eq "D"} {
-            rdp::rect m1 [expr {$x - 0.25}] 1.01 [expr {$x + 0.25}] $y2
-            rdp::rect m1 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] -1.01
+            rdp::bar m1 $x $bus $npn_collector_edge $y2
+            rdp::bar m1 $x $bus $y1 $npn_base_edge
             continue
         }
-        set top [dict get $upper $side]
-        set bottom [dict get $lower $side]
-        rdp::rect m1 [expr {$x - 0.25}] 1.01 [expr {$x + 0.25}] [expr {$top + $bus / 2}]
-        rdp::rect via1 [expr {$x - 0.25}] [expr {$top - $bus / 2}] [expr {$x + 0.25}] [expr {$top + $bus / 2}]
-        rdp::rect m1 [expr {$x - 0.25}] [expr {$bottom - $bus / 2}] [expr {$x + 0.25}] -1.01
-        rdp::rect via1 [expr {$x - 0.25}] [expr {$bottom - $bus / 2}] [expr {$x + 0.25}] [expr {$bottom + $bus / 2}]
+        set half [expr {$x < $middle ? 0 : 1}]
+        set top [set [lindex [dict get $collector_track $side] $half]]
+        set bottom [expr {-[set [lindex [dict get $base_track $side] $half]]}]
+        rdp::bar m1 $x $bus $npn_collector_edge [expr {$top + $bus / 2}]
+        rdp::bar via1 $x $bus [expr {$top - $bus / 2}] [expr {$top + $bus / 2}]
+        rdp::bar m1 $x $bus [expr {$bottom - $bus / 2}] $npn_base_edge
+        rdp::bar via1 $x $bus [expr {$bottom - $bus / 2}] [expr {$bottom + $bus / 2}]
     }
 
     # buses on metal2
-    foreach side {A B} {
-        foreach {heights terminal} [list $upper C $lower B] {
-            set y [dict get $heights $side]
-            rdp::rect m2 [expr {$first - 0.25}] [expr {$y - $bus / 2}] [expr {$last + 0.25}] [expr {$y + $bus / 2}]
-            rdp::pin $terminal$side metal2 $first [expr {$y - $bus / 2}] [expr {$first + 0.25}] [expr {$y + $bus / 2}]
-        }
-    }
+    rdp::twisted_buses $first $last $middle $inner $outer $bus CA CB
+    rdp::twisted_buses $first $last $middle -$inner -$outer $bus BB BA
     rdp::rect m2 [expr {$first - 0.5}] -0.3 [expr {$last + 0.5}] 0.3
     rdp::pin E metal2 $first -0.3 [expr {$first + 0.3}] 0.3
 

@@ -8,8 +8,9 @@ namespace eval rdp {
 
 # option checks
 
+# Line breaks in a quoted value are folded, so that the error stays one line.
 proc rdp::fail {generator message} {
-    error "$generator: $message" {} RDP
+    error "$generator: [regsub -all {\s*[\n\r]\s*} $message { }]" {} RDP
 }
 
 proc rdp::cell_name {generator args} {
@@ -24,8 +25,9 @@ proc rdp::cell_name {generator args} {
 }
 
 # Each entry of spec is {name kind default low high}. Kinds are um (a length
-# on the 5 nm grid), int, even (a positive even count) and groups (name and
-# weight pairs, checked by the generator).
+# on the 5 nm grid), int, even (a positive even count), choice (one of the
+# words listed in low) and groups (name and weight pairs, checked by the
+# generator).
 proc rdp::options {generator spec words} {
     set values [dict create]
     set known {}
@@ -54,35 +56,83 @@ proc rdp::options {generator spec words} {
     return $values
 }
 
+# Tcl's own tests take 010 for octal, 0x10 for hex and Inf or NaN for a
+# double, so every option number must match a plain decimal form first. A
+# leading zero is refused rather than read in base 10, because 010 means eight
+# to Tcl and ten to most readers.
+proc rdp::is_whole {text} {
+    return [regexp {^[+-]?(0|[1-9][0-9]*)$} $text]
+}
+
+proc rdp::is_decimal {text} {
+    return [regexp {^[+-]?(0|[1-9][0-9]*)(\.[0-9]*)?([eE][+-]?[0-9]+)?$} $text]
+}
+
+# A length too large for a double reads as Inf, so the range is checked
+# before the grid, where Inf has no step count.
 proc rdp::check_value {generator name kind value low high} {
     variable grid
     switch -- $kind {
         groups {
             return $value
         }
+        choice {
+            if {$value ni $low} {
+                rdp::fail $generator "option -$name: '$value' is not one of [join $low {, }]"
+            }
+            return $value
+        }
         um {
-            if {![string is double -strict $value]} {
-                rdp::fail $generator "option -$name: '$value' is not a length in um"
+            if {![rdp::is_decimal $value]} {
+                rdp::fail $generator "option -$name: '$value' is not a length in um, a decimal number with no leading zero"
             }
-            set steps [expr {$value / $grid}]
-            if {abs($steps - round($steps)) > 1e-6} {
-                rdp::fail $generator "option -$name: $value um is off the 5 nm grid"
-            }
-            set value [expr {round($steps) * $grid}]
+            set number [expr {double($value)}]
         }
         int - even {
-            if {![string is integer -strict $value]} {
-                rdp::fail $generator "option -$name: '$value' is not a whole number"
+            if {![rdp::is_whole $value]} {
+                rdp::fail $generator "option -$name: '$value' is not a whole number, decimal digits with no leading zero"
             }
-            if {$kind eq "even" && $value % 2} {
+            set number [expr {$value + 0}]
+            if {$kind eq "even" && $number % 2} {
                 rdp::fail $generator "option -$name: $value is odd, a matched pair takes an even count per side"
             }
         }
     }
-    if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+    if {$number < $low - 1e-9 || $number > $high + 1e-9} {
         rdp::fail $generator "option -$name: $value is outside $low to $high"
     }
-    return $value
+    if {$kind eq "um"} {
+        set steps [expr {$number / $grid}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            rdp::fail $generator "option -$name: $value um is off the 5 nm grid"
+        }
+        set number [expr {round($steps) * $grid}]
+    }
+    return $number
+}
+
+# KLayout prints a Python exception as "ERROR: Type: reason" and then the
+# traceback's locations, so the exception's own line is taken in preference
+# to the last line.
+proc rdp::failure_reason {output} {
+    set exception {}
+    set last {}
+    foreach line [split $output \n] {
+        set line [string trimright $line]
+        regsub {^ERROR: } $line {} line
+        if {[string trim $line] in {"" "child process exited abnormally"}} continue
+        if {[regexp {^([A-Za-z_]\w*\.)*\w*(Error|Exception|Exit|Interrupt|Iteration)(:|$)} $line]} {
+            set exception $line
+        }
+        set last [string trim $line]
+    }
+    if {$exception ne ""} {
+        return $exception
+    }
+    if {$last ne ""} {
+        return $last
+    }
+    return "it gave no reason"
 }
 
 # drawing
@@ -94,6 +144,15 @@ proc rdp::um {value} {
 proc rdp::rect {layer x1 y1 x2 y2} {
     box values [rdp::um $x1] [rdp::um $y1] [rdp::um $x2] [rdp::um $y2]
     paint $layer
+}
+
+# a bar centred on x and a track centred on y
+proc rdp::bar {layer x width y1 y2} {
+    rdp::rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+}
+
+proc rdp::track {layer x1 x2 y width} {
+    rdp::rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
 }
 
 proc rdp::pin {name layer x1 y1 x2 y2} {
@@ -113,18 +172,24 @@ proc rdp::new_cell {name} {
 }
 
 # The cell is written to temporary names and renamed, so that a generator
-# that stops half way leaves no file behind.
-proc rdp::write_cell {name spice} {
+# that stops half way leaves no file behind. Other views, such as a unit
+# array's switching order, come as suffix and text pairs.
+proc rdp::write_cell {name spice {views {}}} {
     variable outdir
-    set gds [file join $outdir $name.gds]
-    set net [file join $outdir $name.spice]
+    set files [dict create gds [file join $outdir $name.gds]]
+    dict set views spice $spice
     select top cell
-    gds write $gds.part
-    set handle [open $net.part w]
-    puts -nonewline $handle $spice
-    close $handle
-    file rename -force $gds.part $gds
-    file rename -force $net.part $net
+    gds write [dict get $files gds].part
+    dict for {suffix text} $views {
+        set path [file join $outdir $name.$suffix]
+        dict set files $suffix $path
+        set handle [open $path.part w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    dict for {suffix path} $files {
+        file rename -force $path.part $path
+    }
 }
 
 source [file join $rdp::libdir guard_ring.tcl]

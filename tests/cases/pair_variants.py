@@ -5,6 +5,8 @@ import klayout.db as db
 
 from layers import ACTIV, CONT, LABEL2, METAL1, METAL2, PSD, TRANS, VIA1
 
+EMWIND = (33, 0)
+
 
 def derive(source, target, *operations):
     layout = db.Layout()
@@ -48,6 +50,75 @@ def ring_gap(width, layer=METAL1):
     return operation
 
 
+# The outline of the ring and the box of its holes. A side of the ring is
+# the band between the two, taken along the whole outline so that it holds
+# both corners.
+def ring_boxes(layout, top):
+    ring = ring_polygon(layout, top)
+    holes = [db.Polygon(list(ring.each_point_hole(n))) for n in range(ring.holes())]
+    return ring.bbox(), db.Region(holes).bbox()
+
+
+def side_band(layout, top, side):
+    outer, inner = ring_boxes(layout, top)
+    return {
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+        "left": db.Box(outer.left, outer.bottom, inner.left, outer.top),
+        "right": db.Box(inner.right, outer.bottom, outer.right, outer.top),
+    }[side]
+
+
+def cut_layers(layout, top, layers, box):
+    for layer in layers:
+        replace(layout, top, layer, region(layout, top, layer) - db.Region(box))
+
+
+def remove_side(side):
+    def operation(layout, top):
+        band = side_band(layout, top, side)
+        cut_layers(layout, top, (METAL1, CONT, ACTIV, PSD), band.enlarged(10, 10))
+    return operation
+
+
+# The slot crosses the band at its middle and reaches 10 nm past both edges.
+def side_gap(side, width, layer=METAL1):
+    def operation(layout, top):
+        band = side_band(layout, top, side)
+        middle = band.center()
+        if side in ("bottom", "top"):
+            slot = db.Box(middle.x, band.bottom - 10, middle.x + width, band.top + 10)
+        else:
+            slot = db.Box(band.left - 10, middle.y, band.right + 10, middle.y + width)
+        cut_layers(layout, top, (layer,), slot)
+    return operation
+
+
+# From outside, the outer strip goes along the whole outline, corners
+# included, so the outline stays a rectangle. From inside, the strip goes
+# between the two sides that meet this one, which widens the holes.
+def narrow_side(side, by, inside=False):
+    def operation(layout, top):
+        outer, inner = ring_boxes(layout, top)
+        if inside:
+            strip = {
+                "bottom": db.Box(inner.left, inner.bottom - by, inner.right, inner.bottom),
+                "top": db.Box(inner.left, inner.top, inner.right, inner.top + by),
+                "left": db.Box(inner.left - by, inner.bottom, inner.left, inner.top),
+                "right": db.Box(inner.right, inner.bottom, inner.right + by, inner.top),
+            }[side]
+        else:
+            wide = outer.enlarged(10, 10)
+            strip = {
+                "bottom": db.Box(wide.left, wide.bottom, wide.right, outer.bottom + by),
+                "top": db.Box(wide.left, outer.top - by, wide.right, wide.top),
+                "left": db.Box(wide.left, wide.bottom, outer.left + by, wide.top),
+                "right": db.Box(outer.right - by, wide.bottom, wide.right, wide.top),
+            }[side]
+        cut_layers(layout, top, (METAL1, ACTIV, PSD), strip)
+    return operation
+
+
 def remove_ring():
     def operation(layout, top):
         ring = db.Region(ring_polygon(layout, top))
@@ -75,6 +146,36 @@ def move_device(index, dx, dy):
     def operation(layout, top):
         instance = devices(top)[index]
         instance.transform(db.Trans(dx, dy))
+    return operation
+
+
+# The device gets a copy of its cell with the emitter window redrawn about
+# the same centre, so that it keeps its place and only the window changes.
+def resize_emitter(index, width, length):
+    def operation(layout, top):
+        instance = devices(top)[index]
+        cell = layout.create_cell(f"{instance.cell.name}_{width}x{length}")
+        cell.copy_tree(instance.cell)
+        windows = cell.shapes(layout.layer(*EMWIND))
+        center = db.Region(windows).bbox().center()
+        windows.clear()
+        windows.insert(db.Box(center.x - width // 2, center.y - length // 2,
+                              center.x + width // 2, center.y + length // 2))
+        instance.cell_index = cell.cell_index()
+    return operation
+
+
+def grow_outline(index, grow):
+    def operation(layout, top):
+        instance = devices(top)[index]
+        cell = layout.create_cell(f"{instance.cell.name}_grown")
+        cell.copy_tree(instance.cell)
+        outline = cell.shapes(layout.layer(*TRANS))
+        boxes = [shape.bbox().enlarged(grow, grow) for shape in outline.each()]
+        outline.clear()
+        for box in boxes:
+            outline.insert(box)
+        instance.cell_index = cell.cell_index()
     return operation
 
 
@@ -149,6 +250,9 @@ OPERATIONS = {
     "short_collectors": lambda: short_nets("CA", "CB"),
     "untie_left_emitter": lambda: untie_dummy_emitter("left"),
     "unwire_first_collector": lambda: unwire_collector(1),
+    "wide_first_emitter": lambda: resize_emitter(1, 90, 900),
+    "short_first_emitter": lambda: resize_emitter(1, 70, 450),
+    "move_left_dummy": lambda: move_device(0, 20, 0),
 }
 
 
