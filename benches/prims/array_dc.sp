@@ -1,4 +1,4 @@
-unit array systematic weight error at 3.92 uA a unit with every drain at 0.6 V
+unit array systematic weight error and drain capacitance at 3.92 uA a unit with every drain at 0.6 V
 
 .param unit=3.92u
 .param drain=0.6
@@ -32,47 +32,32 @@ Vb0 drain b0 0
 
 .control
 op
-let total = i(vt01) + i(vt02) + i(vt03) + i(vt04) + i(vt05) + i(vt06) + i(vt07) + i(vt08) + i(vt09) + i(vt10) + i(vt11) + i(vt12) + i(vt13) + i(vt14) + i(vt15) + i(vb3) + i(vb2) + i(vb1) + i(vb0)
+let total = 0
+foreach group t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0
+  let total = total + i(v{$group})
+end
 
-let error = 100 * (i(vt01) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vt02) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vt03) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vt04) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vt05) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vt06) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vt07) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vt08) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vt09) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vt10) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vt11) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vt12) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vt13) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vt14) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vt15) / (16 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vb3) / (8 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vb2) / (4 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vb1) / (2 * total / 255) - 1)
-echo "weight_error_pct = $&error"
-let error = 100 * (i(vb0) / (1 * total / 255) - 1)
-echo "weight_error_pct = $&error"
+foreach segment 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  let error = 100 * (i(vt{$segment}) / (16 * total / 255) - 1)
+  echo "weight_error_pct = $&error"
+end
+foreach bit 3 2 1 0
+  let error = 100 * (i(vb{$bit}) / (2 ^ $bit * total / 255) - 1)
+  echo "weight_error_pct = $&error"
+end
+
 let current = 1e6 * total / 255
 echo "unit_current_ua = $&current"
+
+* Each group's drain is driven in turn through its meter source, whose current
+* leaves the negative node, so the displacement current reads as a negative
+* imaginary part.
+foreach group t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0
+  alter @v{$group}[acmag] = 1
+  ac lin 1 10Meg 10Meg
+  let cap = -1e15 * imag(i(v{$group})) / (2 * pi * frequency)
+  echo "drain_cap_ff = $&cap"
+  alter @v{$group}[acmag] = 0
+end
 .endc
 .end

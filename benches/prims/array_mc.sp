@@ -34,69 +34,26 @@ Vb0 drain b0 0
 
 .control
 op
-let msb = (i(vt01) + i(vt02) + i(vt03) + i(vt04) + i(vt05) + i(vt06) + i(vt07) + i(vt08) + i(vt09) + i(vt10) + i(vt11) + i(vt12) + i(vt13) + i(vt14) + i(vt15)) / 15
+let msb = 0
+foreach segment 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  let msb = msb + i(vt{$segment}) / 15
+end
 let unit = msb / 16
 
 * Each deviation is scaled to the spread of one unit, a 16-unit group against
 * the mean of all 15 by 4 sqrt(15/14), a group of n units by 1/sqrt(1/n + 1/240).
 let sum = 0
-let deviation = 100 * (i(vt01) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vt02) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vt03) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vt04) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vt05) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vt06) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vt07) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vt08) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vt09) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vt10) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vt11) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vt12) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vt13) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vt14) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vt15) / msb - 1) * 4 * sqrt(15 / 14)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vb3) / (8 * unit) - 1) / sqrt(1 / 8 + 1 / 240)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vb2) / (4 * unit) - 1) / sqrt(1 / 4 + 1 / 240)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vb1) / (2 * unit) - 1) / sqrt(1 / 2 + 1 / 240)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
-let deviation = 100 * (i(vb0) / (1 * unit) - 1) / sqrt(1 / 1 + 1 / 240)
-echo "unit_dev_pct = $&deviation"
-let sum = sum + deviation * deviation
+foreach segment 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  let deviation = 100 * (i(vt{$segment}) / msb - 1) * 4 * sqrt(15 / 14)
+  echo "unit_dev_pct = $&deviation"
+  let sum = sum + deviation * deviation
+end
+foreach bit 3 2 1 0
+  let units = 2 ^ $bit
+  let deviation = 100 * (i(vb{$bit}) / (units * unit) - 1) / sqrt(1 / units + 1 / 240)
+  echo "unit_dev_pct = $&deviation"
+  let sum = sum + deviation * deviation
+end
 let estimate = sqrt(sum / 19)
 echo "unit_sigma_pct = $&estimate"
 

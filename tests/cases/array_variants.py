@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, VIA1, VIA2
+from layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, PSD, VIA1, VIA2
 from pair_variants import derive, region, replace, ring_polygon, swap_names
 
 UNIT = "sg13_lv_nmos"
@@ -89,6 +89,14 @@ def flip_unit(place):
     return operation
 
 
+def edit_boxes(layout, cell, layer, edit):
+    shapes = cell.shapes(layout.layer(*layer))
+    boxes = [edit(shape.bbox()) for shape in shapes.each()]
+    shapes.clear()
+    for box in boxes:
+        shapes.insert(box)
+
+
 # The unit gets a copy of its cell with the Activ grown by the same amount at
 # both ends, so its channel keeps its centre and only its width changes.
 def widen_unit(place, grow):
@@ -96,18 +104,33 @@ def widen_unit(place, grow):
         instance = units(top)[place]
         cell = layout.create_cell(f"{instance.cell.name}_wide")
         cell.copy_shapes(instance.cell)
-        activ = cell.shapes(layout.layer(*ACTIV))
-        boxes = [shape.bbox().enlarged(0, grow) for shape in activ.each()]
-        activ.clear()
-        for box in boxes:
-            activ.insert(box)
+        edit_boxes(layout, cell, ACTIV, lambda box: box.enlarged(0, grow))
+        instance.cell_index = cell.cell_index()
+    return operation
+
+
+# The unit gets a copy of its cell whose gate poly reaches further to the
+# right, or whose Activ stops short at the top. The poly and Activ still
+# overhang each other there, so only the channel changes and the outline
+# stays the same.
+def resize_gate(place, longer=0, narrower=0):
+    def operation(layout, top):
+        instance = units(top)[place]
+        cell = layout.create_cell(f"{instance.cell.name}_gate")
+        cell.copy_shapes(instance.cell)
+        edit_boxes(layout, cell, GATPOLY,
+                   lambda box: db.Box(box.left, box.bottom, box.right + longer, box.top))
+        edit_boxes(layout, cell, ACTIV,
+                   lambda box: db.Box(box.left, box.bottom, box.right, box.top - narrower))
         instance.cell_index = cell.cell_index()
     return operation
 
 
 # A dummy becomes an active unit of its neighbour's group: its drain is cut
 # free of the tie to the tap rail and joined on Metal2 to the neighbour's
-# drain riser.
+# drain riser. The Metal2 bar runs above the neighbour's source pad, which
+# reaches 0.3 um above the channel, and below the VB jumper, which starts
+# 45 nm above the Activ.
 def activate_dummy(place, neighbour):
     def operation(layout, top):
         found = units(top)
@@ -118,9 +141,12 @@ def activate_dummy(place, neighbour):
         center = drain.center()
         top.shapes(layout.layer(*VIA1)).insert(cut(center.x, center.y))
         riser_y = found[neighbour].trans.disp.y
-        bar = (db.Box(drain.left, center.y - 150, drain.right, center.y + 150)
-               + db.Box(target.left, riser_y - 150, target.right, riser_y + 150))
-        top.shapes(layout.layer(*METAL2)).insert(bar)
+        half_width = found[neighbour].cell.bbox_per_layer(layout.layer(*ACTIV)).height() // 2
+        low, high = riser_y + 320, riser_y + half_width + 25
+        bars = [db.Box(drain.left, center.y - 150, drain.right, high),
+                db.Box(min(drain.left, target.left), low, max(drain.right, target.right), high)]
+        for bar in bars:
+            top.shapes(layout.layer(*METAL2)).insert(bar)
     return operation
 
 
@@ -186,6 +212,20 @@ def ring_gap(width, layer=METAL1):
     return operation
 
 
+# Everything below the row-0 tap rail goes, the ends of the two sides
+# included, so that the rail is the lowest Metal1 and p+ Activ left.
+def cut_below_rail():
+    def operation(layout, top):
+        ring = ring_polygon(layout, top)
+        outer = ring.bbox()
+        slot = min((db.Polygon(list(ring.each_point_hole(n))).bbox() for n in range(ring.holes())),
+                   key=lambda hole: hole.bottom)
+        band = db.Box(outer.left - 10, outer.bottom - 10, outer.right + 10, slot.top)
+        for layer in (METAL1, CONT, ACTIV, PSD):
+            replace(layout, top, layer, region(layout, top, layer) - db.Region(band))
+    return operation
+
+
 def poly_over_rail():
     def operation(layout, top):
         _, hole = center_hole(layout, top)
@@ -205,6 +245,10 @@ def main():
     parser.add_argument("--remove", nargs=2, type=int, metavar=("ROW", "COLUMN"))
     parser.add_argument("--gap", type=int, metavar="NM", help="cut the ring's Metal1 this wide")
     parser.add_argument("--swap", nargs=2, metavar="NAME", help="exchange two group names")
+    parser.add_argument("--move", nargs=4, type=int, metavar=("ROW", "COLUMN", "DX", "DY"),
+                        help="move one unit or dummy by DX, DY nm")
+    parser.add_argument("--longer-gate", nargs=3, type=int, metavar=("ROW", "COLUMN", "NM"),
+                        help="lengthen the gate of one unit")
     args = parser.parse_args()
     operations = []
     if args.remove:
@@ -213,6 +257,12 @@ def main():
         operations.append(ring_gap(args.gap))
     if args.swap:
         operations.append(swap_names([tuple(args.swap)]))
+    if args.move:
+        row, column, dx, dy = args.move
+        operations.append(move_units([(row, column)], dx, dy))
+    if args.longer_gate:
+        row, column, grow = args.longer_gate
+        operations.append(resize_gate((row, column), longer=grow))
     derive(args.source, args.target, *operations)
 
 

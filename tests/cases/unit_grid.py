@@ -5,12 +5,15 @@ import sys
 
 import klayout.db as db
 
-from layers import ACTIV, CONT, GATPOLY, LABEL1, LABEL2, METAL1, METAL2, METAL3, PSD, VIA1, VIA2
+from layers import (ACTIV, CONT, GATPOLY, LABEL1, LABEL2, METAL1, METAL2, METAL3, METAL4, METAL5,
+                    PSD, VIA1, VIA2, VIA3, VIA4)
 
 UNIT = "sg13_lv_nmos"
 TRACK = 550
 TRUNK = 700
 RING = 600
+FRAME = 4000
+SIDES = ("bottom", "top", "left", "right")
 
 
 def box(cell, layout, layer, x1, y1, x2, y2):
@@ -50,13 +53,44 @@ def tap(cell, layout, x1, y1, x2, y2):
         box(cell, layout, CONT, x, middle - 80, x + 160, middle + 80)
 
 
-def draw(device_gds, target, plan, moves=None, name="rdp_unit_grid"):
+# The frame lies over the ring, Metal4 and Metal5 joined by via4 along its
+# length. Each tie is a via stack from the ring's Metal1 to the frame.
+def frame(cell, layout, outer, ties):
+    edges = {
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, outer.bottom + FRAME),
+        "top": db.Box(outer.left, outer.top - FRAME, outer.right, outer.top),
+        "left": db.Box(outer.left, outer.bottom, outer.left + FRAME, outer.top),
+        "right": db.Box(outer.right - FRAME, outer.bottom, outer.right, outer.top),
+    }
+    for edge in edges.values():
+        for layer in (METAL4, METAL5):
+            cell.shapes(layout.layer(*layer)).insert(edge)
+        cell.shapes(layout.layer(*VIA4)).insert(edge.enlarged(-100, -100))
+    middle = outer.center()
+    stacks = {
+        "bottom": db.Box(middle.x - 1000, outer.bottom, middle.x + 1000, outer.bottom + RING),
+        "top": db.Box(middle.x - 1000, outer.top - RING, middle.x + 1000, outer.top),
+        "left": db.Box(outer.left, middle.y - 1000, outer.left + RING, middle.y + 1000),
+        "right": db.Box(outer.right - RING, middle.y - 1000, outer.right, middle.y + 1000),
+    }
+    for side in ties:
+        stack = stacks[side].enlarged(-50, -50)
+        for layer in (VIA1, METAL2, VIA2, METAL3, VIA3):
+            cell.shapes(layout.layer(*layer)).insert(stack)
+
+
+def draw(device_gds, target, plan, moves=None, name="rdp_unit_grid", sources="rail", ties=SIDES,
+         vss_label=LABEL1):
     """Draw a unit array in the manner of rdp::unit_array.
 
     plan lists the rows from the top as drawn, one character a place: a
     group name, D for a dummy or . for an empty place. moves maps a place
     (row, column), counted from the lower left, to the (dx, dy) in nm by
     which that unit is drawn off its place, with its wiring left where it is.
+    sources is "rail" for sources tied to the tap rail below on Metal1, or
+    "metal4" for sources on a Metal4 strap over each row that ends on a
+    Metal4 and Metal5 frame, tied to the ring by a via stack at the middle of
+    each side named in ties. vss_label is the label layer of the ring's VSS.
     """
     moves = moves or {}
     layout = db.Layout()
@@ -102,7 +136,14 @@ def draw(device_gds, target, plan, moves=None, name="rdp_unit_grid"):
             if kind == "D":
                 box(top, layout, METAL1, x - half - 320, y - a - 900, x + half + 320, y - a + 300)
                 continue
-            box(top, layout, METAL1, x + half + 60, y - a - 900, x + half + 320, y - a)
+            if sources == "rail":
+                box(top, layout, METAL1, x + half + 60, y - a - 900, x + half + 320, y - a)
+            else:
+                source_x = x + half + 190
+                for layer in (VIA1, VIA2, VIA3):
+                    box(top, layout, layer, source_x - 130, y - 130, source_x + 130, y + 130)
+                for layer in (METAL2, METAL3):
+                    box(top, layout, layer, source_x - 130, y - 300, source_x + 130, y + 300)
             track_y = y + a + 900 + tracks[i].index(kind) * TRACK
             riser = x - half - 190
             cut(top, layout, VIA1, riser, y - 95)
@@ -114,6 +155,9 @@ def draw(device_gds, target, plan, moves=None, name="rdp_unit_grid"):
         columns = [j for j, kind in enumerate(row) if kind not in "D."]
         if not columns:
             continue
+        if sources == "metal4":
+            strap = (row_pitch - 1000) // 2
+            box(top, layout, METAL4, x1 - RING, y - strap, x2 + RING, y + strap)
         first, last = columns[0] * column_pitch, columns[-1] * column_pitch
         low = y + a + 45
         box(top, layout, METAL1, first - half + 20, low, last + half - 20, low + 160)
@@ -147,7 +191,9 @@ def draw(device_gds, target, plan, moves=None, name="rdp_unit_grid"):
             box(top, layout, layer, x, y1, x + RING, y2)
         for y in range(y1 + 200, y2 - 200, 1000):
             box(top, layout, CONT, x + RING // 2 - 80, y, x + RING // 2 + 80, y + 160)
-    label(top, layout, LABEL1, "VSS", x1 - RING // 2, y1 - RING // 2)
+    if sources == "metal4":
+        frame(top, layout, db.Box(x1 - RING, y1 - RING, x2 + RING, y2 + RING), ties)
+    label(top, layout, vss_label, "VSS", x1 - RING // 2, y1 - RING // 2)
 
     layout.write(str(target))
     return target

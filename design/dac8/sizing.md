@@ -85,7 +85,21 @@ At the plan's first figures, a 110 um2 reference and loads of W 10 um and L 19.2
 
 | row | figure | statistic over 40 samples | limit | measured | predicted | ratio |
 |---|---|---|---|---|---|---|
-| `unit_sigma` | `array_mc.unit_sigma_pct` | mean | at most 1.5 % | 1.063 % | 1.043 % | 1.02 |
-| `lsb_sigma` | `array_mc.lsb_dev_pct` | sigma | at most 1.5 % | 1.043 % | 1.045 % | 1.00 |
+| `unit_sigma` | `array_mc.unit_sigma_pct` | mean | at most 1.5 % | 1.024 % | 1.043 % | 0.98 |
+| `lsb_sigma` | `array_mc.lsb_dev_pct` | sigma | at most 1.5 % | 1.046 % | 1.045 % | 1.00 |
 
-The measured values come from `signoff run signoff/prims.toml --only spec` at tt, on the array extracted with wire resistance. The prediction and the Monte Carlo must agree within 20 %. `make sizing` checks this on the `unit_sigma` row, which it reads from `build/signoff/prims/spec/values.csv`. That row pools 19 groups in each sample, so 40 samples estimate the unit sigma to about 3 %. The `lsb_sigma` row rests on one value a sample, so its spread is about 11 %. An earlier run on the array extracted without wire resistance drew the same seeds onto the devices in another order and gave 1.225 %.
+The measured values come from `signoff run signoff/prims.toml` at tt, on the array with its sources on Metal4 straps and the spread placement, extracted with wire resistance. The prediction and the Monte Carlo must agree within 20 %. `make sizing` checks this on the `unit_sigma` row, which it reads from `build/signoff/prims/spec/values.csv`. That row pools 19 groups in each sample, so 40 samples estimate the unit sigma to about 3 %. The `lsb_sigma` row rests on one value a sample, so its spread is about 11 %. The units are drawn in another order on every change of placement, so the same seeds fall on other devices. The row fill gave 1.063 % and 1.043 %, and an earlier run extracted without wire resistance gave 1.225 % on the first row.
+
+## Gradients
+
+The unit array's placement decides how a smooth threshold gradient turns into DNL and INL. `make gradient` draws the row fill of `rdp_unit_array_15x17` with `-placement rows` and runs `tools/gradient.py` on it and on the generated spread placement, each with its own switching order. Each unit's current is taken as 1 - gm/Id x dVt, with gm/Id at 6.96 /V and dVt reaching 1 mV at the active unit farthest from the centre.
+
+| 1 mV bowl | row fill, order T01 to T15 | spread placement, its switching order |
+|---|---|---|
+| group error | -0.153 to +0.263 % | -0.054 to +0.263 % |
+| INL | -0.088 to +0.018 LSB | -0.0093 to +0.0099 LSB |
+| DNL | -0.043 to +0.012 LSB | -0.015 to +0.0039 LSB |
+
+Linear gradients in x and in y give zero in both, since every group is point-symmetric. The largest group error is the single `B0` unit at the centre in both placements, which the placement cannot move. The spread placement reduces the INL under the bowl ninefold and costs no area, because it adds no routing track to any row.
+
+`tests/test_gradient.py` holds the study to a 3 x 3 array worked by hand, under each gradient, and the row fill to the figures above.
