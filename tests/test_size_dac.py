@@ -9,8 +9,9 @@ from conftest import PDK_ROOT, ROOT
 
 SCRIPT = ROOT / "tools" / "size_dac.tcl"
 MODELS = pathlib.Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-MODEL_FILES = ["sg13g2_moslv_mismatch.lib", "sg13g2_moslv_mod_mismatch.lib", "resistors_mod_mismatch.lib"]
-QUICK = ["--gm-id", "6.96", "--trials", "50"]
+MODEL_FILES = ["sg13g2_moslv_mismatch.lib", "sg13g2_moslv_mod_mismatch.lib",
+               "sg13g2_moshv_mismatch.lib", "sg13g2_moshv_mod_mismatch.lib", "resistors_mod_mismatch.lib"]
+QUICK = ["--gm-id", "6.96", "--splitter-gm-id", "3.315", "--trials", "50"]
 
 
 def size(*options, quick=True):
@@ -33,11 +34,16 @@ def refused(result, words):
     assert words in lines[0]
 
 
-def models_with(tmp_path, file, old, new):
+def models_copy(tmp_path):
     folder = tmp_path / "models"
     folder.mkdir()
     for name in MODEL_FILES:
         shutil.copy(MODELS / name, folder / name)
+    return folder
+
+
+def models_with(tmp_path, file, old, new):
+    folder = models_copy(tmp_path)
     text = (folder / file).read_text()
     assert old in text
     (folder / file).write_text(text.replace(old, new, 1))
@@ -57,6 +63,39 @@ def test_unit_sigma_by_hand():
     edges = math.hypot(0.004 / 1.5, 0.002 / 5.0)
     hand = 100 * math.hypot(gate, edges)
     assert figures(size())["unit_sigma_pct"] == pytest.approx(hand, rel=0.01)
+
+
+# The kit gives sg13_hv_pmos 4.5 mV um and 0.4 % um, divided by the square
+# root of each finger's area, and 3 nm on each finger's width and length.
+def test_splitter_sigma_by_hand():
+    result = size("--gm-id", "6.96", "--trials", "50", quick=False)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result)
+    assert printed["splitter_gm_id_per_v"] == pytest.approx(3.315, rel=0.02)
+    area = 4 * 10.0 * 6.0
+    gate = math.hypot(3.315 * 4.5e-3, 0.004) / math.sqrt(area)
+    edges = math.hypot(0.003 / 10.0, 0.003 / 6.0) / math.sqrt(4)
+    device = math.hypot(gate, edges)
+    hand = 100 * math.sqrt(2) * device
+    assert printed["splitter_sigma_pct"] == pytest.approx(hand, rel=0.01)
+    gain = math.sqrt(2 * printed["full_scale_sigma_pct"] ** 2 + hand ** 2)
+    assert printed["xy_gain_sigma_pct"] == pytest.approx(gain, rel=0.01)
+
+
+# the splitter sigma is 0.1469 % at the defaults
+@pytest.mark.parametrize("target, passes", [("0.146", False), ("0.148", True)])
+def test_splitter_sigma_target(target, passes):
+    result = size("--splitter-sigma-max", target)
+    if passes:
+        assert result.returncode == 0, result.stderr
+    else:
+        refused(result, "splitter sigma")
+
+
+def test_splitter_gm_id_without_ngspice_models(tmp_path):
+    folder = models_copy(tmp_path)
+    refused(size("--gm-id", "6.96", "--trials", "50", "--models", str(folder), quick=False),
+            "no gm/Id for the splitter")
 
 
 @pytest.mark.parametrize("target, passes", [("1.03", False), ("1.06", True)])
@@ -91,7 +130,7 @@ def test_sigma_beyond_the_model(width, words):
     refused(size("--unit-width", width), words)
 
 
-@pytest.mark.parametrize("name", ["load-length", "reference-area"])
+@pytest.mark.parametrize("name", ["load-length", "reference-area", "splitter-width", "splitter-length"])
 def test_other_sigmas_beyond_the_model(name):
     refused(size(f"--{name}", "1e-300"), "beyond the linear mismatch model")
 
@@ -119,6 +158,11 @@ def test_negative_target():
     ("unit-width", " 1.5"),
     ("gm-id", "Inf"),
     ("ripple-db", "-1e400"),
+    ("splitter-fingers", "4.0"),
+    ("splitter-fingers", "0"),
+    ("splitter-current-ua", "-31.4"),
+    ("splitter-gm-id", "NaN"),
+    ("splitter-sigma-max", "0"),
 ])
 def test_number_forms_refused(name, value):
     refused(size(f"--{name}", value), f"--{name}")
@@ -147,9 +191,23 @@ def test_missing_model_file(tmp_path):
     ("resistors_mod_mismatch.lib", "+smm_rsh=1.5 ;", "+smm_rsh=1,5 ;", "garbled"),
     ("sg13g2_moslv_mod_mismatch.lib", "sg13g2_lv_nmos_delvto_mm/sqrt(m*l*w*1e12)",
      "sg13g2_lv_nmos_delvto_mm/(m*l*w*1e12)", "scaling"),
+    ("sg13g2_moshv_mismatch.lib", ".param sg13g2_hv_pmos_delvto_mm", ".param sg13g2_hv_pmos_delvto", "has no"),
+    ("sg13g2_moshv_mismatch.lib", "= 0.0045", "= 0.00.45", "garbled"),
+    ("sg13g2_moshv_mismatch.lib", "sg13g2_hv_pmos_factuo_mm  = 0.004", "sg13g2_hv_pmos_factuo_mm  = 0,4", "garbled"),
+    ("sg13g2_moshv_mismatch.lib", "sg13g2_hv_pmos_dl_mm      = 3e-9", "sg13g2_hv_pmos_dl_mm      = -3e-9", "garbled"),
+    ("sg13g2_moshv_mod_mismatch.lib", ".subckt sg13_hv_pmos", ".subckt sg13_hv_pmos_rf", "no sg13_hv_pmos subcircuit"),
+    ("sg13g2_moshv_mod_mismatch.lib", "sg13g2_hv_pmos_factuo_mm/sqrt(m*l*w*1e12)",
+     "sg13g2_hv_pmos_factuo_mm/(m*l*w*1e12)", "scaling"),
 ])
 def test_broken_model_file(tmp_path, file, old, new, words):
     refused(size("--models", str(models_with(tmp_path, file, old, new))), words)
+
+
+@pytest.mark.parametrize("file", ["sg13g2_moshv_mismatch.lib", "sg13g2_moshv_mod_mismatch.lib"])
+def test_missing_hv_model_file(tmp_path, file):
+    folder = models_copy(tmp_path)
+    (folder / file).unlink()
+    refused(size("--models", str(folder)), f"{file} is missing")
 
 
 @pytest.mark.parametrize("where", ["kit", "root"])

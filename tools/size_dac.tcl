@@ -31,11 +31,17 @@ set defaults {
     reference-area 240.0
     reference-length 10.0
     reference-gm-id {}
+    splitter-width 10.0
+    splitter-length 6.0
+    splitter-fingers 4
+    splitter-current-ua 31.4
+    splitter-gm-id {}
     load-width 20.0
     load-length 38.4
     unit-sigma-max 1.5
     full-scale-sigma-max 0.3
     offset-sigma-max 0.06
+    splitter-sigma-max 0.25
     pass-min 0.9
     phase-max-deg 0.7
     amplitude-max-db 0.2
@@ -65,7 +71,8 @@ foreach {flag value} $argv {
 }
 
 foreach name {full-scale-ma unit-width unit-length reference-area reference-length load-width load-length
-              unit-sigma-max full-scale-sigma-max offset-sigma-max pass-min phase-max-deg
+              splitter-width splitter-length splitter-fingers splitter-current-ua
+              unit-sigma-max full-scale-sigma-max offset-sigma-max splitter-sigma-max pass-min phase-max-deg
               amplitude-max-db trials samples} {
     if {![is_number $option($name)] || $option($name) <= 0} {
         fail "option --$name must be a positive number, not '$option($name)'"
@@ -76,12 +83,12 @@ foreach name {quantisation-deg ripple-db} {
         fail "option --$name must be zero or more, not '$option($name)'"
     }
 }
-foreach name {gm-id reference-gm-id} {
+foreach name {gm-id reference-gm-id splitter-gm-id} {
     if {$option($name) ne "" && (![is_number $option($name)] || $option($name) <= 0)} {
         fail "option --$name must be a positive number, not '$option($name)'"
     }
 }
-foreach name {samples trials seed} {
+foreach name {samples trials seed splitter-fingers} {
     if {![is_whole $option($name)]} {
         fail "option --$name must be a whole number, not '$option($name)'"
     }
@@ -170,35 +177,42 @@ proc subcircuit {text name file} {
     return [string range $text $first $last]
 }
 
-set file sg13g2_moslv_mismatch.lib
-set text [read_model $file]
-foreach {key name} {vt delvto_mm beta factuo_mm width dw_mm length dl_mm} {
-    set mos($key) [parameter $text \
-        "^\\s*\\.param\\s+sg13g2_lv_nmos_${name}\\s*=\\s*(\\S+)\\s*$" sg13g2_lv_nmos_$name $file]
+proc mismatch {device} {
+    set family [string range $device 0 1]
+    set file sg13g2_mos${family}_mismatch.lib
+    set text [read_model $file]
+    foreach {key name} {vt delvto_mm beta factuo_mm width dw_mm length dl_mm} {
+        dict set coefficients $key [parameter $text \
+            "^\\s*\\.param\\s+sg13g2_${device}_${name}\\s*=\\s*(\\S+)\\s*$" sg13g2_${device}_$name $file]
+    }
+
+    # The area scaling is checked because the coefficients alone do not say
+    # whether the kit divides them by the gate area or by its square root.
+    set file sg13g2_mos${family}_mod_mismatch.lib
+    set text [read_model $file]
+    set body [subcircuit $text sg13_$device $file]
+    foreach {key expression} [list \
+        delvto "delvto='agauss(0, sg13g2_${device}_delvto_mm/sqrt(m*l*w*1e12)" \
+        factuo "factuo='agauss(1, sg13g2_${device}_factuo_mm/sqrt(m*l*w*1e12)" \
+        w "w='agauss(w, sg13g2_${device}_dw_mm," \
+        l "l='agauss(l, sg13g2_${device}_dl_mm," \
+    ] {
+        set assigned [regexp -all "\\m$key='" $body]
+        set found 0
+        set start 0
+        while {[set start [string first $expression $body $start]] >= 0} {
+            incr found
+            incr start
+        }
+        if {$assigned == 0 || $found != $assigned} {
+            fail "$file does not apply $key as $expression...' throughout sg13_$device, so the scaling is unknown"
+        }
+    }
+    return $coefficients
 }
 
-# The area scaling is checked because the coefficients alone do not say
-# whether the kit divides them by the gate area or by its square root.
-set file sg13g2_moslv_mod_mismatch.lib
-set text [read_model $file]
-set body [subcircuit $text sg13_lv_nmos $file]
-foreach {key expression} {
-    delvto {delvto='agauss(0, sg13g2_lv_nmos_delvto_mm/sqrt(m*l*w*1e12)}
-    factuo {factuo='agauss(1, sg13g2_lv_nmos_factuo_mm/sqrt(m*l*w*1e12)}
-    w {w='agauss(w, sg13g2_lv_nmos_dw_mm,}
-    l {l='agauss(l, sg13g2_lv_nmos_dl_mm,}
-} {
-    set assigned [regexp -all "\\m$key='" $body]
-    set found 0
-    set start 0
-    while {[set start [string first $expression $body $start]] >= 0} {
-        incr found
-        incr start
-    }
-    if {$assigned == 0 || $found != $assigned} {
-        fail "$file does not apply $key as $expression...' throughout sg13_lv_nmos, so the scaling is unknown"
-    }
-}
+array set mos [mismatch lv_nmos]
+array set splitter_mos [mismatch hv_pmos]
 
 set file resistors_mod_mismatch.lib
 set text [read_model $file]
@@ -207,8 +221,8 @@ foreach name {smm_rsh smm_w smm_l} {
     set rppd($name) [parameter $body "^\\s*\\+\\s*${name}\\s*=\\s*(\[^\\s;\]+)" "rppd $name" $file]
 }
 
-# unit gm/Id
-proc simulate_gm_id {current} {
+# gm/Id at the operating point
+proc simulate_gm_id {name title library instance circuit} {
     global option root kit
     set folder [file join $root build sizing]
     file mkdir $folder
@@ -217,22 +231,21 @@ proc simulate_gm_id {current} {
         fail "$init is missing"
     }
     file copy -force $init [file join $folder .spiceinit]
-    set deck [file join $folder unit_op.sp]
+    set deck [file join $folder ${name}_op.sp]
     set channel [open $deck w]
-    puts $channel "unit source at its bias, tt, 27 C"
-    puts $channel ".lib [file join $option(models) cornerMOSlv.lib] mos_tt"
+    puts $channel $title
+    puts $channel ".lib [file join $option(models) $library] mos_tt"
     puts $channel ".temp 27"
-    puts $channel "Iunit 0 g $current"
-    puts $channel "XMunit g g 0 0 sg13_lv_nmos w=$option(unit-width)u l=$option(unit-length)u ng=1 m=1"
+    puts $channel [join $circuit \n]
     puts $channel ".control"
     puts $channel "op"
-    puts $channel "let ratio = @n.xmunit.nsg13_lv_nmos\[gm\] / @n.xmunit.nsg13_lv_nmos\[ids\]"
+    puts $channel "let ratio = @n.$instance\[gm\] / @n.$instance\[ids\]"
     puts $channel "echo \"gm_id = \$&ratio\""
     puts $channel ".endc"
     puts $channel ".end"
     close $channel
-    set log [file join $folder unit_op.log]
-    set command [list env PDK=$option(kit) PDK_ROOT=$option(pdk-root) OMP_NUM_THREADS=1 ngspice -b unit_op.sp]
+    set log [file join $folder ${name}_op.log]
+    set command [list env PDK=$option(kit) PDK_ROOT=$option(pdk-root) OMP_NUM_THREADS=1 ngspice -b ${name}_op.sp]
     set here [pwd]
     cd $folder
     catch {exec {*}$command > $log 2>@1}
@@ -241,7 +254,7 @@ proc simulate_gm_id {current} {
     set text [read $channel]
     close $channel
     if {![regexp -line {^gm_id = (\S+)$} $text -> ratio] || ![is_number $ratio] || $ratio <= 0} {
-        fail "ngspice gave no gm/Id for the unit, see $log"
+        fail "ngspice gave no gm/Id for the $name, see $log"
     }
     return $ratio
 }
@@ -249,7 +262,21 @@ proc simulate_gm_id {current} {
 set units 255
 set unit_current [expr {$option(full-scale-ma) * 1e-3 / $units}]
 if {$option(gm-id) eq ""} {
-    set option(gm-id) [simulate_gm_id $unit_current]
+    set option(gm-id) [simulate_gm_id unit "unit source at its bias, tt, 27 C" cornerMOSlv.lib xmunit.nsg13_lv_nmos [list \
+        "Iunit 0 g $unit_current" \
+        "XMunit g g 0 0 sg13_lv_nmos w=$option(unit-width)u l=$option(unit-length)u ng=1 m=1"]]
+}
+
+# The splitter's mirror device is simulated as a diode, which holds it in
+# saturation as the budget assumes, one instance for each finger.
+set splitter_current [expr {$option(splitter-current-ua) * 1e-6}]
+if {$option(splitter-gm-id) eq ""} {
+    set circuit [list "Vdd vdd 0 2.5" "Isplitter g 0 $splitter_current"]
+    for {set finger 1} {$finger <= $option(splitter-fingers)} {incr finger} {
+        lappend circuit "XM$finger g g vdd vdd sg13_hv_pmos w=$option(splitter-width)u l=$option(splitter-length)u ng=1 m=1"
+    }
+    set option(splitter-gm-id) [simulate_gm_id splitter "splitter mirror device at its current, tt, 27 C" \
+        cornerMOShv.lib xm1.nsg13_hv_pmos $circuit]
 }
 if {$option(reference-gm-id) eq ""} {
     set option(reference-gm-id) $option(gm-id)
@@ -262,8 +289,8 @@ set unit_width $option(unit-width)
 set unit_length $option(unit-length)
 set unit_area [expr {$unit_width * $unit_length}]
 
-# Reference and splitter devices are fingers of the unit's width, so their
-# width and length terms average over the fingers.
+# The reference's fingers have the unit's width, so its width and length
+# terms average over the fingers.
 proc source_variance {area length gm_id_gate gm_id_factor} {
     global mos unit_width
     set fingers [expr {$area / ($unit_width * $length)}]
@@ -280,7 +307,22 @@ set reference_area $option(reference-area)
 set reference_length $option(reference-length)
 set reference_current [expr {$unit_current * $reference_area * $unit_length / ($unit_width * $reference_length ** 2)}]
 set reference_sigma [expr {sqrt([source_variance $reference_area $reference_length $option(gm-id) $option(reference-gm-id)])}]
-set splitter_sigma [expr {sqrt([source_variance $reference_area $reference_length $option(reference-gm-id) $option(reference-gm-id)])}]
+
+# splitter
+# An output and the reference are equal mirror devices on one gate voltage,
+# so an output's sigma against the reference is that of their difference, and
+# so is the sigma of the two outputs against each other. The cascodes are left
+# out. Their mismatch moves the mirror devices' drains, and a saturated mirror
+# device passes that to its current only through its small output conductance.
+set splitter_width $option(splitter-width)
+set splitter_length $option(splitter-length)
+set splitter_fingers $option(splitter-fingers)
+set splitter_area [expr {$splitter_width * $splitter_length * $splitter_fingers}]
+set splitter_edges [expr {(($splitter_mos(width) * 1e6 / $splitter_width) ** 2
+    + ($splitter_mos(length) * 1e6 / $splitter_length) ** 2) / $splitter_fingers}]
+set splitter_device_sigma [expr {sqrt((($option(splitter-gm-id) * $splitter_mos(vt)) ** 2
+    + $splitter_mos(beta) ** 2) / $splitter_area + $splitter_edges)}]
+set splitter_sigma [expr {sqrt(2) * $splitter_device_sigma}]
 
 set load_width $option(load-width)
 set load_length $option(load-length)
@@ -301,7 +343,7 @@ set midscale_sigma [expr {sqrt(16 + 15) * $unit_sigma}]
 set inl_sigma [expr {$unit_sigma * sqrt(127.0 * 128.0 / $units)}]
 set full_scale_sigma [expr {sqrt($unit_sigma ** 2 / $units + $reference_sigma ** 2 + $load_sigma ** 2 / 2)}]
 set offset_sigma [expr {$load_sigma / sqrt(2)}]
-set gain_sigma [expr {sqrt(2 * $full_scale_sigma ** 2 + 2 * $splitter_sigma ** 2)}]
+set gain_sigma [expr {sqrt(2 * $full_scale_sigma ** 2 + $splitter_sigma ** 2)}]
 set degree [expr {180 / acos(-1)}]
 set gain_phase [expr {$gain_sigma / 2 * $degree}]
 set offset_phase [expr {2 * $offset_sigma * $degree}]
@@ -324,9 +366,10 @@ proc draw {sigma} {
 }
 
 # One DAC's deviation from its ideal weight at every code, in units of the
-# peak output, linear in the group, reference, splitter and load errors.
+# peak output, linear in the group, reference, splitter and load errors. The
+# splitter's own reference device moves both DACs alike and is left out.
 proc dac_deviation {} {
-    global unit_sigma reference_sigma splitter_sigma load_sigma units
+    global unit_sigma reference_sigma splitter_device_sigma load_sigma units
     set prefix {0.0}
     set sum 0.0
     for {set k 0} {$k < 15} {incr k} {
@@ -348,7 +391,7 @@ proc dac_deviation {} {
         lappend low $sum
     }
     set all [expr {[lindex $prefix 15] + [lindex $low 15]}]
-    set gain [expr {[draw $reference_sigma] + [draw $splitter_sigma]}]
+    set gain [expr {[draw $reference_sigma] + [draw $splitter_device_sigma]}]
     set positive [draw $load_sigma]
     set negative [draw $load_sigma]
     set deviation {}
@@ -440,6 +483,7 @@ figure reference_sigma_pct [expr {100 * $reference_sigma}]
 figure load_sigma_pct [expr {100 * $load_sigma}]
 figure full_scale_sigma_pct [expr {100 * $full_scale_sigma}]
 figure offset_sigma_pct [expr {100 * $offset_sigma}]
+figure splitter_gm_id_per_v $option(splitter-gm-id)
 figure splitter_sigma_pct [expr {100 * $splitter_sigma}]
 figure xy_gain_sigma_pct [expr {100 * $gain_sigma}]
 figure gain_phase_deg $gain_phase
@@ -464,6 +508,10 @@ if {$full_scale_sigma * 100 > $option(full-scale-sigma-max)} {
 }
 if {$offset_sigma * 100 > $option(offset-sigma-max)} {
     fail "offset sigma [format %.3g [expr {100 * $offset_sigma}]] % exceeds --offset-sigma-max $option(offset-sigma-max) %"
+}
+if {$splitter_sigma * 100 > $option(splitter-sigma-max)} {
+    set area [expr {$splitter_area * ($splitter_sigma * 100 / $option(splitter-sigma-max)) ** 2}]
+    fail "splitter sigma [format %.3g [expr {100 * $splitter_sigma}]] % exceeds --splitter-sigma-max $option(splitter-sigma-max) %, mirror devices of about [format %.3g $area] um2 would be needed"
 }
 if {$pass < $option(pass-min)} {
     fail "probability [format %.3g $pass] that all $option(samples) samples pass is below --pass-min $option(pass-min)"

@@ -10,14 +10,14 @@ The matching of `rdp_dac8` rests on four parts. They are the 255 unit sources in
 |---|---|---|---|
 | unit source | `sg13_lv_nmos` | W 1.5 um, L 5 um, 255 in the 15 x 17 array | 3.92 uA (1 mA / 255), gm/Id 6.96 /V |
 | mirror reference | `sg13_lv_nmos` | 240 um2, as 16 fingers of W 1.5 um, L 10 um | 31.4 uA at the units' `VB` |
-| splitter output | as the mirror reference | 240 um2 each, one output for each DAC | |
+| splitter mirror devices | `sg13_hv_pmos` | reference and one output for each DAC, 240 um2 each, as 4 fingers of W 10 um, L 6 um under cascodes of W 10 um, L 0.5 um | 31.4 uA each, gm/Id 3.32 /V |
 | load | `rppd` | W 20 um, L 38.4 um, 1.92 squares, about 500 ohm | 0.5 V swing at 1 mA |
 
-The reference runs at twice the units' length, so it carries 8 units' current and stays inside the 0.1 mA bias budget. The budget takes `sg13_lv_nmos` coefficients for the splitter outputs, as they are the same device and size as the reference.
+The reference runs at twice the units' length, so it carries 8 units' current and stays inside the 0.1 mA bias budget. The splitter `rdp_iref_split` is a wide-swing cascode mirror on `VDD`, and the budget takes the `sg13_hv_pmos` coefficients for its mirror devices.
 
 ## Predictions
 
-Every figure in this table is printed by `tclsh tools/size_dac.tcl` with its defaults. The gm/Id comes from one ngspice `op` of the unit at 3.92 uA, tt and 27 C, run in `build/sizing/`.
+Every figure in this table is printed by `tclsh tools/size_dac.tcl` with its defaults. The gm/Id values come from ngspice `op` runs at tt and 27 C in `build/sizing/`, one of the unit at 3.92 uA and one of the splitter's mirror device as a diode at 31.4 uA.
 
 | figure | printed as | value |
 |---|---|---|
@@ -28,14 +28,16 @@ Every figure in this table is printed by `tclsh tools/size_dac.tcl` with its def
 | one load | `load_sigma_pct` | 0.055 % |
 | full-scale gain of one DAC (units, reference, loads) | `full_scale_sigma_pct` | 0.205 % |
 | offset from the loads, as a share of the peak output | `offset_sigma_pct` | 0.039 % |
-| one splitter output | `splitter_sigma_pct` | 0.19 % |
-| X to Y gain, with the splitter | `xy_gain_sigma_pct` | 0.40 % |
-| one rotator sample passes | `sample_pass_probability` | 0.9988 |
-| all 40 samples pass | `pass_probability` | 0.95 |
+| one splitter output against the splitter's reference | `splitter_sigma_pct` | 0.147 % |
+| X to Y gain, with the splitter | `xy_gain_sigma_pct` | 0.32 % |
+| one rotator sample passes | `sample_pass_probability` | 0.9999 |
+| all 40 samples pass | `pass_probability` | 0.995 |
 
 The step from code 127 to 128 turns one 16-unit segment on and the 15 binary units off, while the other seven segments stay on. Its sigma is therefore the square root of 31 times the unit's, not of 255.
 
 The reference sets `VB`, so its threshold error reaches the units through their gm/Id, as a unit's own does. A reference at lower gm/Id gains only on its current-factor term, and its area cannot be traded for gm/Id.
+
+A splitter output and the splitter's reference are equal mirror devices on one gate voltage, so the output's sigma against the reference is that of the two devices' difference. The two outputs differ from each other by as much, and that difference enters the X to Y gain. The reference device's own error moves both DACs alike and drops out. The cascodes' mismatch is left out. It moves the mirror devices' drain voltages, which reach the output current only through the mirror devices' output conductance, small while they are saturated. The gm/Id is therefore taken with the mirror device as a diode.
 
 The offset is the midpoint of the end codes, (V(0) + V(255)) / 2, as a share of (V(255) - V(0)) / 2. Unequal loads give an offset sigma of the load sigma over the square root of 2.
 
@@ -46,7 +48,10 @@ The script stops with one line on stderr when a figure misses its target. The ta
 | unit sigma | `--unit-sigma-max` | at most 1.5 %, with 1 % the aim |
 | full-scale sigma of one DAC | `--full-scale-sigma-max` | at most 0.3 % |
 | offset sigma (rule D4), checked again by the static Monte Carlo | `--offset-sigma-max` | at most 0.06 % of the peak output |
+| splitter sigma, one output against the splitter's reference | `--splitter-sigma-max` | at most 0.25 % |
 | probability that all 40 samples pass | `--pass-min` | at least 0.9 |
+
+The splitter target keeps the pass probability near 0.97 with the other parts at their sizes. `tclsh tools/size_dac.tcl --splitter-length 3.5` gives a splitter sigma of 0.247 % and a pass probability of 0.97. Rule D3's case of two outputs at 0.3 % each is 0.42 % in these terms, and already 0.34 % costs too much, since `tclsh tools/size_dac.tcl --splitter-length 2.5 --splitter-sigma-max 1 --pass-min 0.01` gives a pass probability of 0.83.
 
 ## Hand calculation of one unit
 
@@ -62,6 +67,21 @@ The kit gives 3.9 mV um for the threshold and 0.5 % um for the current factor. `
 
 The gate-area terms alone give 1.008 %. The width term adds about 4 % for this narrow unit. `tests/test_size_dac.py` holds the script to this sum within 1 %.
 
+## Hand calculation of the splitter
+
+The kit gives `sg13_hv_pmos` 4.5 mV um for the threshold and 0.4 % um for the current factor. `sg13g2_moshv_mod_mismatch.lib` divides both by the square root of m W L for each device and draws the width and the length with 3 nm sigma each, without area scaling. Every finger is a device of its own, so all four terms average over the 4 fingers of a mirror device.
+
+| term | expression | value |
+|---|---|---|
+| threshold | 3.315 /V x 4.5 mV / sqrt(4 x 10 x 6) | 0.0963 % |
+| current factor | 0.4 % / sqrt(4 x 10 x 6) | 0.0258 % |
+| width | 3 nm / 10 um / sqrt(4) | 0.0150 % |
+| length | 3 nm / 6 um / sqrt(4) | 0.0250 % |
+| one mirror device, root sum of squares | | 0.1039 % |
+| output against the reference, times sqrt(2) | | 0.1469 % |
+
+`tests/test_size_dac.py` holds the script to this within 1 %, with the gm/Id from its `op`.
+
 ## Phase and amplitude budget
 
 The terms below act on the phase error of a code measured against code 0. Each is given per sigma at its worst code and is printed by `tclsh tools/size_dac.tcl`.
@@ -69,15 +89,15 @@ The terms below act on the phase error of a code measured against code 0. Each i
 | term | mechanism | per sigma |
 |---|---|---|
 | quantisation | the committed ROM on typical weights | 0.22 degree, fixed |
-| X to Y gain | a gain error g moves the 45 degree code by g/2 radian | 0.113 degree (`gain_phase_deg`) |
+| X to Y gain | a gain error g moves the 45 degree code by g/2 radian | 0.093 degree (`gain_phase_deg`) |
 | offset | moves code 128 against code 0 by twice its ratio to the radius | 0.045 degree (`offset_phase_deg`) |
 | INL, both DACs | INL at midscale over the 127.5 LSB radius | 0.037 degree (`inl_phase_deg`) |
 
-The X to Y gain sigma sums two full-scale gains and two splitter outputs. Without the splitter it would be 0.29 %. The amplitude row leaves 0.12 dB to mismatch after 0.08 dB of ROM ripple, and gain and offset rarely reach it.
+The X to Y gain sigma sums two full-scale gains and the splitter's two outputs against each other. Without the splitter it would be 0.29 %. The amplitude row leaves 0.12 dB to mismatch after 0.08 dB of ROM ripple, and gain and offset rarely reach it.
 
-The probability comes from a Monte Carlo of the linearised rotator inside the script. Each DAC's weight at every code is its ideal weight plus errors that are linear in its 15 segment sums, its 4 binary groups, its reference, its splitter output and its two loads. That gives 46 normal variables for the pair. The ROM aims the 256 codes at a circle of the peak radius. A sample passes when its worst phase error stays within 0.7 - 0.22 degree and its amplitude spread within 0.2 - 0.08 dB, so quantisation and ripple are counted as if they fell on the worst code. The failure rate is found by directional sampling over 2000 directions with seed 1. Each direction adds the chi-square probability, with 46 degrees of freedom, that a sample along it reaches a row. This resolves failure rates near 1e-3, which plain sampling of that size could not. `--seed 2` and `--seed 3` give 0.93 and 0.95 for all 40 samples.
+The probability comes from a Monte Carlo of the linearised rotator inside the script. Each DAC's weight at every code is its ideal weight plus errors that are linear in its 15 segment sums, its 4 binary groups, its reference, its splitter output and its two loads. That gives 46 normal variables for the pair. The ROM aims the 256 codes at a circle of the peak radius. A sample passes when its worst phase error stays within 0.7 - 0.22 degree and its amplitude spread within 0.2 - 0.08 dB, so quantisation and ripple are counted as if they fell on the worst code. The failure rate is found by directional sampling over 2000 directions with seed 1. Each direction adds the chi-square probability, with 46 degrees of freedom, that a sample along it reaches a row. This resolves failure rates near 1e-4, which plain sampling of that size could not. `--seed 2` and `--seed 3` give 0.994 for all 40 samples.
 
-At the plan's first figures, a 110 um2 reference and loads of W 10 um and L 19.2 um, the full-scale sigma is 0.30 % and all 40 samples pass with a probability of only 0.15. This comes from `tclsh tools/size_dac.tcl --reference-area 110 --load-width 10 --load-length 19.2 --offset-sigma-max 1 --pass-min 0.01`. The 0.3 % full-scale target alone is therefore not enough, and the reference and loads above are sized for the probability target.
+At the plan's first figures, a 110 um2 reference and loads of W 10 um and L 19.2 um, the full-scale sigma is 0.30 % and all 40 samples pass with a probability of only 0.58. This comes from `tclsh tools/size_dac.tcl --reference-area 110 --load-width 10 --load-length 19.2 --offset-sigma-max 1 --pass-min 0.01`. The 0.3 % full-scale target alone is therefore not enough, and the reference and loads above are sized for the probability target.
 
 ## Monte Carlo of the unit array
 
