@@ -26,7 +26,7 @@ proc rdp::cell_name {generator args} {
 
 # Each entry of spec is {name kind default low high}. Kinds are um (a length
 # on the 5 nm grid), int, even (a positive even count), choice (one of the
-# words listed in low) and groups (name and weight pairs, checked by the
+# words listed in low), and groups and ratios (lists checked by the
 # generator).
 proc rdp::options {generator spec words} {
     set values [dict create]
@@ -73,7 +73,7 @@ proc rdp::is_decimal {text} {
 proc rdp::check_value {generator name kind value low high} {
     variable grid
     switch -- $kind {
-        groups {
+        groups - ratios {
             return $value
         }
         choice {
@@ -195,3 +195,4 @@ proc rdp::write_cell {name spice {views {}}} {
 source [file join $rdp::libdir guard_ring.tcl]
 source [file join $rdp::libdir npn_pair.tcl]
 source [file join $rdp::libdir unit_array.tcl]
+source [file join $rdp::libdir cascode_mirror.tcl]

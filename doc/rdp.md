@@ -147,6 +147,36 @@ A segment of the spread placement spans four or five rows against two or three i
 
 The gradient study, `make gradient`, reads the units' places from the layout and prints the DAC's group errors, INL and DNL under a 1 mV threshold gradient in x, in y and in the shape of a bowl, with gm/Id at 6.96 /V. Both placements cancel the linear gradients exactly. The results under the bowl are in "rdp_dac8 sizing", section Gradients.
 
+## rdp::cascode_mirror
+
+A reference and one or two outputs, each a mirror device with a cascode above it, in two rows inside a guard ring. Every finger is a separate device from Magic's own generator. The mirror devices form the lower row and the cascodes the upper row, each cascode straight above its mirror finger, and both rows are interdigitated in the same order with dummies at both ends. The order is a palindrome, so the reference and every output share the row's centroid, and at most one group, the one with an odd count, takes the centre finger. An output has the reference's fingers times its ratio, so a ratio is legal only where that gives a whole number and the counts leave at most one odd.
+
+The nmos mirror is `sg13_lv_nmos` on `VSS`, with `sg13_lv_nmos` or `sg13_hv_nmos` cascodes. The pmos mirror is `sg13_hv_pmos` throughout, on `VDD`, in an n-well with a well-tap ring on `VDD` inside the p+ guard ring.
+
+Two topologies set the bias of the cascodes. In the stacked mirror the reference is two diodes in series. The mirror devices' gate `VB` is the reference's lower drain, and the cascodes' gate is `IN`, which also serves as the cascode bias of whatever the cell feeds. Every mirror device then sees `VB` on its drain, and `IN` sits one gate-source voltage of each device above the rail. In the wide mirror all gates are on `IN`. The cascode must be far wider for its length than the mirror device, so that it runs at a lower gate-source voltage and leaves the difference across the mirror device. The output then keeps its current to within that difference and one saturation voltage of the rail.
+
+| option | meaning | default | range |
+|---|---|---|---|
+| `-polarity` | `nmos` or `pmos` | `nmos` | |
+| `-topology` | `stacked` or `wide` | `stacked` | |
+| `-fingers` | reference fingers | | 1 to 16 |
+| `-ratios` | one or two output ratios | 1 | 32 fingers an output, 48 in all |
+| `-width`, `-length` | mirror finger W and L | 1.5 um, 10 um | 0.5 to 10 um |
+| `-cascode` | cascode device | `sg13_hv_nmos`, or `sg13_hv_pmos` for a pmos mirror | `sg13_lv_nmos`, `sg13_hv_nmos` for nmos, `sg13_hv_pmos` for pmos |
+| `-cascode_width`, `-cascode_length` | cascode finger W and L | 2 um, 1 um | 0.5 to 10 um |
+| `-dummies` | dummies at each end of each row | 1 | 1 to 4 |
+| `-ring` | guard ring width | 0.6 um | 0.3 to 5 um |
+
+| port | layer | function |
+|---|---|---|
+| `IN` | Metal3 | reference input and cascode gate |
+| `VB` | Metal3 | mirror gate, stacked mirror only |
+| `OUT1`, `OUT2` | Metal3 | outputs, cascode drains |
+| `VDD` | Metal1 | well-tap ring, sources and dummies, pmos mirror only |
+| `VSS` | Metal1 | guard ring and substrate, and for nmos the sources and dummies |
+
+The mirror drains meet the cascode sources on Metal3 tracks between the rows, one for each group, and the cascode drains run to tracks above the upper row. Each row's gate rail leaves over the source column of its last finger, on a Metal2 jumper to the right of the dummies, so that no jumper passes a drain. The pins are at the left ends of the tracks.
+
 ## Sizes
 
 | cell | area |
