@@ -84,7 +84,7 @@ Architecture, second round
      - Each DAC's ``IREF`` pin sinks into its nmos reference, so an nmos splitter feeds nothing and both DACs have zero full scale.
      - high
      - ``rdp_iref_split`` as an ``sg13_hv_pmos`` cascode mirror on ``VDD``, with the hv pmos coefficients in the budget.
-     - open, release 2 (``unbuilt:dac:iref_split``)
+     - ``split_compliance``, ``split_error`` and ``bias_in`` rows (``mirror_dc`` on the extracted cells), ``tests/test_cascode_mirror.py::test_iref_split_netlist``, ``tools/size_dac.tcl`` (``splitter_sigma_pct``)
    * - R12
      - With ``npn13G2`` self-heating on, one 256-code ``dc`` at ss, wcs, 2.375 V and -40 C gives DNL of -1.64 to +1.66 LSB, and at ff, bcs, 2.375 V and 125 C the operating point fails.
      - high
@@ -129,7 +129,7 @@ These cases came from a reading of the plan, each confirmed by a probe under ``b
      - The ``IREF`` of the X and the Y DAC has no defined source, and its split is X to Y gain error.
      - high
      - A transistor-level splitter delivered with the DAC and counted in the sizing budget.
-     - ``tools/size_dac.tcl`` (``splitter_sigma_pct``); the splitter is open, release 2
+     - ``tools/size_dac.tcl`` (``splitter_sigma_pct``), the ``split_out1_sigma``, ``split_out2_sigma`` and ``split_xy_sigma`` rows (``mirror_mc``); the rotate and carry benches are open, release 2
    * - D4
      - The sizing budget left out the offset from unequal loads, which moves code 128 against code 0 by 0.61 degree at 2.5 sigma with 0.3 % loads.
      - medium

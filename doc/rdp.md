@@ -177,6 +177,23 @@ Two topologies set the bias of the cascodes. In the stacked mirror the reference
 
 The mirror drains meet the cascode sources on Metal3 tracks between the rows, one for each group, and the cascode drains run to tracks above the upper row. Each row's gate rail leaves over the source column of its last finger, on a Metal2 jumper to the right of the dummies, so that no jumper passes a drain. The pins are at the left ends of the tracks.
 
+### Figures
+
+`rdp_dac_bias` and `rdp_iref_split` are measured as extracted cells by `benches/prims/mirror_mc.sp` and `benches/prims/mirror_dc.sp`, whose limits and reasons are in "rdp_dac8 sizing", section Bias mirror and splitter. `IREF` is 31.4 uA. The bias output is held at 1.2 V and the splitter outputs at 1.325 V, except where a row sweeps them. Each DC row runs at the four combinations of 2.375 and 2.625 V with -40 and 125 C, and the table gives the range over those four at each corner. `signoff run signoff/prims.toml` gives the values below.
+
+| row | tt | slow | fast |
+|---|---|---|---|
+| `bias_in`, `IN` of `rdp_dac_bias` | 1.296 to 1.344 V | 1.395 to 1.441 V | 1.195 to 1.246 V |
+| `bias_compliance` | 0.496 to 0.531 V | 0.530 to 0.564 V | 0.464 to 0.501 V |
+| `bias_rout` | 21.4 to 29.5 Mohm | 21.9 to 30.2 Mohm | 20.8 to 28.2 Mohm |
+| `split_compliance` | 1.79 to 2.17 V | 1.78 to 2.16 V | 1.80 to 2.19 V |
+| `split_rout` | 10.4 to 14.9 Mohm | 9.66 to 13.1 Mohm | 11.4 to 17.3 Mohm |
+| `split_error`, at 1.15 and 1.5 V | -0.119 to +0.053 % | -0.146 to +0.039 % | -0.094 to +0.064 % |
+
+Over 40 mismatch samples at tt the output of `rdp_dac_bias` spreads by 0.347 % against `IREF` (row `bias_ratio_sigma`), and the splitter's outputs by 0.131 % each against its reference and 0.122 % against each other (rows `split_out1_sigma`, `split_out2_sigma`, `split_xy_sigma`).
+
+The crossings, run once outside CI with `signoff sim benches/prims/crossings.toml mirror_dc --corner NAME`, each at the same four combinations of supply and temperature, meet every row. They give `IN` of `rdp_dac_bias` from 1.195 to 1.441 V, a splitter compliance of at least 1.78 V, output resistances of at least 9.66 Mohm and a split error from -0.146 to +0.064 %, all at the extremes that the corners already reach.
+
 ## Sizes
 
 | cell | area |
@@ -192,6 +209,10 @@ The mirror drains meet the cascode sources on Metal3 tracks between the rows, on
 | `rdp_unit_array_3x3` | 330 um2 |
 | `rdp_unit_array_7x9` | 5854 um2 |
 | `rdp_unit_array_15x17` | 10269 um2 |
+| `rdp_cascode_mirror_n3` | 109 um2 |
+| `rdp_cascode_mirror_p48` | 19178 um2 |
+| `rdp_dac_bias` | 4245 um2 |
+| `rdp_iref_split` | 3710 um2 |
 
 The areas are the `area_um2` figures of the same run.
 

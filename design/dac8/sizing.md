@@ -37,7 +37,7 @@ The step from code 127 to 128 turns one 16-unit segment on and the 15 binary uni
 
 The reference sets `VB`, so its threshold error reaches the units through their gm/Id, as a unit's own does. A reference at lower gm/Id gains only on its current-factor term, and its area cannot be traded for gm/Id.
 
-A splitter output and the splitter's reference are equal mirror devices on one gate voltage, so the output's sigma against the reference is that of the two devices' difference. The two outputs differ from each other by as much, and that difference enters the X to Y gain. The reference device's own error moves both DACs alike and drops out. The cascodes' mismatch is left out. It moves the mirror devices' drain voltages, which reach the output current only through the mirror devices' output conductance, small while they are saturated. The gm/Id is therefore taken with the mirror device as a diode.
+A splitter output and the splitter's reference are equal mirror devices on one gate voltage, so the output's sigma against the reference is that of the two devices' difference. The two outputs differ from each other by as much, and that difference enters the X to Y gain. The reference device's own error moves both DACs alike and drops out. The cascodes' mismatch is left out. It moves the mirror devices' drain voltages, which reach the output current only through the mirror devices' output conductance. In `rdp_iref_split` that conductance is not small. The wide topology leaves each mirror device 0.36 V across it at tt, against a saturation voltage of 0.39 V, so the cascodes carry about a third of the splitter's variance. The gm/Id is taken with the mirror device as a diode, which overstates the threshold term by about as much, and the measured spread stays below the prediction (section Bias mirror and splitter).
 
 The offset is the midpoint of the end codes, (V(0) + V(255)) / 2, as a share of (V(255) - V(0)) / 2. Unequal loads give an offset sigma of the load sigma over the square root of 2.
 
@@ -98,6 +98,38 @@ The X to Y gain sigma sums two full-scale gains and the splitter's two outputs a
 The probability comes from a Monte Carlo of the linearised rotator inside the script. Each DAC's weight at every code is its ideal weight plus errors that are linear in its 15 segment sums, its 4 binary groups, its reference, its splitter output and its two loads. That gives 46 normal variables for the pair. The ROM aims the 256 codes at a circle of the peak radius. A sample passes when its worst phase error stays within 0.7 - 0.22 degree and its amplitude spread within 0.2 - 0.08 dB, so quantisation and ripple are counted as if they fell on the worst code. The failure rate is found by directional sampling over 2000 directions with seed 1. Each direction adds the chi-square probability, with 46 degrees of freedom, that a sample along it reaches a row. This resolves failure rates near 1e-4, which plain sampling of that size could not. `--seed 2` and `--seed 3` give 0.994 for all 40 samples.
 
 At the plan's first figures, a 110 um2 reference and loads of W 10 um and L 19.2 um, the full-scale sigma is 0.30 % and all 40 samples pass with a probability of only 0.58. This comes from `tclsh tools/size_dac.tcl --reference-area 110 --load-width 10 --load-length 19.2 --offset-sigma-max 1 --pass-min 0.01`. The 0.3 % full-scale target alone is therefore not enough, and the reference and loads above are sized for the probability target.
+
+## Bias mirror and splitter
+
+`rdp_dac_bias` is the DAC's reference, 16 fingers of W 1.5 um and L 10 um under `sg13_hv_nmos` cascodes of W 2 um and L 1 um, as a stacked cascode mirror. `IREF` flows into `IN`, the reference's two diodes set `VB` for the unit array and leave `IN` as the bias of the segment cascodes, and one output of the same size feeds the switch drivers' bias. `rdp_iref_split` is the splitter of rule D3, a wide cascode mirror of `sg13_hv_pmos` with the mirror devices above and cascodes of W 10 um and L 0.5 um. An external reference sinks 31.4 uA from its `IN`, and its two outputs source that current into the `IN` of the X and the Y DAC. The generator's sizes are in `lib/rdp/cells.tcl`.
+
+`benches/prims/mirror_mc.sp` and `benches/prims/mirror_dc.sp` measure both cells. Their rows in `signoff/prims.toml` take the limits below.
+
+| row | limit | reason |
+|---|---|---|
+| `split_out1_sigma`, `split_out2_sigma`, `split_xy_sigma` | at most 0.25 % over 40 samples | the splitter target above |
+| `split_error` | -0.25 to +0.25 % at 1.15 and 1.5 V | a systematic split error below the full-scale sigma target of one DAC |
+| `split_compliance` | at least 1.5 V | the top of the `IN` range of `rdp_dac_bias` |
+| `split_rout` | at least 5 Mohm | keeps the current within 0.25 % over that range |
+| `bias_in` | 1.15 to 1.5 V | the `IN` range over which the splitter is judged |
+| `bias_ratio_sigma` | at most 0.5 % over 40 samples | about twice the hand figure of 0.27 %, as the drivers need no precision, so that a lost finger or centroid is caught while the 40-sample estimate keeps room |
+| `bias_compliance` | at most 1.0 V | 0.2 V of room below the drivers' bias node at 1.2 V |
+| `bias_rout` | at least 10 Mohm | keeps the drivers' bias within 0.08 % over 0.25 V |
+
+The rows with a voltage run at each corner at the four combinations of 2.375 and 2.625 V with -40 and 125 C. The splitter judges the whole `IN` range at every combination, because the DAC's `IN` moves with its own corner, which need not be the splitter's.
+
+`tests/test_mirror_hand.py` holds both benches to hand calculations at tt. The ratio sigma sums the threshold, current-factor, width and length terms of the kit's mismatch files for the mirror devices and the cascodes, with gm/Id and output conductance from an `op` of the schematic. The output resistance is (gm + gmb) ro ro of the output cascode over its mirror device.
+
+| figure | hand | 40 samples, schematic, tt |
+|---|---|---|
+| `rdp_dac_bias`, output against `IREF` | 0.271 % | 0.242 % |
+| `rdp_iref_split`, `OUT1` against the reference | 0.159 % | 0.133 % |
+| `rdp_iref_split`, `OUT2` against the reference | 0.159 % | 0.155 % |
+| `rdp_iref_split`, `OUT1` against `OUT2` | 0.159 % | 0.143 % |
+| output resistance, `rdp_dac_bias` | 25.13 Mohm | 25.13 Mohm |
+| output resistance, `rdp_iref_split` | 13.25 Mohm | 13.25 Mohm |
+
+The test simulates the schematic with the seeds that signoff uses and must agree within 20 % on the sigma and within a factor of 2 on the resistance, which a missing gm ro term misses by a factor of 50. The 40-sample estimate scatters by about 11 %, and the extracted cells draw the same seeds on other fingers, which is why the sign-off run reads 0.347 % for the bias ratio. `signoff sim signoff/prims.toml mirror_mc --corner tt --samples 300` gives 0.275 % for the bias ratio on the extracted cells and 0.265 % with `--schematic`, and 0.141 to 0.151 % for the splitter in both.
 
 ## Monte Carlo of the unit array
 
