@@ -8,6 +8,7 @@ CELLS := $(shell awk '$$1 == "cell" {print $$2}' lib/rdp/cells.tcl)
 PAIRS := $(filter rdp_npn_pair_%,$(CELLS))
 RINGS := $(filter rdp_guard_ring_%,$(CELLS))
 ARRAYS := $(filter rdp_unit_array_%,$(CELLS))
+MIRRORS := $(shell awk '$$1 == "cell" && $$3 == "rdp::cascode_mirror" {print $$2}' lib/rdp/cells.tcl)
 LIBRARY := $(wildcard lib/rdp/*.tcl lib/rdp/*.py)
 VENV := build/venv
 
@@ -25,6 +26,7 @@ structure: prims
 	$(PYTHON_EXE) tools/structure.py $(foreach cell,$(PAIRS),build/prims/$(cell).gds)
 	$(PYTHON_EXE) tools/structure.py --ring-only $(foreach cell,$(RINGS),build/prims/$(cell).gds)
 	$(PYTHON_EXE) tools/structure.py $(foreach cell,$(ARRAYS),build/prims/$(cell).gds)
+	$(PYTHON_EXE) tools/structure.py --mirror $(foreach cell,$(MIRRORS),build/prims/$(cell).gds)
 
 $(VENV)/bin/pytest:
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)

@@ -421,16 +421,22 @@ def test_shorted_collectors_fail(tmp_path):
     assert faults_with(lines, "only 1 matched group")
 
 
-# known weaknesses
+# group sizes
 
-@pytest.mark.xfail(strict=True, reason="the check does not compare group sizes, so a 4 to 2 "
-                   "row with a common centroid passes as a pair")
-def test_unequal_groups_fail(tmp_path):
-    row = [(0, "D")] + [(5800 * (k + 1), group) for k, group in enumerate("ABAABA")] + [(40600, "D")]
+# The row keeps both groups on one centroid, so only the count fails, with
+# either group the larger.
+@pytest.mark.parametrize("order,counts", [("ABAABA", "CA 4, collector net CB 2"),
+                                          ("BABBAB", "CA 2, collector net CB 4")])
+def test_unequal_groups_fail(tmp_path, order, counts):
+    row = [(0, "D")] + [(5800 * (k + 1), group) for k, group in enumerate(order)] + [(40600, "D")]
     layout = npn_grid.draw(generated("rdp_npn_pair_x2"), tmp_path / "row.gds", [(0, row)])
-    code, _ = check(layout)
+    code, lines = check(layout)
     assert code == 1
+    assert lines[1:] == [f"  rdp_npn_grid: the groups hold unequal numbers of devices (collector net "
+                         f"{counts}), a pair takes groups of equal size"]
 
+
+# dummy places
 
 def test_detached_dummies_fail(tmp_path):
     row = [(0, "D"), (11600, "A"), (17400, "B"), (23200, "B"), (29000, "A"), (40600, "D")]

@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from collections import Counter
 from dataclasses import dataclass, field
@@ -38,9 +39,10 @@ LAYERS = {
     "polyres": (128, 0),
 }
 
-# The kit extracts no sg13_lv_nmos where any of these layers covers the gate.
-MOS_EXCLUDE = ["nwell", "thickgateox", "pwell_block", "nsd", "trans", "emwind", "salblock",
-               "res", "polyres", "activ_mask", "substrate"]
+# As in the kit's LVS deck, no MOS device is extracted where any of these
+# layers covers the gate.
+MOS_EXCLUDE = ["pwell_block", "nsd", "nsd_block", "trans", "emwind", "salblock", "res", "polyres",
+               "activ_mask", "substrate"]
 
 LABELS = {
     "metal1_label": ((8, 25), "metal1"),
@@ -57,6 +59,7 @@ class NpnKind:
     name = "npn13G2"
     terminals = ("collector", "base", "emitter")
     matched = "collector"
+    tie = "guard"
 
     # Terminals are found from the same layers the kit uses to recognise an
     # npn13G2, so the check and LVS agree on what a device is. A TRANS outline
@@ -110,27 +113,44 @@ class NpnKind:
                 for name in self.terminals]
 
     def settle(self, device, ring, ring_name):
+        device.tie, device.tie_name = ring, ring_name
         return None
 
 
-class NmosKind:
-    name = "sg13_lv_nmos"
+class MosKind:
     terminals = ("drain", "gate", "source")
     matched = "drain"
 
-    # As in the kit's LVS deck, the channel is GatPoly over Activ that is
-    # neither p+ nor blocked, and source and drain are the rest of that Activ.
-    # The p+ tap rails therefore never count as devices.
+    def __init__(self, name, polarity, thick):
+        self.name = name
+        self.polarity = polarity
+        self.thick = thick
+        self.tie = "well" if polarity == "p" else "guard"
+
+    # As in the kit's LVS deck, an n-channel is GatPoly over Activ that is
+    # neither p+ nor blocked and lies outside the n-well, a p-channel is
+    # GatPoly over p+ Activ inside the n-well, and ThickGateOx over the gate
+    # makes either an hv device. Source and drain are the rest of that Activ,
+    # so the p+ rails and the n+ well taps never count as devices.
     def derive(self, layers):
         excluded = db.Region()
         for name in MOS_EXCLUDE:
             excluded += layers[name]
-        nactiv = layers["activ"] - layers["psd"] - layers["nsd_block"]
-        channel = (layers["gatpoly"] & nactiv) - excluded
+        if self.polarity == "n":
+            activ = layers["activ"] - layers["psd"] - layers["nsd_block"] - layers["nwell"]
+        else:
+            activ = layers["activ"] & layers["psd"] & layers["nwell"]
+        poly = layers["gatpoly"] - layers["polyres"] - layers["res"]
+        gates = poly & activ
+        channel = gates - excluded
+        if self.thick:
+            channel &= layers["thickgateox"]
+        else:
+            channel -= layers["thickgateox"]
         return {
             "channel": channel,
-            "diffusion": (nactiv - layers["nwell"]).interacting(channel) - channel,
-            "poly": layers["gatpoly"] - layers["polyres"] - layers["res"],
+            "diffusion": activ.interacting(channel) - gates,
+            "poly": poly,
         }
 
     def connect(self, l2n, derived, layers):
@@ -176,27 +196,15 @@ class NmosKind:
             pins.append((f"{label} source/drain", "diffusion", side))
         return pins
 
-    # Source and drain are told apart by their nets, so this waits for the
-    # guard ring. A unit with both on the ring is a dummy, or a unit with its
-    # drain shorted to the ring, which the dummy check reports.
+    # A lone device, as the gradient study settles its units, has its source
+    # on the ring itself.
     def settle(self, device, ring, ring_name):
-        sides = [label for label in device.nets if label not in self.terminals]
-        if len(sides) != 2:
-            return None
-        off = [label for label in sides if device.nets[label] != ring]
-        if len(off) == 2:
-            return (f"{self.name} at {where(device, device.dbu)} has neither source/drain on "
-                    f"{ring_name} ({device.names[sides[0]]} and {device.names[sides[1]]}), "
-                    f"its drain cannot be resolved")
-        drain = off[0] if off else sides[0]
-        source = sides[1] if drain == sides[0] else sides[0]
-        for terminal, label in (("drain", drain), ("source", source)):
-            device.nets[terminal] = device.nets.pop(label)
-            device.names[terminal] = device.names.pop(label)
-        return None
+        device.tie, device.tie_name = ring, ring_name
+        return resolve(device, {ring: 0})
 
 
-KINDS = [NpnKind(), NmosKind()]
+KINDS = [NpnKind(), MosKind("sg13_lv_nmos", "n", False), MosKind("sg13_hv_nmos", "n", True),
+         MosKind("sg13_lv_pmos", "p", False), MosKind("sg13_hv_pmos", "p", True)]
 KIND = {kind.name: kind for kind in KINDS}
 
 
@@ -212,6 +220,8 @@ class Device:
     measures: list = field(default_factory=list)
     nets: dict = field(default_factory=dict)
     names: dict = field(default_factory=dict)
+    tie: int = None
+    tie_name: str = ""
 
 
 @dataclass
@@ -319,8 +329,11 @@ class Extraction:
         for name, ((layer, datatype), _) in LABELS.items():
             labels[name] = self.l2n.make_text_layer(layout.layer(layer, datatype), name)
 
-        self.tap = self.layers["activ"] & self.layers["psd"]
+        self.tap = (self.layers["activ"] & self.layers["psd"]) - self.layers["nwell"]
         self.l2n.register(self.tap, "tap")
+        self.well_tap = ((self.layers["activ"] - self.layers["psd"] - self.layers["nsd_block"])
+                         & self.layers["nwell"])
+        self.l2n.register(self.well_tap, "well_tap")
         self.derived = {}
         for kind in KINDS:
             derived = kind.derive(self.layers)
@@ -333,14 +346,16 @@ class Extraction:
             self.l2n.connect(self.layers[name])
         for lower, upper in zip(WIRING, WIRING[1:]):
             self.l2n.connect(self.layers[lower], self.layers[upper])
-        self.l2n.connect(self.tap)
-        self.l2n.connect(self.tap, self.layers["cont"])
+        for tap in (self.tap, self.well_tap):
+            self.l2n.connect(tap)
+            self.l2n.connect(tap, self.layers["cont"])
         for name, (_, conductor) in LABELS.items():
             self.l2n.connect(self.layers[conductor], labels[name])
         for kind in KINDS:
             kind.connect(self.l2n, self.derived[kind.name], self.layers)
         self.l2n.extract_netlist()
         self.wired = {}
+        self.labels = {}
 
     def net(self, region, polygon):
         point = inner_point(polygon)
@@ -354,6 +369,7 @@ class Extraction:
 
     def net_name(self, net, point):
         if net.name:
+            self.labels[net.cluster_id] = net.name
             return net.name
         return f"the unnamed net at ({um(point.x, self.dbu)}, {um(point.y, self.dbu)}) um"
 
@@ -434,50 +450,63 @@ def open_sides(polygon, dbu):
     return found
 
 
+RINGS = {
+    "guard": ("guard ring", "p+", "devices"),
+    "well": ("well-tap ring", "n+", "devices in the n-well"),
+}
+
+
 # The guard ring is the merged Metal1 polygon around every device, and its
 # outline and that of the p+ Activ loop under it must each fill their bounding
 # box, so that all four sides run unbroken along the outer edge. A tap rail
 # can close a loop in place of a missing or cut side, but it lies set back
-# from that edge and so leaves the edge open there.
-def check_ring(extraction, devices, result):
+# from that edge and so leaves the edge open there. The well-tap ring is found
+# the same way over n+ Activ in the n-well, around the devices in the well. A
+# loop with no Activ of its own doping under it is the other ring, or wiring.
+def check_ring(extraction, devices, result, which="guard"):
+    title, doping, members = RINGS[which]
     dbu = extraction.dbu
     points = [db.Point(int(d.x), int(d.y)) for d in devices]
-    tap = flat(extraction.tap).merged()
+    tap = flat(extraction.tap if which == "guard" else extraction.well_tap).merged()
     contacts = flat(extraction.layers["cont"])
     if devices:
-        missing = f"no closed guard ring on Metal1 encloses all {len(devices)} devices"
+        missing = f"no closed {title} on Metal1 encloses all {len(devices)} {members}"
         around = "the outer Metal1 loop around them"
     else:
-        missing = "no closed guard ring on Metal1 found"
+        missing = f"no closed {title} on Metal1 found"
         around = "the outer Metal1 loop"
     faults = []
     for polygon in ring_candidates(extraction):
         outline = db.Polygon(list(polygon.each_point_hull()))
         if not all(outline.inside(point) for point in points):
             continue
+        under = (tap & db.Region(polygon)).merged()
+        if under.is_empty():
+            continue
         gaps = open_sides(polygon, dbu)
         if gaps:
             faults.append((0, f"{missing}, {around} is open {' and '.join(gaps)}"))
             continue
-        under = (tap & db.Region(polygon)).merged()
         loops = [p for p in under.each() if p.holes() and in_holes(p, points)]
         if not loops:
-            faults.append((1, "the guard ring's Metal1 is closed but the p+ Activ under it is open"))
+            faults.append((1, f"the {title}'s Metal1 is closed but the {doping} Activ under it is open"))
             continue
         gaps = open_sides(loops[0], dbu)
         if gaps:
-            faults.append((1, f"the guard ring's Metal1 is closed but the p+ Activ under it is open "
+            faults.append((1, f"the {title}'s Metal1 is closed but the {doping} Activ under it is open "
                               f"{' and '.join(gaps)}"))
             continue
         ties = contacts & db.Region(loops[0])
         if ties.is_empty():
-            faults.append((2, "the guard ring has no contacts between its p+ Activ and its Metal1"))
+            faults.append((2, f"the {title} has no contacts between its {doping} Activ and its Metal1"))
             continue
         net = extraction.l2n.probe_net(extraction.layers["cont"], next(ties.each()).bbox().center())
         if net is None:
-            faults.append((3, "the guard ring's net cannot be resolved"))
+            faults.append((3, f"the {title}'s net cannot be resolved"))
             continue
-        return net.cluster_id, net.name or "the guard ring net"
+        if net.name:
+            extraction.labels[net.cluster_id] = net.name
+        return net.cluster_id, net.name or f"the {title} net"
     if faults:
         result.faults.append(max(faults, key=lambda fault: fault[0])[1])
     else:
@@ -510,29 +539,30 @@ def mean(values):
     return Fraction(sum(values), len(values))
 
 
-def is_dummy(device, ring):
-    return all(net == ring for net in device.nets.values())
+def is_dummy(device, tie=None):
+    tie = device.tie if tie is None else tie
+    return all(net == tie for net in device.nets.values())
 
 
-def check_dummies(devices, ring, ring_name, dbu, result):
+def check_dummies(devices, dbu, result):
     complete = True
     for device in devices:
-        if device.nets[device.matched] == ring and not is_dummy(device, ring):
-            loose = [name for name in device.terminals if device.nets[name] != ring]
+        if device.nets[device.matched] == device.tie and not is_dummy(device):
+            loose = [name for name in device.terminals if device.nets[name] != device.tie]
             result.faults.append(
-                f"{device.kind} at {where(device, dbu)} has its {device.matched} on {ring_name} "
+                f"{device.kind} at {where(device, dbu)} has its {device.matched} on {device.tie_name} "
                 f"but its {loose[0]} on {device.names[loose[0]]}, a dummy must be tied off whole")
     rows = rows_of(devices)
     if len(rows) > 2:
-        return check_perimeter(devices, rows, ring, dbu, result)
+        return check_perimeter(devices, rows, dbu, result)
     for row in rows:
         height = um(mean(d.y for d in row), dbu)
         ends = [("left", row[0]), ("right", row[-1])] if len(row) > 1 else [("only", row[0])]
         for side, device in ends:
-            if is_dummy(device, ring):
+            if is_dummy(device):
                 continue
             complete = False
-            if device.nets[device.matched] != ring:
+            if device.nets[device.matched] != device.tie:
                 result.faults.append(
                     f"no dummy at the {side} end of the row at y = {height} um, the end device at "
                     f"{where(device, dbu)} {active_on(device)}")
@@ -545,7 +575,7 @@ def active_on(device):
 
 # Devices in three or more rows form an array, which needs a dummy in every
 # place of its outer rows and columns rather than at the row ends alone.
-def check_perimeter(devices, rows, ring, dbu, result):
+def check_perimeter(devices, rows, dbu, result):
     columns = columns_of(devices)
     column_of = {id(d): c for c, column in enumerate(columns) for d in column}
     places = {(r, column_of[id(d)]): d for r, row in enumerate(rows) for d in row}
@@ -567,10 +597,10 @@ def check_perimeter(devices, rows, ring, dbu, result):
                 else:
                     result.faults.append(f"no unit at ({xs[c]}, {ys[r]}) um inside the array")
                 continue
-            if not edge or is_dummy(device, ring):
+            if not edge or is_dummy(device):
                 continue
             complete = False
-            if device.nets[device.matched] != ring:
+            if device.nets[device.matched] != device.tie:
                 result.faults.append(
                     f"no dummy at {where(device, dbu)} on the edge of the array, the unit there "
                     f"{active_on(device)}")
@@ -657,11 +687,11 @@ def place_name(device, lattice, array, dbu):
 
 # The generators draw every dummy exactly on the pitch, so a dummy may stand
 # one grid step off its place, the same as a group's centroid.
-def check_dummy_places(devices, lattice, ring, dbu, result):
+def check_dummy_places(devices, lattice, dbu, result):
     scale = nm_per_unit(dbu)
     array = len(lattice[0].runs) > 2
     for device in devices:
-        if not is_dummy(device, ring):
+        if not is_dummy(device):
             continue
         for axis in lattice:
             offset_nm = abs(getattr(device, axis.name) - axis.place(device)) * scale
@@ -684,23 +714,26 @@ def check_dummy_places(devices, lattice, ring, dbu, result):
                 f"leaves it {nm(offset_nm)} nm off its place, limit {DUMMY_LIMIT_NM} nm")
 
 
-def check_centroids(devices, lattice, ring, dbu, result):
-    dummies = [d for d in devices if is_dummy(d, ring)]
-    active = [d for d in devices if not is_dummy(d, ring)]
-    groups = {}
+def check_centroids(devices, lattice, dbu, result, row=None):
+    active = [d for d in devices if not is_dummy(d)]
+    found = {}
     for device in active:
         key = (device.kind, device.nets[device.matched])
-        if key not in groups:
-            groups[key] = Group(device.matched, device.names[device.matched], [])
-        groups[key].devices.append(device)
-    result.groups = list(groups.values())
-    result.dummies = len(dummies)
+        if key not in found:
+            found[key] = Group(device.matched, device.names[device.matched], [])
+        found[key].devices.append(device)
+    groups = list(found.values())
     if len(groups) < 2:
-        names = "; ".join(f"{g.terminal} net {g.net}" for g in result.groups) or "none"
-        result.faults.append(
-            f"only {len(groups)} matched group ({names}), a matched structure needs at least two")
+        names = "; ".join(f"{g.terminal} net {g.net}" for g in groups) or "none"
+        if row is None:
+            result.faults.append(
+                f"only {len(groups)} matched group ({names}), a matched structure needs at least two")
+        else:
+            result.faults.append(
+                f"the row at y = {row} um has only {len(groups)} matched group ({names}), "
+                f"a mirror row needs at least two")
         if not groups:
-            return
+            return groups
 
     # The common centroid is the middle of the lattice places that the active
     # devices hold. The centre of the dummy frame would follow a displaced
@@ -712,7 +745,7 @@ def check_centroids(devices, lattice, ring, dbu, result):
     center_x, center_y = center
 
     scale = nm_per_unit(dbu)
-    for group in result.groups:
+    for group in groups:
         count = len(group.devices)
         group.x = sum(d.x for d in group.devices) / count
         group.y = sum(d.y for d in group.devices) / count
@@ -725,10 +758,246 @@ def check_centroids(devices, lattice, ring, dbu, result):
                 f"{nm(group.offset_nm)} nm off the common centroid "
                 f"(x {nm(group.dx_nm, True)} nm, y {nm(group.dy_nm, True)} nm), "
                 f"limit {CENTROID_LIMIT_NM} nm")
+    return groups
 
 
-def check_cell(layout, cell, path, ring_only=False):
+# The two halves of a pair carry the same current, so its groups take equal
+# counts. An array's groups are weighted and a mirror's follow its netlist.
+def check_pair_counts(groups, result):
+    if len({len(g.devices) for g in groups}) < 2:
+        return
+    counts = ", ".join(f"{g.terminal} net {g.net} {len(g.devices)}"
+                       for g in sorted(groups, key=lambda g: g.net))
+    result.faults.append(f"the groups hold unequal numbers of devices ({counts}), "
+                         f"a pair takes groups of equal size")
+
+
+# A MOS device's source is the side nearer its tie net through the channels
+# of the cell, so a cascode has its source on the node it shares with the
+# mirror device below it. Both sides on the tie net make a dummy, or a device
+# with its drain shorted to the tie net, which the dummy check reports.
+def settle(devices, result):
+    stacks = {}
+    for device in devices:
+        if "source" in device.terminals:
+            stacks.setdefault(device.tie, []).append(device)
+    for tie, members in stacks.items():
+        links = {}
+        for device in members:
+            sides = [device.nets[label] for label in device.nets if label not in device.terminals]
+            if len(sides) == 2:
+                links.setdefault(sides[0], set()).add(sides[1])
+                links.setdefault(sides[1], set()).add(sides[0])
+
+        # channels from the tie net
+        depth = {tie: 0}
+        frontier = [tie]
+        while frontier:
+            reached = []
+            for net in frontier:
+                for other in links.get(net, ()):
+                    if other not in depth:
+                        depth[other] = depth[net] + 1
+                        reached.append(other)
+            frontier = reached
+
+        for device in members:
+            fault = resolve(device, depth)
+            if fault:
+                result.faults.append(fault)
+
+
+def resolve(device, depth):
+    sides = [label for label in device.nets if label not in device.terminals]
+    if len(sides) != 2:
+        return None
+    first, second = sides
+    near = [depth.get(device.nets[label], math.inf) for label in sides]
+    named = f"{device.names[first]} and {device.names[second]}"
+    if near == [math.inf, math.inf]:
+        return (f"{device.kind} at {where(device, device.dbu)} has neither source/drain on "
+                f"{device.tie_name} ({named}) nor a channel path to it, its drain cannot be resolved")
+    if near[0] == near[1] and near[0] != 0:
+        steps = f"{near[0]} channel{'s' if near[0] > 1 else ''}"
+        return (f"{device.kind} at {where(device, device.dbu)} has both source/drain ({named}) "
+                f"{steps} from {device.tie_name}, its drain cannot be resolved")
+    drain, source = (first, second) if near[0] > near[1] else (second, first)
+    for terminal, label in (("drain", drain), ("source", source)):
+        device.nets[terminal] = device.nets.pop(label)
+        device.names[terminal] = device.names.pop(label)
+    return None
+
+
+@dataclass
+class Netlist:
+    name: str
+    devices: list
+
+
+# A mirror's netlist lists one line per finger, drain, gate, source and bulk
+# and then the model. A line the check cannot read fails it, since the counts
+# would then come from a guess.
+def read_netlist(gds, cell):
+    path = Path(gds).with_suffix(".spice")
+    if not path.is_file():
+        return None, f"no netlist {path.name} beside the GDS, the group counts cannot be checked"
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        return None, f"the netlist {path.name} cannot be read ({type(error).__name__})"
+
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+
+    def garbled(number, reason):
+        return None, f"the netlist {path.name} is garbled at line {number}: {reason}"
+
+    models = {kind.name for kind in KINDS if "source" in kind.terminals}
+    inside = None
+    found = ended = False
+    devices = []
+    for number, line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if inside is not None:
+                return garbled(number, f".subckt inside subcircuit {inside}")
+            if len(words) < 2:
+                return garbled(number, ".subckt without a name")
+            inside = words[1]
+            found = found or inside == cell
+        elif head == ".ends":
+            if inside is None:
+                return garbled(number, ".ends outside any subcircuit")
+            ended = ended or inside == cell
+            inside = None
+        elif inside == cell:
+            if head[0] not in "xm":
+                return garbled(number, f"'{words[0]}' is not a device line")
+            if len(words) < 6:
+                return garbled(number, f"{words[0]} takes four nets and a model, it has "
+                                       f"{len(words) - 1} fields")
+            if words[5] not in models:
+                return garbled(number, f"{words[0]} has '{words[5]}' where a MOS model is expected")
+            for word in words[6:]:
+                if "=" not in word:
+                    return garbled(number, f"{words[0]} has '{word}' where a parameter is expected")
+            devices.append((words[5], dict(zip(("drain", "gate", "source"), words[1:4]))))
+    if not found:
+        return None, f"the netlist {path.name} holds no subcircuit {cell}"
+    if not ended:
+        return None, f"the netlist {path.name} ends inside subcircuit {cell}, it is cut short"
+    if not devices:
+        return None, f"the netlist {path.name} lists no devices in {cell}"
+    return Netlist(path.name, devices), None
+
+
+# A net with no label is known by the labelled nets that its devices join it
+# to, such as the node under a cascode whose drain is OUT1.
+def signatures(devices, label_of):
+    found = {}
+    for kind, nets in devices:
+        for terminal, net in nets.items():
+            if label_of(net) is not None:
+                continue
+            links = found.setdefault(net, set())
+            for other, joined in nets.items():
+                if other != terminal and label_of(joined) is not None:
+                    links.add((kind, terminal, other, label_of(joined)))
+    return {net: frozenset(links) for net, links in found.items()}
+
+
+def check_counts(devices, netlist, labels, result):
+    layout = [(d.kind, {t: d.nets[t] for t in d.terminals}) for d in devices]
+    named = set(labels.values())
+    in_layout = signatures(layout, labels.get)
+    in_netlist = signatures(netlist.devices, lambda net: net if net in named else None)
+
+    # unlabelled drain nets
+    names = dict(labels)
+    claims = {}
+    for device in devices:
+        net = device.nets[device.matched]
+        if net in names or net in claims:
+            continue
+        matches = sorted(n for n, links in in_netlist.items() if links == in_layout[net])
+        if len(matches) != 1:
+            some = f"{len(matches)} nets of the netlist do ({', '.join(matches)})" if matches else \
+                "no net of the netlist does"
+            result.faults.append(
+                f"{device.names[device.matched]} carries drains and joins its devices to the "
+                f"labelled nets as {some}, its count cannot be checked")
+            claims[net] = None
+            continue
+        claims[net] = matches[0]
+    owners = {}
+    for net, name in claims.items():
+        if name:
+            owners.setdefault(name, []).append(net)
+    for name, nets in sorted(owners.items()):
+        if len(nets) > 1:
+            result.faults.append(f"{len(nets)} unlabelled drain nets of the layout match {name} of "
+                                 f"the netlist, their counts cannot be checked")
+        else:
+            names[nets[0]] = name
+    for device in devices:
+        for terminal, net in device.nets.items():
+            if net in names:
+                device.names[terminal] = names[net]
+
+    # counts
+    have = Counter((d.kind, names[d.nets[d.matched]]) for d in devices if d.nets[d.matched] in names)
+    want = Counter((model, nets["drain"]) for model, nets in netlist.devices)
+    for kind, net in sorted(set(have) | set(want)):
+        if have[(kind, net)] != want[(kind, net)]:
+            result.faults.append(
+                f"drain net {net}: {have[(kind, net)]} {kind} in the layout, "
+                f"{want[(kind, net)]} in the netlist {netlist.name}")
+
+
+# Each row of a mirror holds devices of one kind and size and is matched on
+# its own, with a dummy at both ends and its groups on one centroid. The
+# counts come first, since they also name the unlabelled nets after the
+# netlist.
+def check_mirror(devices, netlist, extraction, result):
+    dbu = extraction.dbu
+    if netlist is not None:
+        check_counts(devices, netlist, extraction.labels, result)
+    framed = []
+    for row in rows_of(devices):
+        height = um(mean(d.y for d in row), dbu)
+        kinds = Counter(d.kind for d in row)
+        if len(kinds) > 1:
+            held = " and ".join(f"{count} {kind}" for kind, count in sorted(kinds.items()))
+            result.faults.append(f"the row at y = {height} um holds {held}, a mirror row takes "
+                                 f"one kind of device")
+        check_sizes(row, dbu, result)
+        if check_dummies(row, dbu, result):
+            framed.append((height, row))
+        else:
+            result.faults.append(f"centroids of the row at y = {height} um not checked, its dummy "
+                                 f"frame is not complete")
+    for height, row in framed:
+        lattice = fit_lattice(row)
+        check_dummy_places(row, lattice, dbu, result)
+        result.groups += check_centroids(row, lattice, dbu, result, height)
+    result.dummies = sum(1 for d in devices if is_dummy(d))
+    return len(rows_of(devices))
+
+
+def check_cell(layout, cell, path, ring_only=False, mirror=False):
     result = CellResult(str(path), cell.name)
+    netlist = None
+    if mirror:
+        netlist, fault = read_netlist(path, cell.name)
+        if fault:
+            result.faults.append(fault)
     cell.flatten(False)
     extraction = Extraction(layout, cell)
     devices = find_devices(extraction, result)
@@ -746,33 +1015,51 @@ def check_cell(layout, cell, path, ring_only=False):
         result.faults.append("no devices found, a cell with no devices passes only with --ring-only")
         return result
 
+    # rings and tie nets
     ring, ring_name = check_ring(extraction, devices, result)
     if ring is None:
         result.faults.append("dummies and centroids not checked without a guard ring")
         return result
+    ties = {"guard": (ring, ring_name)}
+    in_well = [d for d in devices if KIND[d.kind].tie == "well"]
+    if in_well:
+        ties["well"] = check_ring(extraction, in_well, result, "well")
+        if ties["well"][0] is None:
+            result.faults.append("dummies and centroids not checked without a well-tap ring")
+            return result
     for device in devices:
-        fault = KIND[device.kind].settle(device, ring, ring_name)
-        if fault:
-            result.faults.append(fault)
+        device.tie, device.tie_name = ties[KIND[device.kind].tie]
+    settle(devices, result)
     if any(set(d.terminals) - d.nets.keys() for d in devices):
         result.faults.append("dummies and centroids not checked while a device net is unresolved")
         return result
+
+    kinds = sorted({d.kind for d in devices})
+    if mirror:
+        rows = check_mirror(devices, netlist, extraction, result)
+        worst = max((g.offset_nm for g in result.groups), default=Fraction(0))
+        result.summary = (f"{len(devices)} {'/'.join(kinds)} in {rows} rows, {result.dummies} dummies, "
+                          f"{len(result.groups)} groups, worst centroid offset {nm(worst)} nm")
+        return result
+
     check_sizes(devices, dbu, result)
-    if not check_dummies(devices, ring, ring_name, dbu, result):
+    if not check_dummies(devices, dbu, result):
         result.faults.append("centroids not checked, the dummy frame is not complete")
         return result
     lattice = fit_lattice(devices)
-    check_dummy_places(devices, lattice, ring, dbu, result)
-    check_centroids(devices, lattice, ring, dbu, result)
+    check_dummy_places(devices, lattice, dbu, result)
+    result.groups = check_centroids(devices, lattice, dbu, result)
+    result.dummies = sum(1 for d in devices if is_dummy(d))
+    if len(rows_of(devices)) <= 2:
+        check_pair_counts(result.groups, result)
 
-    kinds = sorted({d.kind for d in devices})
     worst = max((g.offset_nm for g in result.groups), default=Fraction(0))
     result.summary = (f"{len(devices)} {'/'.join(kinds)}, {result.dummies} dummies, "
                       f"{len(result.groups)} groups, worst centroid offset {nm(worst)} nm")
     return result
 
 
-def check_file(path, cells=None, ring_only=False):
+def check_file(path, cells=None, ring_only=False, mirror=False):
     path = Path(path)
     if not path.is_file():
         return [CellResult(str(path), faults=["no such GDS file"])]
@@ -800,7 +1087,7 @@ def check_file(path, cells=None, ring_only=False):
 
     for cell in chosen:
         try:
-            results.append(check_cell(layout, cell, path, ring_only))
+            results.append(check_cell(layout, cell, path, ring_only, mirror))
         except Exception as error:
             results.append(CellResult(str(path), cell.name,
                                       faults=[f"the check stopped: {type(error).__name__}: {error}"]))
@@ -813,13 +1100,17 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+", help="GDS files to check")
     parser.add_argument("--cell", action="append",
                         help="cell to check (repeatable); default is every top cell")
-    parser.add_argument("--ring-only", action="store_true",
-                        help="check only a closed guard ring, in a cell that holds no devices")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--ring-only", action="store_true",
+                      help="check only a closed guard ring, in a cell that holds no devices")
+    mode.add_argument("--mirror", action="store_true",
+                      help="check each row on its own and the group counts against the netlist "
+                           "beside the GDS (same stem, .spice)")
     args = parser.parse_args(argv)
 
     passed = True
     for path in args.gds:
-        for result in check_file(path, args.cell, args.ring_only):
+        for result in check_file(path, args.cell, args.ring_only, args.mirror):
             passed = passed and result.passed
             for line in result.lines():
                 print(line)

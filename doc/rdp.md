@@ -224,6 +224,10 @@ A cell fails unless a closed Metal1 ring over contacted p+ Activ encloses every 
 
 The guard ring is the merged Metal1 polygon that encloses every device. Its outline must fill its bounding box, so that each of the four sides runs unbroken along the outer edge, and the p+ Activ loop under it must do the same. The tap rails of an array cross every row gap and touch both sides of the ring, so when the bottom side is missing or cut the row-0 rail still closes a loop around the devices. That rail lies set back from the outer edge, though, and the fault names the stretch of the edge left open. The check therefore expects a rectangular ring, as the generators draw it. A side may be narrower than the others as long as it stays whole, and the contacts may sit anywhere on the p+ loop.
 
-The places come from a lattice fitted to all devices, dummies included. Its pitch is the median step along the rows and columns, and its origin is the median of each position less its index times the pitch. The common centroid is the middle of the places that the active devices hold, so a displaced dummy, device or group that holds fewer than half of the devices is charged with its own offset and does not move the reference for the others. The lattice is measured on the emitter windows and channels, which is why the array generator draws its dummies with their channels in line with the active units'. `make structure` runs the check on every pair and array, and on every guard ring cell with `--ring-only`.
+The places come from a lattice fitted to all devices, dummies included. Its pitch is the median step along the rows and columns, and its origin is the median of each position less its index times the pitch. The common centroid is the middle of the places that the active devices hold, so a displaced dummy, device or group that holds fewer than half of the devices is charged with its own offset and does not move the reference for the others. The lattice is measured on the emitter windows and channels, which is why the array generator draws its dummies with their channels in line with the active units'. `make structure` runs the check on every pair and array, on every mirror with `--mirror`, and on every guard ring cell with `--ring-only`.
 
-Two cases that the check passes wrongly are kept as listed misses in its tests. A pair with four A devices against two B devices on one centroid passes, because group sizes are not compared, as arrays and mirrors have unequal groups by design. An array whose guard ring has lost its bottom side together with the ends of both sides below the row-0 tap rail passes too, because nothing of the ring then reaches past the rail, which reads as a bottom side 0.3 um wide.
+The cascode mirrors are checked with `--mirror`. The check tells an `sg13_hv_nmos` or `sg13_hv_pmos` from a thin-oxide device by the ThickGateOx over its gate and a pmos by the n-well, as the kit's LVS deck does, and takes each row of a mirror on its own. A row must hold one kind and size of device, dummies at both ends tied off whole, and every group of the row on the row's centroid within 5 nm. The dummies of an nmos mirror tie to the guard ring, and those of a pmos mirror to the well-tap ring, a closed Metal1 loop over n+ Activ inside the n-well, which is found in the same way as the guard ring. A cascode has neither side on the rail, so its source is the side that is fewer channels away from the rail.
+
+Group sizes are compared too. A pair must have groups of equal size. A mirror's counts come from the netlist that the generator writes beside the GDS, and each drain net of the layout must hold as many devices of each kind as the netlist puts on it. A net with no label in the layout, such as a mirror device's drain under its cascode, is matched to the netlist net that joins the same labelled nets. A missing or garbled netlist, a subcircuit of another name, an unknown model or a net that matches no netlist net, or more than one, is a failure. An array's groups differ by design and have no count check.
+
+Three cases that the check passes wrongly are kept as listed misses in its tests. An array whose guard ring has lost its bottom side together with the ends of both sides below the row-0 tap rail passes, once for each of the two array sizes, because nothing of the ring then reaches past the rail, which reads as a bottom side 0.3 um wide. A mirror whose whole cascode row is drawn 10 nm longer than the netlist says passes too, because sizes are compared within a row and not with the netlist's W and L. The gates of a mirror are not compared with the netlist either, so a mirror gate on the wrong net shows only where it changes an unlabelled net.
