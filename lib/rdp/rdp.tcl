@@ -173,13 +173,20 @@ proc rdp::new_cell {name} {
 
 # The cell is written to temporary names and renamed, so that a generator
 # that stops half way leaves no file behind. Other views, such as a unit
-# array's switching order, come as suffix and text pairs.
-proc rdp::write_cell {name spice {views {}}} {
+# array's switching order, come as suffix and text pairs, and finish is a
+# command that completes the GDS before it is renamed.
+proc rdp::write_cell {name spice {views {}} {finish {}}} {
     variable outdir
     set files [dict create gds [file join $outdir $name.gds]]
     dict set views spice $spice
     select top cell
     gds write [dict get $files gds].part
+    if {$finish ne ""} {
+        if {[catch {{*}$finish [dict get $files gds].part} message]} {
+            file delete -force [dict get $files gds].part
+            error $message {} RDP
+        }
+    }
     dict for {suffix text} $views {
         set path [file join $outdir $name.$suffix]
         dict set files $suffix $path
@@ -196,3 +203,4 @@ source [file join $rdp::libdir guard_ring.tcl]
 source [file join $rdp::libdir npn_pair.tcl]
 source [file join $rdp::libdir unit_array.tcl]
 source [file join $rdp::libdir cascode_mirror.tcl]
+source [file join $rdp::libdir rppd_pair.tcl]
