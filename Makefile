@@ -12,7 +12,7 @@ MIRRORS := $(shell awk '$$1 == "cell" && $$3 == "rdp::cascode_mirror" {print $$2
 LIBRARY := $(wildcard lib/rdp/*.tcl lib/rdp/*.py)
 VENV := build/venv
 
-.PHONY: all prims structure test signoff sizing gradient clean
+.PHONY: all prims structure test signoff sizing gradient plots clean
 
 all: prims
 
@@ -49,3 +49,6 @@ gradient: build/prims/rdp_unit_array_15x17.gds
 	RDP_CALL="rdp::unit_array rdp_unit_array_15x17_rows -rows 15 -columns 17 -placement rows -groups {T01 16 T02 16 T03 16 T04 16 T05 16 T06 16 T07 16 T08 16 T09 16 T10 16 T11 16 T12 16 T13 16 T14 16 T15 16 B3 8 B2 4 B1 2 B0 1}" RDP_OUT=build/study RDP_CELL=none $(MAGIC) lib/rdp/make.tcl > build/study/rdp_unit_array_15x17_rows.log 2>&1 || { cat build/study/rdp_unit_array_15x17_rows.log; exit 1; }
 	$(PYTHON_EXE) tools/gradient.py build/study/rdp_unit_array_15x17_rows.gds --order build/study/rdp_unit_array_15x17_rows.order
 	$(PYTHON_EXE) tools/gradient.py build/prims/rdp_unit_array_15x17.gds --order build/prims/rdp_unit_array_15x17.order
+
+plots:
+	python3 tools/plots.py

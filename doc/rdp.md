@@ -50,6 +50,10 @@ The pair bench drives each pair with 0.3 V between its bases, a common mode 0.25
 | slow | 0.025 % | 0.80 V |
 | fast | 0.00005 % | 0.95 V |
 
+![Share of the tail current in CA against the differential base drive](figures/pair_steering.svg)
+
+The steering curve is drawn by `make plots` on the cells extracted in the last sign-off run, with 400 uA in the tail of `rdp_npn_pair_x4`.
+
 The figures come from `signoff run signoff/prims.toml` on the extracted cells. A plain exponential with the thermal voltage alone gives 0.0009 % at tt and 0.016 % at slow, and the simulated shares imply an ideality of 1.03 at tt and 1.05 at slow.
 
 The crossings of the plan were run once on the pair bench, outside CI, with `signoff sim benches/prims/crossings.toml pair --corner NAME`. Every crossing meets the row.
@@ -131,6 +135,10 @@ The DAC must join all four `VSS` pins on Metal5 or above, with a path from each 
 
 The unit-array bench runs the extracted `rdp_unit_array_15x17` over 40 mismatch samples at tt, with every drain at 0.6 V and `VB` from a diode-connected replica at 16 units' current. It estimates one unit's sigma in each sample from the spread of the 19 groups. `signoff run signoff/prims.toml` gives 1.02 % as the mean of the 40 estimates (row `unit_sigma`, at most 1.5 %) and 1.05 % as the spread of the one-unit `B0` group (row `lsb_sigma`, at most 1.5 %). `tools/size_dac.tcl` predicts 1.04 %, and `make sizing` holds the two within 20 %.
 
+![Deviation of each group of the unit array, scaled to one unit, over the 40 samples](figures/unit_array_mc.svg)
+
+The histogram, drawn by `make plots`, pools the 19 group deviations of the 40 samples of that run.
+
 The same array, extracted with wire resistance, carries a systematic error from the drops along its straps and frame. The DC bench compares each group's current with its weight at the three corners, and the row `weight_error` allows 0.3 %. That keeps a 16-unit segment's systematic step error below 0.05 LSB, a tenth of the DNL row. The same run gives -0.016 % to +0.011 %, both at fast. The crossings, run once outside CI with `signoff sim benches/prims/crossings.toml array_dc --corner NAME`, give -0.016 % to +0.010 %, both at slow_cold.
 
 The DC bench also drives each group's drain in turn with a 10 MHz signal and prints its capacitance, device and wiring together, with every other drain held. The values below are from the same sign-off run at tt. The three corners differ by less than 0.5 fF. The row fill, drawn with `-placement rows` and run through the same bench, is given for comparison.
@@ -189,6 +197,10 @@ The mirror drains meet the cascode sources on Metal3 tracks between the rows, on
 | `split_compliance` | 1.79 to 2.17 V | 1.78 to 2.16 V | 1.80 to 2.19 V |
 | `split_rout` | 10.4 to 14.9 Mohm | 9.66 to 13.1 Mohm | 11.4 to 17.3 Mohm |
 | `split_error`, at 1.15 and 1.5 V | -0.119 to +0.053 % | -0.146 to +0.039 % | -0.094 to +0.064 % |
+
+![OUT1 current of the splitter against its voltage at tt](figures/splitter_compliance.svg)
+
+`make plots` draws the splitter's output current at tt on the cells extracted in the last sign-off run, at the four combinations of supply and temperature.
 
 Over 40 mismatch samples at tt the output of `rdp_dac_bias` spreads by 0.347 % against `IREF` (row `bias_ratio_sigma`), and the splitter's outputs by 0.131 % each against its reference and 0.122 % against each other (rows `split_out1_sigma`, `split_out2_sigma`, `split_xy_sigma`).
 
