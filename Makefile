@@ -9,6 +9,7 @@ PAIRS := $(filter rdp_npn_pair_%,$(CELLS))
 RINGS := $(filter rdp_guard_ring_%,$(CELLS))
 ARRAYS := $(filter rdp_unit_array_%,$(CELLS))
 MIRRORS := $(shell awk '$$1 == "cell" && $$3 == "rdp::cascode_mirror" {print $$2}' lib/rdp/cells.tcl)
+RESISTORS := $(shell awk '$$1 == "cell" && $$3 == "rdp::rppd_pair" {print $$2}' lib/rdp/cells.tcl)
 LIBRARY := $(wildcard lib/rdp/*.tcl lib/rdp/*.py)
 VENV := build/venv
 
@@ -27,6 +28,7 @@ structure: prims
 	$(PYTHON_EXE) tools/structure.py --ring-only $(foreach cell,$(RINGS),build/prims/$(cell).gds)
 	$(PYTHON_EXE) tools/structure.py $(foreach cell,$(ARRAYS),build/prims/$(cell).gds)
 	$(PYTHON_EXE) tools/structure.py --mirror $(foreach cell,$(MIRRORS),build/prims/$(cell).gds)
+	$(PYTHON_EXE) tools/structure.py $(foreach cell,$(RESISTORS),build/prims/$(cell).gds)
 
 $(VENV)/bin/pytest:
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)

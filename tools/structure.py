@@ -59,7 +59,9 @@ class NpnKind:
     name = "npn13G2"
     terminals = ("collector", "base", "emitter")
     matched = "collector"
+    marks = ("collector",)
     tie = "guard"
+    stray = "emitter window at {place} lies outside any npn13G2 outline (TRANS)"
 
     # Terminals are found from the same layers the kit uses to recognise an
     # npn13G2, so the check and LVS agree on what a device is. A TRANS outline
@@ -120,6 +122,7 @@ class NpnKind:
 class MosKind:
     terminals = ("drain", "gate", "source")
     matched = "drain"
+    marks = ("drain",)
 
     def __init__(self, name, polarity, thick):
         self.name = name
@@ -203,8 +206,66 @@ class MosKind:
         return resolve(device, {ring: 0})
 
 
+class RppdKind:
+    name = "rppd"
+    terminals = ("upper head", "lower head")
+    matched = "upper head"
+    marks = terminals
+    tie = "guard"
+    stray = "PolyRes at {place} is no rppd body, it lacks pSD or SalBlock or has nSD or nSD.block over it"
+
+    # As in the kit's LVS deck, the body is PolyRes over pSD and SalBlock with
+    # neither nSD nor nSD.block, and the heads are the GatPoly that meets it.
+    # The deck also asks for EXTBlock over the body. That is left to LVS, so
+    # that a segment is found the same with EXTBlock or without it.
+    def derive(self, layers):
+        body = ((layers["polyres"] & layers["psd"] & layers["salblock"])
+                - layers["nsd_block"] - layers["nsd"])
+        return {
+            "body": body,
+            "stray": layers["polyres"].not_interacting(body),
+            "head": layers["gatpoly"].interacting(body) - body,
+        }
+
+    def connect(self, l2n, derived, layers):
+        l2n.connect(derived["head"])
+        l2n.connect(derived["head"], layers["cont"])
+
+    def markers(self, derived):
+        return derived["body"].merged().each()
+
+    def place(self, marker, shapes):
+        box = marker.bbox()
+        outline = box + shapes["head"].interacting(db.Region(marker)).bbox()
+        return Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2), outline
+
+    # L runs from head to head, so it lies along x when a head reaches past
+    # the body to the left or right.
+    def measure(self, marker, shapes, dbu):
+        box = marker.bbox()
+        heads = shapes["head"].interacting(db.Region(marker)).bbox()
+        along_x = heads.left < box.left or heads.right > box.right
+        length, width = (box.width(), box.height()) if along_x else (box.height(), box.width())
+        return [Measure("a body of", (shape_of(db.Region(marker)), along_x),
+                        f"W {um(width, dbu)} um and L {um(length, dbu)} um")]
+
+    # The heads of a segment both go to one side of the pair, so either could
+    # name its group. A segment along x takes its right head as the upper one.
+    def pins(self, marker, shapes):
+        center = marker.bbox().center()
+        found = {"upper head": [], "lower head": []}
+        for head in shapes["head"].interacting(db.Region(marker)).each():
+            point = head.bbox().center()
+            found["upper head" if (point.y, point.x) > (center.y, center.x) else "lower head"].append(head)
+        return [(name, "head", heads[0] if len(heads) == 1 else None) for name, heads in found.items()]
+
+    def settle(self, device, ring, ring_name):
+        device.tie, device.tie_name = ring, ring_name
+        return None
+
+
 KINDS = [NpnKind(), MosKind("sg13_lv_nmos", "n", False), MosKind("sg13_hv_nmos", "n", True),
-         MosKind("sg13_lv_pmos", "p", False), MosKind("sg13_hv_pmos", "p", True)]
+         MosKind("sg13_lv_pmos", "p", False), MosKind("sg13_hv_pmos", "p", True), RppdKind()]
 KIND = {kind.name: kind for kind in KINDS}
 
 
@@ -383,11 +444,10 @@ def find_devices(extraction, result):
     devices = []
     for kind in KINDS:
         derived = extraction.derived[kind.name]
-        for window in derived.get("stray", db.Region()).each():
-            center = window.bbox().center()
-            result.faults.append(
-                f"emitter window at ({um(center.x, dbu)}, {um(center.y, dbu)}) um lies outside "
-                f"any {kind.name} outline (TRANS), the device cannot be recognised")
+        for shape in derived.get("stray", db.Region()).each():
+            center = shape.bbox().center()
+            place = f"({um(center.x, dbu)}, {um(center.y, dbu)}) um"
+            result.faults.append(f"{kind.stray.format(place=place)}, the device cannot be recognised")
         shapes = {role: flat(region) for role, region in derived.items()}
         for marker in kind.markers(derived):
             x, y, outline = kind.place(marker, shapes)
@@ -544,17 +604,25 @@ def is_dummy(device, tie=None):
     return all(net == tie for net in device.nets.values())
 
 
+# A device with its matched terminal on the tie net, or a resistor with
+# either head there, counts as a dummy and must have all its terminals there.
 def check_dummies(devices, dbu, result):
     complete = True
+    loose_dummies = set()
     for device in devices:
-        if device.nets[device.matched] == device.tie and not is_dummy(device):
-            loose = [name for name in device.terminals if device.nets[name] != device.tie]
-            result.faults.append(
-                f"{device.kind} at {where(device, dbu)} has its {device.matched} on {device.tie_name} "
-                f"but its {loose[0]} on {device.names[loose[0]]}, a dummy must be tied off whole")
+        if is_dummy(device):
+            continue
+        tied = [name for name in KIND[device.kind].marks if device.nets[name] == device.tie]
+        if not tied:
+            continue
+        loose = [name for name in device.terminals if device.nets[name] != device.tie]
+        result.faults.append(
+            f"{device.kind} at {where(device, dbu)} has its {tied[0]} on {device.tie_name} "
+            f"but its {loose[0]} on {device.names[loose[0]]}, a dummy must be tied off whole")
+        loose_dummies.add(id(device))
     rows = rows_of(devices)
     if len(rows) > 2:
-        return check_perimeter(devices, rows, dbu, result)
+        return check_perimeter(devices, rows, dbu, result, loose_dummies)
     for row in rows:
         height = um(mean(d.y for d in row), dbu)
         ends = [("left", row[0]), ("right", row[-1])] if len(row) > 1 else [("only", row[0])]
@@ -562,7 +630,7 @@ def check_dummies(devices, dbu, result):
             if is_dummy(device):
                 continue
             complete = False
-            if device.nets[device.matched] != device.tie:
+            if id(device) not in loose_dummies:
                 result.faults.append(
                     f"no dummy at the {side} end of the row at y = {height} um, the end device at "
                     f"{where(device, dbu)} {active_on(device)}")
@@ -575,7 +643,7 @@ def active_on(device):
 
 # Devices in three or more rows form an array, which needs a dummy in every
 # place of its outer rows and columns rather than at the row ends alone.
-def check_perimeter(devices, rows, dbu, result):
+def check_perimeter(devices, rows, dbu, result, loose_dummies):
     columns = columns_of(devices)
     column_of = {id(d): c for c, column in enumerate(columns) for d in column}
     places = {(r, column_of[id(d)]): d for r, row in enumerate(rows) for d in row}
@@ -600,15 +668,15 @@ def check_perimeter(devices, rows, dbu, result):
             if not edge or is_dummy(device):
                 continue
             complete = False
-            if device.nets[device.matched] != device.tie:
+            if id(device) not in loose_dummies:
                 result.faults.append(
                     f"no dummy at {where(device, dbu)} on the edge of the array, the unit there "
                     f"{active_on(device)}")
     return complete
 
 
-# Units, dummies included, share one size, taken from the gate of a MOS unit
-# and from the emitter window and outline of an npn13G2.
+# Units, dummies included, share one size, taken from the gate of a MOS unit,
+# the emitter window and outline of an npn13G2 and the body of an rppd.
 def check_sizes(devices, dbu, result):
     for kind in sorted({d.kind for d in devices}):
         same = [d for d in devices if d.kind == kind]
