@@ -17,6 +17,8 @@ rejected = [
     (f"{PAIR} -width 1.995", "-width"),
     (f"{PAIR} -width 20.005", "-width"),
     (f"{PAIR} -width 2.002", "-width"),
+    (f"{PAIR} -width 11.175", "-width"),
+    (f"{PAIR} -length 17.205", "-length"),
     (f"{PAIR} -width 0x10", "-width"),
     (f"{PAIR} -length 0.995", "-length"),
     (f"{PAIR} -length 50.005", "-length"),
@@ -69,8 +71,8 @@ def test_dac_load_netlist():
     lines = built("rdp_dac_load", ".spice").read_text().splitlines()
     assert lines[0] == ".subckt rdp_dac_load A1 A2 B1 B2 VSS"
     devices = [line.split() for line in lines if line.startswith("X")]
-    assert [words[1] for words in devices] == ["VSS", "A1", "B1", "B1", "A1", "A1", "B1", "B1", "A1", "VSS"]
-    assert all(words[4:] == ["rppd", "w=11.175u", "l=17.2u", "b=0", "m=1"] for words in devices)
+    assert [words[1] for words in devices] == ["VSS", "A1", "B1", "B1", "A1", "B1", "A1", "A1", "B1", "VSS"]
+    assert all(words[4:] == ["rppd", "w=11.2u", "l=17.2u", "b=0", "m=1"] for words in devices)
 
 
 def test_extblock_covers_every_segment():

@@ -15,4 +15,4 @@ cell rdp_dac_bias rdp::cascode_mirror -fingers 16 -width 1.5 -length 10.0 -casco
 cell rdp_iref_split rdp::cascode_mirror -polarity pmos -topology wide -fingers 4 -ratios {1 1} -width 10.0 -length 6.0 -cascode_width 10.0 -cascode_length 0.5
 cell rdp_rppd_pair_x2 rdp::rppd_pair -segments 2 -width 2.0 -length 1.0
 cell rdp_rppd_pair_x16 rdp::rppd_pair -segments 16 -width 20.0 -length 50.0 -dummies 4 -ring 5.0
-cell rdp_dac_load rdp::rppd_pair -segments 4 -width 11.175 -length 17.2
+cell rdp_dac_load rdp::rppd_pair -segments 4 -width 11.2 -length 17.2

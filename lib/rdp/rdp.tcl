@@ -106,7 +106,8 @@ proc rdp::check_value {generator name kind value low high} {
         if {abs($steps - round($steps)) > 1e-6} {
             rdp::fail $generator "option -$name: $value um is off the 5 nm grid"
         }
-        set number [expr {round($steps) * $grid}]
+        # counted in nm, so that 11.2 does not come out as 11.200000000000001
+        set number [expr {round($steps) * round($grid * 1000) / 1000.0}]
     }
     return $number
 }

@@ -15,6 +15,21 @@ proc rdp::rppd_pair_spec {} {
     }
 }
 
+# The Thue-Morse order A B B A B A A B ... gives both sides one centroid and
+# also equal second moments, so that the drop along a bus, which grows with
+# the square of the distance from its pin, reaches both sides alike.
+proc rdp::thue_morse {count} {
+    set order {}
+    for {set i 0} {$i < 2 * $count} {incr i} {
+        set ones 0
+        for {set bits $i} {$bits} {set bits [expr {$bits >> 1}]} {
+            incr ones [expr {$bits & 1}]
+        }
+        lappend order [lindex {A B} [expr {$ones % 2}]]
+    }
+    return $order
+}
+
 proc rdp::place_rppd {name w l x} {
     box values [rdp::um [expr {$x - $w / 2}]] 0um [rdp::um [expr {$x - $w / 2}]] 0um
     magic::gencell sg13g2::rppd $name w $w l $l m 1 nx 1 guard 0 bar 0 vias 0 \
@@ -28,19 +43,27 @@ proc rdp::rppd_pair {args} {
     set opts [rdp::options $generator [rdp::rppd_pair_spec] [lrange $args 1 end]]
     dict with opts {}
 
-    set order [concat [lrepeat $dummies D] [rdp::abba $segments] [lrepeat $dummies D]]
+    # Magic's rppd generator rounds a segment to 10 nm, so a width or length
+    # between steps would be drawn other than the netlist says.
+    foreach option {width length} {
+        set steps [expr {[set $option] / 0.01}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            rdp::fail $generator "option -$option: [set $option] um is off the 10 nm grid of the rppd generator"
+        }
+    }
+
+    set order [concat [lrepeat $dummies D] [rdp::thue_morse $segments] [lrepeat $dummies D]]
     set count [llength $order]
     set pitch [expr {$width + 1.2}]
     set top [expr {$length + 2 * $rppd_head}]
 
     # bus heights
-    set bus 1.0
-    set riser [expr {min($width - 0.04, 1.0)}]
+    set bus 2.0
+    set riser [expr {min($width - 0.04, 3.0)}]
     set inner [expr {$top + 1.0}]
     set outer [expr {$inner + $bus + 0.6}]
     set first [expr {$dummies * $pitch}]
     set last [expr {($count - $dummies - 1) * $pitch}]
-    set middle [expr {($first + $last) / 2}]
     set gap 0.6
     set x1 [expr {-$width / 2 - 0.18 - $gap}]
     set x2 [expr {($count - 1) * $pitch + $width / 2 + 0.18 + $gap}]
@@ -49,10 +72,10 @@ proc rdp::rppd_pair {args} {
 
     rdp::new_cell $name
 
-    # The two buses of each end swap tracks at the row centre, as in the npn
-    # pair, so that both sides have equal risers and crossings.
-    set top_track {A {inner outer} B {outer inner}}
-    set bottom_track {A {outer inner} B {inner outer}}
+    # Side A takes the inner bus above the row and the outer one below, and
+    # side B the reverse, so every segment has one short and one long riser.
+    set high_track {A inner B outer}
+    set low_track {A outer B inner}
 
     # segments and risers
     for {set k 0} {$k < $count} {incr k} {
@@ -64,18 +87,21 @@ proc rdp::rppd_pair {args} {
             rdp::bar m1 $x $riser $y1 0.3
             continue
         }
-        set half [expr {$x < $middle ? 0 : 1}]
-        set high [set [lindex [dict get $top_track $side] $half]]
-        set low [expr {$top - [set [lindex [dict get $bottom_track $side] $half]]}]
+        set high [set [dict get $high_track $side]]
+        set low [expr {$top - [set [dict get $low_track $side]]}]
         rdp::bar m1 $x $riser [expr {$top - 0.3}] [expr {$high + $bus / 2}]
         rdp::bar via1 $x $riser [expr {$high - $bus / 2 + 0.05}] [expr {$high + $bus / 2 - 0.05}]
         rdp::bar m1 $x $riser [expr {$low - $bus / 2}] 0.3
         rdp::bar via1 $x $riser [expr {$low - $bus / 2 + 0.05}] [expr {$low + $bus / 2 - 0.05}]
     }
 
-    # buses on metal2
-    rdp::twisted_buses $first $last $middle $inner $outer $bus A1 B1
-    rdp::twisted_buses $first $last $middle [expr {$top - $inner}] [expr {$top - $outer}] $bus B2 A2
+    # buses on metal2, pins at the left end
+    set left [expr {$first - $riser / 2}]
+    set right [expr {$last + $riser / 2}]
+    foreach {net y} [list A1 $inner B1 $outer B2 [expr {$top - $inner}] A2 [expr {$top - $outer}]] {
+        rdp::track m2 $left $right $y $bus
+        rdp::pin $net metal2 $left [expr {$y - $bus / 2}] [expr {$left + $bus}] [expr {$y + $bus / 2}]
+    }
 
     rdp::ring_shapes $x1 $y1 $x2 $y2 $ring
 
