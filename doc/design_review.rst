@@ -94,7 +94,7 @@ Architecture, second round
      - A 100 ohm load at 20 um width is 7.7 um long and gives an offset sigma of 0.094 % against 0.06 % in a 60-seed run.
      - medium
      - Loads keep about 770 um2 with fewer squares, and the sizing is run again with the real loads.
-     - open, release 2 (sizing record and offset row once the stack budget sets the load value)
+     - ``rdp_dac_load`` at 770 um2 with the ``load_mismatch`` and ``load_balance`` rows, and the sizing record's run of ``tools/size_dac.tcl`` with it; the load value stays open, release 2 (stack budget)
    * - R14
      - With loads to ``VDD`` and a constant full-scale current the output common mode is ``VDD`` minus a quarter of the span, so swing and common mode cannot be set apart.
      - low

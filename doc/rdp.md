@@ -22,6 +22,8 @@ A closed p+ substrate ring of Activ, pSD, contacts and Metal1 on `VSS`. Contacts
 
 The only port is `VSS`, labelled on the ring's Metal1 at its lower left corner.
 
+A ring has no electrical row. `signoff` refuses LVS on a cell whose schematic holds no device, so `tests/test_guard_ring.py` extracts each ring with Magic and requires one `VSS` port and no device, and the structure check requires the ring to be closed.
+
 ## rdp::npn_pair
 
 2N `npn13G2` devices in one row, interleaved A B B A so that both sides share one centroid, with dummies at both ends and a guard ring around the whole. Each device is the kit's `SG13_dev` PCell drawn by `klayout -zz` and read into Magic after `gds readonly true`. Neighbouring devices share the PCell's own substrate ring, which sets the pitch to 5.8 um. A dummy has its collector, base and emitter tied to the guard ring.
@@ -206,27 +208,76 @@ Over 40 mismatch samples at tt the output of `rdp_dac_bias` spreads by 0.347 % a
 
 The crossings, run once outside CI with `signoff sim benches/prims/crossings.toml mirror_dc --corner NAME`, each at the same four combinations of supply and temperature, meet every row. They give `IN` of `rdp_dac_bias` from 1.195 to 1.441 V, a splitter compliance of at least 1.78 V, output resistances of at least 9.66 Mohm and a split error from -0.146 to +0.064 %, all at the extremes that the corners already reach.
 
+## rdp::rppd_pair
+
+2N `rppd` segments of one width and length in one row, with dummy segments at both ends and a guard ring around the whole. Each segment comes from Magic's own resistor generator without contact bars, and a KLayout step adds EXTBlock inside each segment's cell, where Magic reads it back as a resistor. The segments of a side are in parallel. Their upper heads rise on Metal1 to two Metal2 buses above the row and their lower heads to two below, 2 um wide each, with the pins at the left ends.
+
+The sides follow the Thue-Morse order, A B B A B A A B and so on, rather than A B B A repeated. Both orders put the two sides on one centroid, but the Thue-Morse order also gives them equal second moments. The drop along a bus grows with the square of a segment's distance from the pin, so with A B B A repeated and 1 um buses the two sides of the DAC's load differed by 0.45 to 0.57 % in the extracted netlist, and with the present order and buses by 0.005 %. Side A takes the inner bus above and the outer bus below, and side B the reverse, so every segment has one short and one long riser.
+
+| option | meaning | default | range |
+|---|---|---|---|
+| `-segments` | segments per side N | | even, 2 to 16 |
+| `-width` | segment width | 2 um | 2 to 20 um, on the 10 nm grid |
+| `-length` | segment length between the heads | 10 um | 1 to 50 um, on the 10 nm grid |
+| `-dummies` | dummy segments at each end | 1 | 1 to 4 |
+| `-ring` | guard ring width | 0.6 um | 0.3 to 5 um |
+
+Magic's generator rounds a segment to 10 nm, so a width or length between steps is an option error rather than a resistor other than the netlist says. The guard ring and the segments' substrate terminals are `VSS`.
+
+| port | layer | function |
+|---|---|---|
+| `A1`, `B1` | Metal2 | upper ends of side A and side B |
+| `A2`, `B2` | Metal2 | lower ends of side A and side B |
+| `VSS` | Metal1 | guard ring, dummies and substrate |
+
+### Figures
+
+The resistor bench feeds each side from a current source into its upper end, 0.5 mA for `rdp_dac_load`, 0.1 mA for `rdp_rppd_pair_x2` and 1 mA for `rdp_rppd_pair_x16`, and reads it through a meter at the lower end. `rdp_dac_load` and `rdp_rppd_pair_x2` are extracted with wire resistance, since the buses and risers are part of each resistor. `rdp_rppd_pair_x16` is extracted with capacitance only, because Magic takes over seven minutes over its resistance and its one row, the drift, does not rest on the wiring. With wire resistance its buses add about 43 % to its 41 ohm a side. The kit's value of a side is the sheet resistance of the corner times L over W plus 6 nm, and rzspec / W at each end, over the parallel segments. The bench compares each side with it at 27 C, and the drift is the change from -40 to 125 C against 27 C. `signoff run signoff/prims.toml` gives the values below.
+
+| row | tt | slow | fast |
+|---|---|---|---|
+| `load_resistance`, `rdp_dac_load` against the kit's value | +2.73 % | +2.49 % | +3.03 to +3.04 % |
+| `load_balance` | -0.0053 % | -0.0037 % | -0.0073 % |
+| `load_drift` | +2.68 % | +2.71 % | +2.64 % |
+| `x2_drift` | -0.54 % | -0.28 % | -0.83 % |
+| `x16_drift` | +2.91 % | +2.92 % | +2.90 % |
+
+At the corner's own temperature a side of `rdp_dac_load` is 104.1 ohm at tt, 116.2 ohm at slow and 93.4 ohm at fast. A side of `rdp_rppd_pair_x2` is 83.3 ohm at tt, and its two sides differ by 0.15 %, because four segments are too few for the Thue-Morse order to cancel the bus drop. A side of `rdp_rppd_pair_x16` is 40.8 ohm at tt without its wiring.
+
+Over 40 mismatch samples at tt the two sides of `rdp_dac_load` differ with a sigma of 0.071 % (row `load_mismatch`, at most 0.12 %). The limits and their reasons are in "rdp_dac8 sizing", section Loads.
+
+The crossings, run once outside CI with `signoff sim benches/prims/crossings.toml rppd_dc --corner NAME`, meet every row. They give `load_resistance` from +2.49 to +3.04 %, `load_balance` from -0.0071 to -0.0039 %, and drifts from -0.83 to +2.92 %.
+
+`tests/test_rppd_hand.py` holds the bench to the kit's formula by hand on the schematic at tt, 101.33 ohm by hand for a side of the load against 101.28 ohm simulated, and the mismatch to the kit's coefficients, 0.078 % by hand for the difference of the two sides against 0.087 % over the 40 samples of the schematic (`signoff sim signoff/prims.toml rppd_mc --corner tt --schematic`).
+
 ## Sizes
 
-| cell | area |
-|---|---|
-| `rdp_guard_ring_w1h1` | 2.8 um2 |
-| `rdp_guard_ring_w10h6` | 82 um2 |
-| `rdp_guard_ring_w40h20` | 928 um2 |
-| `rdp_guard_ring_w500h500` | 260160 um2 |
-| `rdp_npn_pair_x2` | 520 um2 |
-| `rdp_npn_pair_x4` | 839 um2 |
-| `rdp_npn_pair_x8` | 1477 um2 |
-| `rdp_npn_pair_x16` | 5499 um2 |
-| `rdp_unit_array_3x3` | 330 um2 |
-| `rdp_unit_array_7x9` | 5854 um2 |
-| `rdp_unit_array_15x17` | 10269 um2 |
-| `rdp_cascode_mirror_n3` | 109 um2 |
-| `rdp_cascode_mirror_p48` | 19178 um2 |
-| `rdp_dac_bias` | 4245 um2 |
-| `rdp_iref_split` | 3710 um2 |
+The calls are listed once in `lib/rdp/cells.tcl`. The areas are the `area_um2` figures of the release attempt below.
 
-The areas are the `area_um2` figures of the same run.
+| generator | cell | area |
+|---|---|---|
+| `rdp::guard_ring` | `rdp_guard_ring_w1h1` | 2.8 um2 |
+| | `rdp_guard_ring_w10h6` | 82 um2 |
+| | `rdp_guard_ring_w40h20` | 928 um2 |
+| | `rdp_guard_ring_w500h500` | 260160 um2 |
+| `rdp::npn_pair` | `rdp_npn_pair_x2` | 520 um2 |
+| | `rdp_npn_pair_x4` | 839 um2 |
+| | `rdp_npn_pair_x8` | 1477 um2 |
+| | `rdp_npn_pair_x16` | 5499 um2 |
+| `rdp::unit_array` | `rdp_unit_array_3x3` | 330 um2 |
+| | `rdp_unit_array_7x9` | 5854 um2 |
+| | `rdp_unit_array_15x17` | 10269 um2 |
+| `rdp::cascode_mirror` | `rdp_cascode_mirror_n3` | 109 um2 |
+| | `rdp_cascode_mirror_p48` | 19178 um2 |
+| | `rdp_dac_bias` | 4245 um2 |
+| | `rdp_iref_split` | 3710 um2 |
+| `rdp::rppd_pair` | `rdp_rppd_pair_x2` | 281 um2 |
+| | `rdp_rppd_pair_x16` | 61223 um2 |
+| | `rdp_dac_load` | 3733 um2 |
+
+## Release
+
+`signoff run signoff/prims.toml --release` ends in `SIGNOFF FAIL prims (not signed off): 5 passed; failed: lvs; not applicable: lef, rebuilt, goals`. DRC, extraction, the 22 specification rows at every corner and the fault pass. LVS fails only on the four guard ring cells, whose schematic holds no device, and which `signoff` refuses to compare. That item stays open under its `tool:` row in `signoff/pending`, with `tests/test_guard_ring.py` and the structure check in its place, and it holds the release back, since a release allows no open row. Release 1 is otherwise complete.
 
 ## Structure check
 
@@ -236,9 +287,11 @@ A cell fails unless a closed Metal1 ring over contacted p+ Activ encloses every 
 
 The guard ring is the merged Metal1 polygon that encloses every device. Its outline must fill its bounding box, so that each of the four sides runs unbroken along the outer edge, and the p+ Activ loop under it must do the same. The tap rails of an array cross every row gap and touch both sides of the ring, so when the bottom side is missing or cut the row-0 rail still closes a loop around the devices. That rail lies set back from the outer edge, though, and the fault names the stretch of the edge left open. The check therefore expects a rectangular ring, as the generators draw it. A side may be narrower than the others as long as it stays whole, and the contacts may sit anywhere on the p+ loop.
 
-The places come from a lattice fitted to all devices, dummies included. Its pitch is the median step along the rows and columns, and its origin is the median of each position less its index times the pitch. The common centroid is the middle of the places that the active devices hold, so a displaced dummy, device or group that holds fewer than half of the devices is charged with its own offset and does not move the reference for the others. The lattice is measured on the emitter windows and channels, which is why the array generator draws its dummies with their channels in line with the active units'. `make structure` runs the check on every pair and array, on every mirror with `--mirror`, and on every guard ring cell with `--ring-only`.
+The places come from a lattice fitted to all devices, dummies included. Its pitch is the median step along the rows and columns, and its origin is the median of each position less its index times the pitch. The common centroid is the middle of the places that the active devices hold, so a displaced dummy, device or group that holds fewer than half of the devices is charged with its own offset and does not move the reference for the others. The lattice is measured on the emitter windows and channels, which is why the array generator draws its dummies with their channels in line with the active units'. `make structure` runs the check on every npn pair, resistor pair and array, on every mirror with `--mirror`, and on every guard ring cell with `--ring-only`.
 
 The cascode mirrors are checked with `--mirror`. The check tells an `sg13_hv_nmos` or `sg13_hv_pmos` from a thin-oxide device by the ThickGateOx over its gate and a pmos by the n-well, as the kit's LVS deck does, and takes each row of a mirror on its own. A row must hold one kind and size of device, dummies at both ends tied off whole, and every group of the row on the row's centroid within 5 nm. The dummies of an nmos mirror tie to the guard ring, and those of a pmos mirror to the well-tap ring, a closed Metal1 loop over n+ Activ inside the n-well, which is found in the same way as the guard ring. A cascode has neither side on the rail, so its source is the side that is fewer channels away from the rail.
+
+An `rppd` segment is found as the kit's LVS deck finds it, a body of PolyRes, pSD and SalBlock outside nSD and its block, with a GatPoly head at each end reached through contacts. EXTBlock plays no part, so the check sees the same segments with or without it, and PolyRes that forms no body is a failure. The segments are grouped by the net of their upper head, a segment with either head on the ring is a dummy that must be tied off whole, and the size is the W and L of the body. A resistor pair then follows the rules of an npn pair.
 
 Group sizes are compared too. A pair must have groups of equal size. A mirror's counts come from the netlist that the generator writes beside the GDS, and each drain net of the layout must hold as many devices of each kind as the netlist puts on it. A net with no label in the layout, such as a mirror device's drain under its cascode, is matched to the netlist net that joins the same labelled nets. A missing or garbled netlist, a subcircuit of another name, an unknown model or a net that matches no netlist net, or more than one, is a failure. An array's groups differ by design and have no count check.
 

@@ -13,6 +13,8 @@ The matching of `rdp_dac8` rests on four parts. They are the 255 unit sources in
 | splitter mirror devices | `sg13_hv_pmos` | reference and one output for each DAC, 240 um2 each, as 4 fingers of W 10 um, L 6 um under cascodes of W 10 um, L 0.5 um | 31.4 uA each, gm/Id 3.32 /V |
 | load | `rppd` | W 20 um, L 38.4 um, 1.92 squares, about 500 ohm | 0.5 V swing at 1 mA |
 
+The drawn loads, `rdp_dac_load`, are about 100 ohm a side for the swing near 0.2 V that the stack budget is expected to set. Each side is four parallel `rppd` segments of W 11.2 um and L 17.2 um, 770 um2 in all like the load above. `tclsh tools/size_dac.tcl --load-width 44.8 --load-length 17.2` gives a load sigma of 0.055 % and an offset sigma of 0.039 %, as for the 500 ohm load, and all 40 samples pass with a probability of 0.995. The defaults keep the 500 ohm load until the stack budget fixes the swing.
+
 The reference runs at twice the units' length, so it carries 8 units' current and stays inside the 0.1 mA bias budget. The splitter `rdp_iref_split` is a wide-swing cascode mirror on `VDD`, and the budget takes the `sg13_hv_pmos` coefficients for its mirror devices.
 
 ## Predictions
@@ -130,6 +132,17 @@ The rows with a voltage run at each corner at the four combinations of 2.375 and
 | output resistance, `rdp_iref_split` | 13.25 Mohm | 13.25 Mohm |
 
 The test simulates the schematic with the seeds that signoff uses and must agree within 20 % on the sigma and within a factor of 2 on the resistance, which a missing gm ro term misses by a factor of 50. The 40-sample estimate scatters by about 11 %, and the extracted cells draw the same seeds on other fingers, which is why the sign-off run reads 0.347 % for the bias ratio. `signoff sim signoff/prims.toml mirror_mc --corner tt --samples 300` gives 0.275 % for the bias ratio on the extracted cells and 0.265 % with `--schematic`, and 0.141 to 0.151 % for the splitter in both.
+
+## Loads
+
+`rdp_dac_load` is measured by `benches/prims/rppd_dc.sp` and `benches/prims/rppd_mc.sp` with wire resistance extracted. Their rows in `signoff/prims.toml` take the limits below.
+
+| row | limit | reason |
+|---|---|---|
+| `load_mismatch` | sigma at most 0.12 % over 40 samples | the offset target, since the offset sigma is the load sigma over the square root of 2 and the difference of the two sides is the load sigma times the square root of 2 |
+| `load_balance` | -0.04 to +0.04 % | a systematic offset of half the balance, at most a third of the offset target |
+| `load_resistance` | -5 to +5 % against the kit's value at 27 C | the wiring may add half of the kit's 10 % spread of sheet resistance, which the stack budget then carries |
+| `load_drift`, `x2_drift`, `x16_drift` | -4 to +4 % from -40 to 125 C | the kit gives `rppd` about 2.8 % over that range, and a resistor of another kind would be tens of percent off |
 
 ## Monte Carlo of the unit array
 
