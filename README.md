@@ -1,6 +1,6 @@
 # radiodacprims
 
-Parts of a vector-modulator phase rotator for space-diversity combiners on IHP SG13G2: a Tcl library of layout primitives, an 8-bit current-steering DAC, its calibration logic and the Gilbert-cell modulator pair. The library `rdp` in `lib/rdp/` runs inside Magic and writes each cell's GDS and SPICE subcircuit to `build/prims/`. Release 1 so far has the substrate guard ring, the interleaved `npn13G2` pair and the common-centroid `sg13_lv_nmos` unit array.
+Parts of a vector-modulator phase rotator for space-diversity combiners on IHP SG13G2: a Tcl library of layout primitives, an 8-bit current-steering DAC, its calibration logic and the Gilbert-cell modulator pair. The library `rdp` in `lib/rdp/` runs inside Magic and writes each cell's GDS and SPICE subcircuit to `build/prims/`. Release 1 holds all five primitives: the substrate guard ring, the interleaved `npn13G2` pair, the common-centroid `sg13_lv_nmos` unit array, the cascoded current mirror with the DAC's bias mirror and `IREF` splitter, and the matched `rppd` pair with the DAC's loads. The library reference and datasheet is `doc/rdp.md`.
 
 ## Requirements
 
@@ -16,7 +16,7 @@ Run the tests:
 
     make test
 
-`make` alone builds the cells, and `make structure` runs the guard ring, dummy and centroid check on every generated pair, ring and array. `make sizing` prints the DAC's sizing predictions and compares the unit sigma with the last sign-off run's Monte Carlo. `make gradient` prints the INL and DNL of the DAC's unit array under threshold gradients, for the row fill and for the spread placement. `.ci/run` installs what it needs and runs all of it.
+`make` alone builds the cells, and `make structure` runs the guard ring, dummy and centroid check on every generated pair, ring, array and mirror. `make sizing` prints the DAC's sizing predictions and compares the unit sigma with the last sign-off run's Monte Carlo. `make gradient` prints the INL and DNL of the DAC's unit array under threshold gradients, for the row fill and for the spread placement. `make plots` draws the datasheet's figures in `doc/figures/` from the last sign-off run. `.ci/run` installs what it needs and runs all of it.
 
 ## Cells
 
