@@ -99,19 +99,6 @@ proc rdp::place_mos {device name w l x y gate} {
         full_metal 1 doports 0 viasrc 0 viadrn 0 viagate 0
 }
 
-proc rdp::well_tap_ring {x1 y1 x2 y2 ring} {
-    set inset 0.07
-    foreach {layer grow} [list hvnsd 0 m1 0 hvnsc -$inset] {
-        set a [expr {$ring + $grow}]
-        set b [expr {-$grow}]
-        rdp::rect $layer [expr {$x1 - $a}] [expr {$y1 - $a}] [expr {$x2 + $a}] [expr {$y1 - $b}]
-        rdp::rect $layer [expr {$x1 - $a}] [expr {$y2 + $b}] [expr {$x2 + $a}] [expr {$y2 + $a}]
-        rdp::rect $layer [expr {$x1 - $a}] [expr {$y1 - $b}] [expr {$x1 - $b}] [expr {$y2 + $b}]
-        rdp::rect $layer [expr {$x2 + $b}] [expr {$y1 - $b}] [expr {$x2 + $a}] [expr {$y2 + $b}]
-    }
-    rdp::pin VDD metal1 [expr {$x1 - $ring}] [expr {$y1 - $ring}] $x1 $y1
-}
-
 proc rdp::cascode_mirror {args} {
     set generator rdp::cascode_mirror
     set name [rdp::cell_name $generator {*}$args]
@@ -270,7 +257,7 @@ proc rdp::cascode_mirror {args} {
 
     # rings
     if {$polarity eq "pmos"} {
-        rdp::well_tap_ring $x1 $y1 $x2 $y2 $tap
+        rdp::ring_shapes $x1 $y1 $x2 $y2 $tap hvnsd hvnsc VDD
         set gap [expr {$well + 1.0}]
         rdp::ring_shapes [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}] $ring
     } else {

@@ -1,10 +1,11 @@
 namespace eval rdp {}
 
 # Contacts are placed along every side, because LU.d1 allows a substrate tie
-# to run at most 6 um beyond its nearest contact.
-proc rdp::ring_shapes {x1 y1 x2 y2 ring} {
+# to run at most 6 um beyond its nearest contact. The same ring in other
+# diffusion serves as an n-well tap.
+proc rdp::ring_shapes {x1 y1 x2 y2 ring {diffusion psd} {contact psc} {net VSS}} {
     set inset 0.07
-    foreach {layer grow} [list psd 0 m1 0 psc -$inset] {
+    foreach {layer grow} [list $diffusion 0 m1 0 $contact -$inset] {
         set a [expr {$ring + $grow}]
         set b [expr {-$grow}]
         rdp::rect $layer [expr {$x1 - $a}] [expr {$y1 - $a}] [expr {$x2 + $a}] [expr {$y1 - $b}]
@@ -12,7 +13,7 @@ proc rdp::ring_shapes {x1 y1 x2 y2 ring} {
         rdp::rect $layer [expr {$x1 - $a}] [expr {$y1 - $b}] [expr {$x1 - $b}] [expr {$y2 + $b}]
         rdp::rect $layer [expr {$x2 + $b}] [expr {$y1 - $b}] [expr {$x2 + $a}] [expr {$y2 + $b}]
     }
-    rdp::pin VSS metal1 [expr {$x1 - $ring}] [expr {$y1 - $ring}] $x1 $y1
+    rdp::pin $net metal1 [expr {$x1 - $ring}] [expr {$y1 - $ring}] $x1 $y1
 }
 
 proc rdp::guard_ring_spec {} {
