@@ -1,7 +1,3 @@
-import contextlib
-import importlib.util
-import io
-import os
 import subprocess
 import sys
 from fractions import Fraction
@@ -10,10 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-PRIMS = ROOT / "build" / "prims"
-TOOL = ROOT / "tools" / "structure.py"
-PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
+from structure_checks import PYTHON, ROOT, TOOL, check, faults_with, generated, structure
 
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import array_variants as arrays  # noqa: E402
@@ -22,9 +15,6 @@ import layers  # noqa: E402
 import pair_variants  # noqa: E402
 import unit_grid  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("structure", TOOL)
-structure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(structure)
 
 # rows, columns and groups of each generated array
 ARRAYS = {
@@ -43,13 +33,6 @@ CENTER = (2, 2)
 ORDERS = pytest.mark.parametrize("swap", [False, True], ids=["AB", "BA"])
 
 
-def generated(cell):
-    path = PRIMS / f"{cell}.gds"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing, run make to build the primitive cells first")
-    return path
-
-
 def derive(tmp_path, cell, *operations, names=()):
     if names:
         operations += (pair_variants.swap_names([names]),)
@@ -58,17 +41,6 @@ def derive(tmp_path, cell, *operations, names=()):
 
 def called(name, names):
     return {names[0]: names[1], names[1]: names[0]}.get(name, name) if names else name
-
-
-def check(*args):
-    output = io.StringIO()
-    with contextlib.redirect_stdout(output):
-        code = structure.main([str(arg) for arg in args])
-    return code, output.getvalue().splitlines()
-
-
-def faults_with(lines, words):
-    return [line for line in lines if line.startswith("  ") and words in line]
 
 
 def ring_boxes(path):

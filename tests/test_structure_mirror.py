@@ -1,26 +1,19 @@
 import contextlib
-import importlib.util
 import io
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-PRIMS = ROOT / "build" / "prims"
-TOOL = ROOT / "tools" / "structure.py"
-PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
+import structure_checks
+from structure_checks import PYTHON, ROOT, TOOL, faults_with, structure
 
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import layers  # noqa: E402
 import mirror_variants as mirrors  # noqa: E402
 from mirror_variants import CASCODE, MIRROR  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("structure", TOOL)
-structure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(structure)
 
 SMALL = "rdp_cascode_mirror_n3"
 DAC = "rdp_dac_bias"
@@ -32,25 +25,18 @@ ROWS = pytest.mark.parametrize("row", [MIRROR, CASCODE], ids=["mirror_row", "cas
 
 
 def generated(cell):
-    path = PRIMS / f"{cell}.gds"
-    if not path.is_file() or not path.with_suffix(".spice").is_file():
-        pytest.fail(f"{path} or its netlist is missing, run make to build the primitive cells first")
+    path = structure_checks.generated(cell)
+    if not path.with_suffix(".spice").is_file():
+        pytest.fail(f"{path.with_suffix('.spice')} is missing, run make to build the primitive cells first")
     return path
+
+
+def check(*args):
+    return structure_checks.check("--mirror", *args)
 
 
 def derive(tmp_path, cell, *operations, netlist=mirrors.keep):
     return mirrors.derive(generated(cell), tmp_path / f"{cell}.gds", *operations, netlist=netlist)
-
-
-def check(*args):
-    output = io.StringIO()
-    with contextlib.redirect_stdout(output):
-        code = structure.main(["--mirror", *(str(arg) for arg in args)])
-    return code, output.getvalue().splitlines()
-
-
-def faults_with(lines, words):
-    return [line for line in lines if line.startswith("  ") and words in line]
 
 
 # The netlist lines, as name, drain, model and whether all four nets are one.

@@ -1,7 +1,3 @@
-import contextlib
-import importlib.util
-import io
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,19 +5,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-PRIMS = ROOT / "build" / "prims"
-TOOL = ROOT / "tools" / "structure.py"
-PYTHON = os.environ.get("PYTHON_EXE", sys.executable)
+from structure_checks import PYTHON, ROOT, TOOL, check, faults_with, generated, results, structure
 
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import garbled  # noqa: E402
 import pair_variants as pairs  # noqa: E402
 import rppd_variants as variants  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("structure", TOOL)
-structure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(structure)
 
 SMALL = "rdp_rppd_pair_x2"
 LARGE = "rdp_rppd_pair_x16"
@@ -42,28 +32,10 @@ ORDERS = pytest.mark.parametrize("swap", [False, True], ids=["ABBA", "BAAB"])
 END = {"left": 0, "right": -1}
 
 
-def generated(cell):
-    path = PRIMS / f"{cell}.gds"
-    if not path.is_file() or not path.with_suffix(".spice").is_file():
-        pytest.fail(f"{path} or its netlist is missing, run make to build the primitive cells first")
-    return path
-
-
 def derive(tmp_path, cell, *operations, swap=False, name=None):
     if swap:
         operations += (variants.swap_names(),)
     return variants.derive(generated(cell), tmp_path / f"{name or cell}.gds", *operations)
-
-
-def check(*args):
-    output = io.StringIO()
-    with contextlib.redirect_stdout(output):
-        code = structure.main([str(arg) for arg in args])
-    return code, output.getvalue().splitlines()
-
-
-def faults_with(lines, words):
-    return [line for line in lines if line.startswith("  ") and words in line]
 
 
 def faults(lines):
