@@ -1,5 +1,7 @@
 import os
 import pathlib
+import re
+import shutil
 import subprocess
 
 import pytest
@@ -7,6 +9,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGICRC = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+KIT = pathlib.Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
 def run_magic(script, env_extra, cwd=ROOT):
@@ -21,6 +24,26 @@ def built(cell, suffix=".gds"):
     if not path.exists():
         pytest.fail(f"{path} is missing: run make first")
     return path
+
+
+# One ngspice run of a deck in its own folder, on one thread. Any error line,
+# a failed measure or a value left empty fails the run, and the figures come
+# back as lists under their lower-case names.
+def run_deck(folder, header, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    output = run.stdout + run.stderr
+    failures = [line for line in output.splitlines()
+                if re.match(r"\s*(fatal )?error\b", line, re.I) or line.rstrip().endswith(("failed!", " ="))]
+    if run.returncode or failures:
+        raise RuntimeError(f"ngspice failed in {folder}: {failures[:3]}")
+    values = {}
+    for name, value in re.findall(r"^(\S+) = (\S+)$", run.stdout, re.M):
+        values.setdefault(name.lower(), []).append(float(value))
+    return values
 
 
 # The closing line is the plain count that CI reads, so it is printed after

@@ -1,15 +1,12 @@
 import math
-import os
 import re
-import shutil
 import statistics
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, built
+from conftest import PDK_ROOT, ROOT, built, run_deck
 
 KIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODELS = KIT / "models"
@@ -39,26 +36,13 @@ op
 # simulation
 
 def simulate(folder, body, process=None, seed=None):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
     header = [f"* run at 27 C and {VDD} V"]
     if process:
         header += [f".lib {MODELS}/cornerMOSlv.lib {process}", f".lib {MODELS}/cornerMOShv.lib {process}"]
     if seed is not None:
         header.append(f".option seed={seed}")
     header += [".temp 27", f".param vdd={VDD}"]
-    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                         env=dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    output = run.stdout + run.stderr
-    failures = [line for line in output.splitlines()
-                if re.match(r"\s*(fatal )?error\b", line, re.I) or line.rstrip().endswith(("failed!", " ="))]
-    if run.returncode or failures:
-        raise RuntimeError(f"ngspice failed in {folder}: {failures[:3]}")
-    values = {}
-    for name, value in re.findall(r"^(\S+) = (\S+)$", run.stdout, re.M):
-        values.setdefault(name.lower(), []).append(float(value))
-    return values
+    return run_deck(folder, header, body)
 
 
 def bench(name, cells, folder, process=None, seed=None):
