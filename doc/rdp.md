@@ -163,7 +163,7 @@ A reference and one or two outputs, each a mirror device with a cascode above it
 
 The nmos mirror is `sg13_lv_nmos` on `VSS`, with `sg13_lv_nmos` or `sg13_hv_nmos` cascodes. The pmos mirror is `sg13_hv_pmos` throughout, on `VDD`, in an n-well with a well-tap ring on `VDD` inside the p+ guard ring.
 
-Two topologies set the bias of the cascodes. In the stacked mirror the reference is two diodes in series. The mirror devices' gate `VB` is the reference's lower drain, and the cascodes' gate is `IN`, which also serves as the cascode bias of whatever the cell feeds. Every mirror device then sees `VB` on its drain, and `IN` sits one gate-source voltage of each device above the rail. In the wide mirror all gates are on `IN`. The cascode must be far wider for its length than the mirror device, so that it runs at a lower gate-source voltage and leaves the difference across the mirror device. The output then keeps its current to within that difference and one saturation voltage of the rail.
+Two topologies set the bias of the cascodes. In the stacked mirror the reference is two diodes in series. The mirror devices' gate `VB` is the reference's lower drain, and the cascodes' gate is `IN`, which also serves as the cascode bias of whatever the cell feeds. Every mirror device then sees `VB` on its drain, and `IN` sits one gate-source voltage of each device above the rail. In the wide mirror all gates are on `IN`. The cascode must be far wider for its length than the mirror device, so that it runs at a lower gate-source voltage and leaves the difference across the mirror device. The output then keeps its current to within that difference and one saturation voltage of the rail. With cascodes of the same kind and finger count as the mirror devices the difference stays near the mirror devices' saturation voltage, and in `rdp_iref_split` it is 0.36 V against 0.39 V at tt. The reference and the outputs still see the same drain voltage, so the ratio holds, but the cascodes' mismatch then reaches the outputs ("rdp_dac8 sizing", section Predictions).
 
 | option | meaning | default | range |
 |---|---|---|---|
@@ -212,7 +212,7 @@ The crossings, run once outside CI with `signoff sim benches/prims/crossings.tom
 
 2N `rppd` segments of one width and length in one row, with dummy segments at both ends and a guard ring around the whole. Each segment comes from Magic's own resistor generator without contact bars, and a KLayout step adds EXTBlock inside each segment's cell, where Magic reads it back as a resistor. The segments of a side are in parallel. Their upper heads rise on Metal1 to two Metal2 buses above the row and their lower heads to two below, 2 um wide each, with the pins at the left ends.
 
-The sides follow the Thue-Morse order, A B B A B A A B and so on, rather than A B B A repeated. Both orders put the two sides on one centroid, but the Thue-Morse order also gives them equal second moments. The drop along a bus grows with the square of a segment's distance from the pin, so with A B B A repeated and 1 um buses the two sides of the DAC's load differed by 0.45 to 0.57 % in the extracted netlist, and with the present order and buses by 0.005 %. Side A takes the inner bus above and the outer bus below, and side B the reverse, so every segment has one short and one long riser.
+The sides follow the Thue-Morse order, A B B A B A A B and so on, rather than A B B A repeated. Both orders put the two sides on one centroid, but the Thue-Morse order also gives them equal second moments. The drop along a bus grows with the square of a segment's distance from the pin. The layout of commit 781605b, with A B B A repeated and 1 um buses, gave the two sides of the DAC's load -0.45 to -0.57 % apart at the three corners under the resistor bench with wire resistance, and the present layout gives -0.004 to -0.007 % (row `load_balance` below). Side A takes the inner bus above and the outer bus below, and side B the reverse, so every segment has one short and one long riser.
 
 | option | meaning | default | range |
 |---|---|---|---|
