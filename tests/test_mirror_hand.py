@@ -206,6 +206,17 @@ def test_rout_without_cascode_gain_is_caught(operating, characteristic, top, fig
     assert output_resistance_mohm(operating, top, cascode_gain=False) / simulated < 0.5
 
 
+# The wide splitter leaves its mirror devices at the edge of saturation, which
+# is why the cascodes' mismatch reaches its outputs.
+def test_split_mirror_at_saturation_edge(netlists, fingers, tmp_path):
+    (tmp_path / "cells.spice").write_text(netlists)
+    finger, model, *_ = fingers["xsplit"]["A"][0]
+    name = f"@n.xsplit.{finger}.n{model}"
+    values = simulate(tmp_path, OPERATING.format(prints=f"print {name}[vds]\nprint {name}[vdss]"), process="mos_tt")
+    assert abs(values[f"{name}[vds]"][0]) == pytest.approx(0.36, abs=0.01)
+    assert abs(values[f"{name}[vdss]"][0]) == pytest.approx(0.39, abs=0.01)
+
+
 def test_kit_coefficients_are_read():
     kit = kit_mismatch()
     assert coefficients_of("sg13_lv_nmos", kit) == [0.0039, 0.005, 4e-9, 2e-9]

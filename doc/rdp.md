@@ -163,7 +163,7 @@ A reference and one or two outputs, each a mirror device with a cascode above it
 
 The nmos mirror is `sg13_lv_nmos` on `VSS`, with `sg13_lv_nmos` or `sg13_hv_nmos` cascodes. The pmos mirror is `sg13_hv_pmos` throughout, on `VDD`, in an n-well with a well-tap ring on `VDD` inside the p+ guard ring.
 
-Two topologies set the bias of the cascodes. In the stacked mirror the reference is two diodes in series. The mirror devices' gate `VB` is the reference's lower drain, and the cascodes' gate is `IN`, which also serves as the cascode bias of whatever the cell feeds. Every mirror device then sees `VB` on its drain, and `IN` sits one gate-source voltage of each device above the rail. In the wide mirror all gates are on `IN`. The cascode must be far wider for its length than the mirror device, so that it runs at a lower gate-source voltage and leaves the difference across the mirror device. The output then keeps its current to within that difference and one saturation voltage of the rail. With cascodes of the same kind and finger count as the mirror devices the difference stays near the mirror devices' saturation voltage, and in `rdp_iref_split` it is 0.36 V against 0.39 V at tt. The reference and the outputs still see the same drain voltage, so the ratio holds, but the cascodes' mismatch then reaches the outputs ("rdp_dac8 sizing", section Predictions).
+Two topologies set the bias of the cascodes. In the stacked mirror the reference is two diodes in series. The mirror devices' gate `VB` is the reference's lower drain, and the cascodes' gate is `IN`, which also serves as the cascode bias of whatever the cell feeds. Every mirror device then sees `VB` on its drain, and `IN` sits one gate-source voltage of each device above the rail. In the wide mirror all gates are on `IN`. The cascode must be far wider for its length than the mirror device, so that it runs at a lower gate-source voltage and leaves the difference across the mirror device. The output then keeps its current to within that difference and one saturation voltage of the rail. With cascodes of the same kind and finger count as the mirror devices the difference stays near the mirror devices' saturation voltage, and in `rdp_iref_split` it is 0.36 V against 0.39 V at tt (`tests/test_mirror_hand.py::test_split_mirror_at_saturation_edge`). The reference and the outputs still see the same drain voltage, so the ratio holds, but the cascodes' mismatch then reaches the outputs ("rdp_dac8 sizing", section Predictions).
 
 | option | meaning | default | range |
 |---|---|---|---|

@@ -39,7 +39,7 @@ The step from code 127 to 128 turns one 16-unit segment on and the 15 binary uni
 
 The reference sets `VB`, so its threshold error reaches the units through their gm/Id, as a unit's own does. A reference at lower gm/Id gains only on its current-factor term, and its area cannot be traded for gm/Id.
 
-A splitter output and the splitter's reference are equal mirror devices on one gate voltage, so the output's sigma against the reference is that of the two devices' difference. The two outputs differ from each other by as much, and that difference enters the X to Y gain. The reference device's own error moves both DACs alike and drops out. The cascodes' mismatch is left out. It moves the mirror devices' drain voltages, which reach the output current only through the mirror devices' output conductance. In `rdp_iref_split` that conductance is not small. The wide topology leaves each mirror device 0.36 V across it at tt, against a saturation voltage of 0.39 V, so the cascodes carry about a third of the splitter's variance. The gm/Id is taken with the mirror device as a diode, which overstates the threshold term by about as much, and the measured spread stays below the prediction (section Bias mirror and splitter).
+A splitter output and the splitter's reference are equal mirror devices on one gate voltage, so the output's sigma against the reference is that of the two devices' difference. The two outputs differ from each other by as much, and that difference enters the X to Y gain. The reference device's own error moves both DACs alike and drops out. The cascodes' mismatch is left out. It moves the mirror devices' drain voltages, which reach the output current only through the mirror devices' output conductance. In `rdp_iref_split` that conductance is not small. The wide topology leaves each mirror device 0.36 V across it at tt, against a saturation voltage of 0.39 V in an `op` of the schematic (`tests/test_mirror_hand.py::test_split_mirror_at_saturation_edge`), so the cascodes carry about a third of the splitter's variance, 0.088 % of the 0.159 % in the hand calculation below. The gm/Id is taken with the mirror device as a diode, which overstates the threshold term by about as much, and the measured spread stays below the prediction (section Bias mirror and splitter).
 
 The offset is the midpoint of the end codes, (V(0) + V(255)) / 2, as a share of (V(255) - V(0)) / 2. Unequal loads give an offset sigma of the load sigma over the square root of 2.
 
