@@ -155,6 +155,23 @@ def test_missing_dummy_fails(tmp_path, swap, side, index, end):
     assert f"collector on {NAMES[(OUTER, swap)]}" in found[0]
 
 
+def test_generated_large_pair_passes():
+    code, lines = check(generated("rdp_npn_pair_x16"))
+    assert code == 0, lines
+    assert lines[0].endswith("40 npn13G2, 8 dummies, 2 groups, worst centroid offset 0 nm")
+
+
+# The large pair has four dummies at each end, so an end short of one still
+# ends in a dummy.
+@pytest.mark.parametrize("side,index,counts", [("left", 0, (3, 4)), ("right", -1, (4, 3))])
+def test_unequal_dummies_at_the_ends_fail(tmp_path, side, index, counts):
+    layout = derive(tmp_path, "rdp_npn_pair_x16", variants.remove_device(index))
+    code, lines = check(layout)
+    assert code == 1
+    assert lines[1:] == [f"  rdp_npn_pair_x16: the row at y = 0 um has {counts[0]} dummies at its left "
+                         f"end and {counts[1]} at its right end, a row takes as many at both ends"]
+
+
 def test_dummy_with_loose_emitter_fails(tmp_path):
     layout = derive(tmp_path, "rdp_npn_pair_x2", variants.untie_dummy_emitter("left"))
     code, lines = check(layout)

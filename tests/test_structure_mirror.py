@@ -385,12 +385,19 @@ def test_missing_netlist_fails(tmp_path, cell):
 
 
 # The line edited is the third device line, whose gate goes missing or whose
-# model takes another name.
+# model takes another name. A netlist cut inside a length leaves its last line
+# garbled, which is reported before the missing end.
 def garbled_fault(cell, kind):
     text = generated(cell).with_suffix(".spice").read_text()
+    cut = mirrors.garble("truncated")(text).splitlines()
+    name, *_, last = cut[-1].split()
+    if kind == "truncated" and last.startswith(("w=", "l=")) and not last.endswith("u"):
+        return (f"the netlist {cell}.spice is garbled at line {len(cut)}: {name} has {last} where a "
+                f"length in um with the suffix u is expected")
     line = mirrors.device_lines(text)[2]
     number = text.splitlines().index(line) + 1
     words = line.split()
+    width = next(word for word in words if word.startswith("w="))[:-1]
     netlist = f"the netlist {cell}.spice"
     return {
         "random": f"{netlist} cannot be read (UnicodeDecodeError)",
@@ -400,10 +407,16 @@ def garbled_fault(cell, kind):
         "renamed": f"{netlist} holds no subcircuit {cell}",
         "model": f"{netlist} is garbled at line {number}: {words[0]} has "
                  f"'{words[5].replace('sg13_', 'sg13g2_')}' where a MOS model is expected",
+        "missing_length": f"{netlist} is garbled at line {number}: {words[0]} has no l",
+        "bare_width": f"{netlist} is garbled at line {number}: {words[0]} has {width} where a "
+                      f"length in um with the suffix u is expected",
+        "two_fingers": f"{netlist} is garbled at line {number}: {words[0]} has ng=2, the check "
+                       f"takes one finger a line",
     }[kind]
 
 
-@pytest.mark.parametrize("kind", ["random", "truncated", "missing_net", "renamed", "model"])
+@pytest.mark.parametrize("kind", ["random", "truncated", "missing_net", "renamed", "model",
+                                  "missing_length", "bare_width", "two_fingers"])
 @pytest.mark.parametrize("cell", [SMALL, SPLIT])
 def test_garbled_netlist_fails(tmp_path, cell, kind):
     layout = derive(tmp_path, cell, netlist=mirrors.garble(kind))
@@ -424,12 +437,76 @@ def test_netlist_with_comments_and_continuations_passes(tmp_path):
     assert code == 0, lines
 
 
-# known weaknesses
+# sizes and gates against the netlist
 
-@pytest.mark.xfail(strict=True, reason="sizes are compared within a row but not with the netlist's "
-                   "w and l, so a whole row drawn longer than the netlist says passes")
-def test_cascode_row_longer_than_netlist_fails(tmp_path):
-    places = [(CASCODE, column) for column in range(len(mirrors.order(generated(SMALL))))]
-    layout = derive(tmp_path, SMALL, *(mirrors.lengthen_gate(place, 10) for place in places))
+# Every finger of the row, dummies included, is drawn longer, so the row
+# agrees with itself and only the netlist shows the difference.
+@ROWS
+@pytest.mark.parametrize("grow,passes", [(10, False), (5, True)])
+def test_row_longer_than_netlist(tmp_path, grow, passes, row):
+    places = [(row, column) for column in range(len(mirrors.order(generated(SMALL))))]
+    layout = derive(tmp_path, SMALL, *(mirrors.lengthen_gate(place, grow) for place in places))
+    code, lines = check(layout)
+    assert (code == 0) == passes, lines
+    if passes:
+        return
+    drains = "N1, VB and VSS" if row == MIRROR else "IN, OUT1 and VSS"
+    assert lines[1:] == [f"  {SMALL}: 5 sg13_lv_nmos with drains on {drains} are drawn W 0.5 um and "
+                         f"L 0.51 um, the netlist {SMALL}.spice gives W 0.5 um and L 0.5 um, limit 5 nm"]
+
+
+def test_one_finger_longer_than_netlist_fails(tmp_path):
+    column = columns(SPLIT, "A")[0]
+    layout = derive(tmp_path, SPLIT, mirrors.lengthen_gate((CASCODE, column), 10))
     code, lines = check(layout)
     assert code == 1
+    found = faults_with(lines, f"the netlist {SPLIT}.spice gives W 10 um and L 0.5 um, limit 5 nm")
+    assert len(found) == 1 and "with its drain on OUT1 is drawn W 10 um and L 0.51 um" in found[0], lines
+
+
+# The netlist gives another length to the whole cascode row, the layout kept.
+# Its dummies share drain net VSS with those of the mirror row and so match
+# their length, and the row's own size check holds them to the cascodes.
+def test_netlist_longer_than_row_fails(tmp_path):
+    def edit(text):
+        return "\n".join(line.replace("l=0.5u", "l=0.51u") if line.startswith("X") and "C" in
+                         line.split()[0] else line for line in text.splitlines()) + "\n"
+    layout = derive(tmp_path, SMALL, netlist=edit)
+    code, lines = check(layout)
+    assert code == 1
+    assert lines[1:] == [f"  {SMALL}: 3 sg13_lv_nmos with drains on IN and OUT1 are drawn W 0.5 um "
+                         f"and L 0.5 um, the netlist {SMALL}.spice gives W 0.5 um and L 0.51 um, "
+                         f"limit 5 nm"]
+
+
+# The mirror row's gate rail lands on the IN track in place of VB. VB still
+# carries the reference drains and the cascode sources, so only the gates
+# differ from the netlist.
+def test_mirror_gates_on_wrong_net_fails(tmp_path):
+    layout = derive(tmp_path, DAC, mirrors.retie_gate_rail(MIRROR, "IN"))
+    code, lines = check(layout)
+    assert code == 1
+    fingers = len(columns(DAC, "R")) + len(columns(DAC, "A"))
+    assert lines[1:] == [f"  {DAC}: {fingers} sg13_lv_nmos with drains on N1 and VB have their gates "
+                         f"on IN, the netlist {DAC}.spice puts them on VB"]
+
+
+# One cascode gate is left on a Metal1 island of its own, the rail bridged
+# over it.
+def test_cascode_gate_cut_off_fails(tmp_path):
+    column = columns(SPLIT, "A")[0]
+    layout = derive(tmp_path, SPLIT, mirrors.cut_gate((CASCODE, column)))
+    code, lines = check(layout)
+    assert code == 1
+    assert len(lines) == 2, lines
+    assert lines[1].startswith(f"  {SPLIT}: the sg13_hv_pmos at ")
+    assert "with its drain on OUT1 has its gate on the unnamed net at " in lines[1]
+    assert lines[1].endswith(f"the netlist {SPLIT}.spice puts it on IN")
+
+
+# The bridge without the slots keeps every gate on its rail.
+def test_gate_rail_bridged_passes(tmp_path):
+    column = columns(SPLIT, "A")[0]
+    layout = derive(tmp_path, SPLIT, mirrors.cut_gate((CASCODE, column), slotted=False))
+    code, lines = check(layout)
+    assert code == 0, lines

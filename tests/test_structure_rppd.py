@@ -175,6 +175,17 @@ def test_missing_dummy_of_dac_load_fails(tmp_path, side):
     assert len(found) == 1 and f"no dummy at the {side} end of the row at y = 9.03 um" in found[0]
 
 
+# The large pair has four dummies at each end, so an end short of one still
+# ends in a dummy.
+@pytest.mark.parametrize("side,counts", [("left", (3, 4)), ("right", (4, 3))])
+def test_unequal_dummies_at_the_ends_fail(tmp_path, side, counts):
+    layout = derive(tmp_path, LARGE, pairs.remove_device(END[side]))
+    code, lines = check(layout)
+    assert code == 1
+    assert faults(lines) == [f"the row at y = 25.43 um has {counts[0]} dummies at its left end and "
+                             f"{counts[1]} at its right end, a row takes as many at both ends"]
+
+
 OTHER = {"upper": "lower", "lower": "upper"}
 
 

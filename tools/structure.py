@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from collections import Counter
 from dataclasses import dataclass, field
@@ -10,6 +11,7 @@ import klayout.db as db
 
 CENTROID_LIMIT_NM = 5
 DUMMY_LIMIT_NM = 5
+SIZE_LIMIT_NM = 5
 
 LAYERS = {
     "activ": (1, 0),
@@ -181,7 +183,7 @@ class MosKind:
         along_x = diffusion.left < box.left or diffusion.right > box.right
         length, width = (box.width(), box.height()) if along_x else (box.height(), box.width())
         return [Measure("a gate of", (shape_of(db.Region(marker)), along_x),
-                        f"W {um(width, dbu)} um and L {um(length, dbu)} um")]
+                        f"W {um(width, dbu)} um and L {um(length, dbu)} um", (width, length))]
 
     def pins(self, marker, shapes):
         inside = db.Region(marker)
@@ -290,6 +292,7 @@ class Measure:
     what: str
     key: tuple
     text: str
+    size: tuple = None
 
 
 @dataclass
@@ -634,7 +637,25 @@ def check_dummies(devices, dbu, result):
                 result.faults.append(
                     f"no dummy at the {side} end of the row at y = {height} um, the end device at "
                     f"{where(device, dbu)} {active_on(device)}")
+        if complete:
+            check_dummy_counts(row, height, result)
     return complete
+
+
+# A row takes as many dummies at its left end as at its right, so that both
+# end devices see the same surroundings.
+def check_dummy_counts(row, height, result):
+    counts = []
+    for ends in (row, row[::-1]):
+        count = 0
+        while count < len(ends) and is_dummy(ends[count]):
+            count += 1
+        counts.append(count)
+    left, right = counts
+    if left != right and left < len(row):
+        result.faults.append(
+            f"the row at y = {height} um has {left} dumm{'ies' if left > 1 else 'y'} at its left end "
+            f"and {right} at its right end, a row takes as many at both ends")
 
 
 def active_on(device):
@@ -897,14 +918,26 @@ def resolve(device, depth):
 
 
 @dataclass
+class NetlistDevice:
+    name: str
+    model: str
+    nets: dict
+    width_nm: Fraction
+    length_nm: Fraction
+
+
+@dataclass
 class Netlist:
     name: str
     devices: list
 
 
-# A mirror's netlist lists one line per finger, drain, gate, source and bulk
-# and then the model. A line the check cannot read fails it, since the counts
-# would then come from a guess.
+LENGTH = re.compile(r"(\d+\.?\d*|\.\d+)(e[-+]?\d+)?u", re.IGNORECASE)
+
+
+# A mirror's netlist lists one line per finger, drain, gate, source and bulk,
+# the model and then w and l in um. A line the check cannot read fails it,
+# since the counts and sizes would then come from a guess.
 def read_netlist(gds, cell):
     path = Path(gds).with_suffix(".spice")
     if not path.is_file():
@@ -953,10 +986,26 @@ def read_netlist(gds, cell):
                                        f"{len(words) - 1} fields")
             if words[5] not in models:
                 return garbled(number, f"{words[0]} has '{words[5]}' where a MOS model is expected")
+            parameters = {}
             for word in words[6:]:
                 if "=" not in word:
                     return garbled(number, f"{words[0]} has '{word}' where a parameter is expected")
-            devices.append((words[5], dict(zip(("drain", "gate", "source"), words[1:4]))))
+                key, value = word.split("=", 1)
+                parameters[key.lower()] = value
+            sizes = []
+            for key in ("w", "l"):
+                if key not in parameters:
+                    return garbled(number, f"{words[0]} has no {key}")
+                if not LENGTH.fullmatch(parameters[key]):
+                    return garbled(number, f"{words[0]} has {key}={parameters[key]} where a length "
+                                           f"in um with the suffix u is expected")
+                sizes.append(Fraction(parameters[key][:-1]) * 1000)
+            for key in ("ng", "m"):
+                if parameters.get(key, "1") != "1":
+                    return garbled(number, f"{words[0]} has {key}={parameters[key]}, the check "
+                                           f"takes one finger a line")
+            devices.append(NetlistDevice(words[0], words[5],
+                                         dict(zip(("drain", "gate", "source"), words[1:4])), *sizes))
     if not found:
         return None, f"the netlist {path.name} holds no subcircuit {cell}"
     if not ended:
@@ -967,10 +1016,12 @@ def read_netlist(gds, cell):
 
 
 # A net with no label is known by the labelled nets that its devices join it
-# to, such as the node under a cascode whose drain is OUT1.
-def signatures(devices, label_of):
+# to, such as the node under a cascode whose drain is OUT1. The terminals in
+# left_out take no part.
+def signatures(devices, label_of, left_out=()):
     found = {}
     for kind, nets in devices:
+        nets = {terminal: net for terminal, net in nets.items() if terminal not in left_out}
         for terminal, net in nets.items():
             if label_of(net) is not None:
                 continue
@@ -981,11 +1032,21 @@ def signatures(devices, label_of):
     return {net: frozenset(links) for net, links in found.items()}
 
 
+# A drain net that matches no net of the netlist is tried again without the
+# gates, so that devices with their gates on the wrong net still get their
+# drain net named and the gate check reports them.
 def check_counts(devices, netlist, labels, result):
     layout = [(d.kind, {t: d.nets[t] for t in d.terminals}) for d in devices]
+    listed = [(d.model, d.nets) for d in netlist.devices]
     named = set(labels.values())
+
+    def label_of(net):
+        return net if net in named else None
+
     in_layout = signatures(layout, labels.get)
-    in_netlist = signatures(netlist.devices, lambda net: net if net in named else None)
+    in_netlist = signatures(listed, label_of)
+    loose_layout = signatures(layout, labels.get, ("gate",))
+    loose_netlist = signatures(listed, label_of, ("gate",))
 
     # unlabelled drain nets
     names = dict(labels)
@@ -995,6 +1056,9 @@ def check_counts(devices, netlist, labels, result):
         if net in names or net in claims:
             continue
         matches = sorted(n for n, links in in_netlist.items() if links == in_layout[net])
+        loose = sorted(n for n, links in loose_netlist.items() if links == loose_layout.get(net))
+        if not matches and len(loose) == 1:
+            matches = loose
         if len(matches) != 1:
             some = f"{len(matches)} nets of the netlist do ({', '.join(matches)})" if matches else \
                 "no net of the netlist does"
@@ -1014,6 +1078,17 @@ def check_counts(devices, netlist, labels, result):
                                  f"the netlist, their counts cannot be checked")
         else:
             names[nets[0]] = name
+
+    # unlabelled gate nets
+    taken = set(names.values())
+    for device in devices:
+        net = device.nets.get("gate")
+        if net is None or net in names:
+            continue
+        matches = [n for n, links in in_netlist.items() if links == in_layout[net] and n not in taken]
+        if len(matches) == 1:
+            names[net] = matches[0]
+            taken.add(matches[0])
     for device in devices:
         for terminal, net in device.nets.items():
             if net in names:
@@ -1021,22 +1096,76 @@ def check_counts(devices, netlist, labels, result):
 
     # counts
     have = Counter((d.kind, names[d.nets[d.matched]]) for d in devices if d.nets[d.matched] in names)
-    want = Counter((model, nets["drain"]) for model, nets in netlist.devices)
+    want = Counter((d.model, d.nets["drain"]) for d in netlist.devices)
     for kind, net in sorted(set(have) | set(want)):
         if have[(kind, net)] != want[(kind, net)]:
             result.faults.append(
                 f"drain net {net}: {have[(kind, net)]} {kind} in the layout, "
                 f"{want[(kind, net)]} in the netlist {netlist.name}")
+    return names
+
+
+def size_text(width_nm, length_nm):
+    return f"W {um(width_nm, 0.001)} um and L {um(length_nm, 0.001)} um"
+
+
+def listed_fault(found, one, many):
+    kind = found[0].kind
+    drains = sorted({d.names["drain"] for d in found})
+    drains = ", ".join(drains[:-1]) + " and " + drains[-1] if len(drains) > 1 else drains[0]
+    if len(found) == 1:
+        return f"the {kind} at {where(found[0], found[0].dbu)} with its drain on {drains} {one}"
+    return f"{len(found)} {kind} with drains on {drains} {many}"
+
+
+# Each device is compared with the netlist's lines for its kind and drain net
+# on its gate net and its drawn W and L. Devices wrong in the same way make one
+# fault, so that a row on the wrong gate net or drawn too long shows once. A
+# dummy tied off in part is left to the dummy check.
+def check_listed(devices, netlist, names, dbu, result):
+    scale = nm_per_unit(dbu)
+    lines = {}
+    for listed in netlist.devices:
+        lines.setdefault((listed.model, listed.nets["drain"]), []).append(listed)
+    gates, sizes = {}, {}
+    for device in devices:
+        listed = lines.get((device.kind, names.get(device.nets["drain"])))
+        if listed is None or "gate" not in device.terminals:
+            continue
+        if device.nets["drain"] == device.tie and not is_dummy(device):
+            continue
+        wanted = tuple(sorted({d.nets["gate"] for d in listed}))
+        gate = names.get(device.nets["gate"], device.names["gate"])
+        if gate not in wanted:
+            gates.setdefault((device.kind, gate, wanted), []).append(device)
+        width, length = (value * scale for value in device.measures[0].size)
+        options = tuple(sorted({(d.width_nm, d.length_nm) for d in listed}))
+        if not any(abs(width - w) <= SIZE_LIMIT_NM and abs(length - l) <= SIZE_LIMIT_NM
+                   for w, l in options):
+            sizes.setdefault((device.kind, width, length, options), []).append(device)
+
+    spice = f"the netlist {netlist.name}"
+    for (kind, gate, wanted), found in sorted(gates.items(), key=str):
+        wanted = " or ".join(wanted)
+        result.faults.append(listed_fault(found, f"has its gate on {gate}, {spice} puts it on {wanted}",
+                                          f"have their gates on {gate}, {spice} puts them on {wanted}"))
+    for (kind, width, length, options), found in sorted(sizes.items(), key=str):
+        listed = " or ".join(size_text(w, l) for w, l in options)
+        listed = f"{spice} gives {listed}, limit {SIZE_LIMIT_NM} nm"
+        drawn = size_text(width, length)
+        result.faults.append(listed_fault(found, f"is drawn {drawn}, {listed}",
+                                          f"are drawn {drawn}, {listed}"))
 
 
 # Each row of a mirror holds devices of one kind and size and is matched on
-# its own, with a dummy at both ends and its groups on one centroid. The
+# its own, with dummies at both ends and its groups on one centroid. The
 # counts come first, since they also name the unlabelled nets after the
-# netlist.
+# netlist that the gates and sizes are then compared with.
 def check_mirror(devices, netlist, extraction, result):
     dbu = extraction.dbu
     if netlist is not None:
-        check_counts(devices, netlist, extraction.labels, result)
+        names = check_counts(devices, netlist, extraction.labels, result)
+        check_listed(devices, netlist, names, dbu, result)
     framed = []
     for row in rows_of(devices):
         height = um(mean(d.y for d in row), dbu)

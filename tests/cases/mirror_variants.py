@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from garbled import SEED
-from layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, NWELL, PSD, THICKGATEOX, VIA1, VIA2
+from layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, THICKGATEOX, VIA1, VIA2
 
 MIRROR, CASCODE = 0, 1
 DEVICES = ("sg13_lv_nmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -126,6 +126,47 @@ def float_gate(place, contacts=True):
             cell = own_copy(layout, instance, "bare")
             inside = db.Region(pad.transformed(instance.trans.inverted()))
             replace(layout, cell, CONT, region(layout, cell, CONT).not_interacting(inside))
+    return operation
+
+
+# The gate rail of a row is the Metal1 over the gate pads of its active
+# fingers. Its Metal2 at the end of the row loses the via2 to its own track
+# and is strapped to the Metal2 that lands on the track of label instead, the
+# nearest such landing.
+def retie_gate_rail(row, label):
+    def operation(layout, top):
+        pad = gate_pad(layout, fingers(top)[(row, 1)])
+        rail = region(layout, top, METAL1).merged().interacting(db.Region(pad))
+        riser = region(layout, top, METAL2).merged().interacting(region(layout, top, VIA1) & rail)
+        own = region(layout, top, VIA2) & riser
+        point = next(shape.text_pos for layer in layout.layer_indexes()
+                     for shape in top.shapes(layer).each() if shape.is_text() and shape.text_string == label)
+        spot = db.Region(db.Box(point, point).enlarged(1, 1))
+        track = region(layout, top, METAL3).merged().interacting(spot)
+        landing = min((region(layout, top, VIA2) & track).each(),
+                      key=lambda cut: abs(cut.bbox().center().x - own.bbox().center().x)).bbox()
+        target = region(layout, top, METAL2).merged().interacting(db.Region(landing)).bbox()
+        replace(layout, top, VIA2, region(layout, top, VIA2) - own)
+        strap = db.Box(landing.left - 40, riser.bbox().bottom, landing.right + 40, target.top)
+        top.shapes(layout.layer(*METAL2)).insert(strap)
+    return operation
+
+
+# The rail is slotted on both sides of the finger's gate pad, which leaves the
+# pad on a Metal1 island with its contacts, and a Metal1 bridge above carries
+# the rail over it. With slotted False only the bridge is drawn.
+def cut_gate(place, slotted=True):
+    def operation(layout, top):
+        pad = gate_pad(layout, fingers(top)[place])
+        rail = region(layout, top, METAL1).merged().interacting(db.Region(pad)).bbox()
+        slots = db.Region([db.Box(pad.left - 200, rail.bottom - 10, pad.left - 100, rail.top + 10),
+                           db.Box(pad.right + 100, rail.bottom - 10, pad.right + 200, rail.top + 10)])
+        bridge = db.Region([db.Box(pad.left - 400, rail.bottom, pad.left - 240, rail.top + 600),
+                            db.Box(pad.right + 240, rail.bottom, pad.right + 400, rail.top + 600),
+                            db.Box(pad.left - 400, rail.top + 440, pad.right + 400, rail.top + 600)])
+        if not slotted:
+            slots = db.Region()
+        replace(layout, top, METAL1, region(layout, top, METAL1) - slots + bridge)
     return operation
 
 
@@ -292,6 +333,14 @@ def regroup_netlist(names, group):
     return edit
 
 
+# Edits of the third device line, as pattern and replacement.
+LINE_EDITS = {
+    "missing_length": (r" l=\S+", ""),
+    "bare_width": (r" w=(\S+)u", r" w=\1"),
+    "two_fingers": (r" ng=1", " ng=2"),
+}
+
+
 def garble(kind):
     def edit(text):
         if kind == "random":
@@ -308,6 +357,10 @@ def garble(kind):
         if kind == "model":
             line = device_lines(text)[2]
             return text.replace(line, line.replace("sg13_", "sg13g2_", 1))
+        if kind in LINE_EDITS:
+            line = device_lines(text)[2]
+            old, new = LINE_EDITS[kind]
+            return text.replace(line, re.sub(old, new, line, count=1))
         raise ValueError(kind)
     return edit
 
