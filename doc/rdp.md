@@ -295,4 +295,6 @@ An `rppd` segment is found as the kit's LVS deck finds it, a body of PolyRes, pS
 
 Group sizes are compared too. A pair must have groups of equal size. A mirror's counts come from the netlist that the generator writes beside the GDS, and each drain net of the layout must hold as many devices of each kind as the netlist puts on it. A net with no label in the layout, such as a mirror device's drain under its cascode, is matched to the netlist net that joins the same labelled nets. A missing or garbled netlist, a subcircuit of another name, an unknown model or a net that matches no netlist net, or more than one, is a failure. An array's groups differ by design and have no count check.
 
-Three cases that the check passes wrongly are kept as listed misses in its tests. An array whose guard ring has lost its bottom side together with the ends of both sides below the row-0 tap rail passes, once for each of the two array sizes, because nothing of the ring then reaches past the rail, which reads as a bottom side 0.3 um wide. A mirror whose whole cascode row is drawn 10 nm longer than the netlist says passes too, because sizes are compared within a row and not with the netlist's W and L. The gates of a mirror are not compared with the netlist either, so a mirror gate on the wrong net shows only where it changes an unlabelled net. The dummies at each end are required but not counted, so a row drawn with four dummies at one end and three at the other, as `rdp_rppd_pair_x16` would be with one of them removed, passes.
+A mirror's devices are also held to the netlist's W and L within 5 nm, and each device's gate to the net that the netlist gives it, matched as the drain nets are. Every row of a pair, a resistor pair or a mirror must hold as many dummies at one end as at the other.
+
+Two cases that the check passes wrongly are kept as listed misses in its tests. An array whose guard ring has lost its bottom side together with the ends of both sides below the row-0 tap rail passes, once for each of the two array sizes, because nothing of the ring then reaches past the rail, which reads as a bottom side 0.3 um wide.
