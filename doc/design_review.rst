@@ -56,7 +56,7 @@ Architecture, first round
      - With switch bases near ``VDD`` a core under a Gilbert quad would need the quad's bases above ``VDD``.
      - high
      - A voltage-output DAC with ``rppd`` loads, an emitter follower into the modulator's tail pair, and the whole stack budgeted before layout.
-     - open, release 2 (stack budget in the DAC's design record)
+     - "rdp_dac8 rotator stack budget" and the ``stack_*`` rows of ``signoff/dac.toml``; the DAC itself is open, release 2
    * - R9
      - One ``op`` for each of 256 codes takes 1.5 to 2.9 s on a core of 330 devices, several CPU hours for the DAC benches.
      - medium
@@ -94,12 +94,12 @@ Architecture, second round
      - A 100 ohm load at 20 um width is 7.7 um long and gives an offset sigma of 0.094 % against 0.06 % in a 60-seed run.
      - medium
      - Loads keep about 770 um2 with fewer squares, and the sizing is run again with the real loads.
-     - ``rdp_dac_load`` at 770 um2 with the ``load_mismatch`` and ``load_balance`` rows, and the sizing record's run of ``tools/size_dac.tcl`` with it; the load value stays open, release 2 (stack budget)
+     - ``rdp_dac_load`` at 770 um2 with the ``load_mismatch`` and ``load_balance`` rows, and the sizing record's run of ``tools/size_dac.tcl`` with it; the stack budget keeps that load ("rdp_dac8 rotator stack budget", section Chosen span)
    * - R14
      - With loads to ``VDD`` and a constant full-scale current the output common mode is ``VDD`` minus a quarter of the span, so swing and common mode cannot be set apart.
      - low
      - The stack budget takes the common mode from that formula, with a shared resistor or a bleed current only if needed.
-     - open, release 2 (``unbuilt:dac:stack_budget``)
+     - "rdp_dac8 rotator stack budget", section Chosen span (``VDD`` less a quarter of the 0.208 V span, no bleed needed), ``stack_*`` rows of ``signoff/dac.toml``
 
 DAC requirements
 ----------------
@@ -124,7 +124,7 @@ These cases came from a reading of the plan, each confirmed by a probe under ``b
      - With a 0.4 V swing and a 0.4 V degeneration drop the tail source is left -0.15 V at 100 uA, 2.375 V and -40 C (``stack_budget`` at hbt_wcs).
      - high
      - The DAC's swing and common mode are set from the stack budget at the four extremes before layout.
-     - open, release 2 (``unbuilt:dac:stack_budget``)
+     - ``stack_*`` rows of ``signoff/dac.toml`` (``benches/dac/stack.sp``) at three corners and four extremes, "rdp_dac8 rotator stack budget" with its span sweep, ``tests/test_stack_hand.py``
    * - D3
      - The ``IREF`` of the X and the Y DAC has no defined source, and its split is X to Y gain error.
      - high

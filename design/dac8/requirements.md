@@ -7,7 +7,7 @@ These rules bind the design of `rdp_dac8` in addition to its specification. Each
 | rule | requirement | held by |
 |---|---|---|
 | D1 | No thin-oxide device may see more than 1.32 V between any two terminals when `VDD` is up and `IREF` is zero. The segment cascodes and their bias replica are `sg13_hv_nmos`, or the switch emitters are clamped. | the soa bench, which prints its figures once with the reference running and once with `IREF` at zero |
-| D2 | The rotator stack (DAC output, follower, degenerated tail pair, tail source) closes at all four combinations of 2.375 and 2.625 V with -40 and 125 C. The DAC's largest swing and output common mode are set from that budget before the DAC is laid out. | the stack budget in the DAC datasheet |
+| D2 | The rotator stack (DAC output, follower, degenerated tail pair, tail source) closes at all four combinations of 2.375 and 2.625 V with -40 and 125 C. The DAC's largest swing and output common mode are set from that budget before the DAC is laid out. | the stack budget, "rdp_dac8 rotator stack budget", and its rows in `signoff/dac.toml` |
 | D3 | The `IREF` of the X and the Y DAC come from one reference through a transistor-level splitter that is part of the delivered design. The rotate and carry benches use that splitter with its mismatch, and the sizing budget counts its output mismatch in the X to Y gain error. | the rotate and carry benches, the sizing record |
 | D4 | The sizing budget carries the differential offset that unequal `OUTP` and `OUTN` loads give, at twice its ratio to the vector radius, with its own sigma limit, and the DAC's static Monte Carlo run checks that limit. | the sizing record, the static bench |
 | D5 | The `slow_cold` crossing runs at `VDDD` 1.08 V, and both the static and the settle bench run at that crossing, so that a driver that steers only partly at low logic supply and cold is seen. | the crossing runs |
