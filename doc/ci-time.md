@@ -14,4 +14,4 @@ The whole `.ci/run` on a clean clone of commit fdb997c, pinned to 2 cores with `
 | spec | 171 s | 24 s |
 | faults | 37 s | |
 
-Extraction and the spec check of the library are led by `rdp_unit_array_15x17`, which is extracted with wire resistance for the systematic weight error and then simulated over 40 mismatch samples. `rdp_dac_load` and `rdp_rppd_pair_x2` are extracted with wire resistance too. `rdp_rppd_pair_x16` is not, because Magic took 488 s over its resistance in one run on 8 cores. The DAC configuration so far holds the stack budget, 12 small operating points at each corner, and extracts the array and the loads again.
+Extraction and the spec check of the library are led by `rdp_unit_array_15x17`, which is extracted with wire resistance for the systematic weight error and then simulated over 40 mismatch samples. `rdp_dac_load` and `rdp_rppd_pair_x2` are extracted with wire resistance too. `rdp_rppd_pair_x16` is not, because with its resistance the extraction check took 488 s on 8 cores, against 56 s without. The DAC configuration so far holds the stack budget, 12 small operating points at each corner, and extracts the array and the loads again.
