@@ -89,7 +89,7 @@ Architecture, second round
      - With ``npn13G2`` self-heating on, one 256-code ``dc`` at ss, wcs, 2.375 V and -40 C gives DNL of -1.64 to +1.66 LSB, and at ff, bcs, 2.375 V and 125 C the operating point fails.
      - high
      - ``.option rshunt=1e12`` in the static and soa decks, and the static bench fails its own run when the supply current spreads by more than 0.05 unit currents.
-     - open, release 2 (static bench self-check, crossing runs)
+     - ``benches/dac/static.sp`` sets the option and checks the spread, and ``tests/test_dac_static.py`` holds the check just past its limit; at fast and -40 C the check still fires on the core ("rdp_dac8 analog core", section Open problems), so the finding stays open, release 2
    * - R13
      - A 100 ohm load at 20 um width is 7.7 um long and gives an offset sigma of 0.094 % against 0.06 % in a 60-seed run.
      - medium
