@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import built
-from test_generators import assert_rejected, run_generator, tcl
+from test_generators import assert_rejected, tcl
 
 MIRROR = "-fingers 2"
 
@@ -50,14 +50,6 @@ rejected = [
 @pytest.mark.parametrize("words,option", rejected)
 def test_option_rejected(words, option):
     assert_rejected(tcl(f"rdp::cascode_mirror rdp_cascode_mirror_bad {words}"), "cascode_mirror", option)
-
-
-def test_bad_ratio_writes_nothing(tmp_path):
-    result = run_generator("rdp::cascode_mirror rdp_cascode_mirror_bad -fingers 3 -ratios {1 1}", tmp_path)
-    assert result.returncode == 1
-    last = result.stderr.strip().splitlines()[-1]
-    assert last.startswith("rdp::cascode_mirror: ") and "-ratios" in last
-    assert list(tmp_path.iterdir()) == []
 
 
 @pytest.mark.parametrize("counts,expected", [

@@ -160,6 +160,8 @@ def run_generator(call, folder):
 @pytest.mark.parametrize("call,option", [
     ("rdp::npn_pair rdp_npn_pair_bad -devices 3", "-devices"),
     ("rdp::guard_ring rdp_guard_ring_bad -width 10.002 -height 6", "-width"),
+    ("rdp::cascode_mirror rdp_cascode_mirror_bad -fingers 3 -ratios {1 1}", "-ratios"),
+    ("rdp::rppd_pair rdp_rppd_pair_bad -segments 3", "-segments"),
 ])
 def test_bad_option_writes_nothing(tmp_path, call, option):
     result = run_generator(call, tmp_path)

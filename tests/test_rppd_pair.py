@@ -37,14 +37,6 @@ def test_option_rejected(words, option):
     assert_rejected(tcl(f"rdp::rppd_pair rdp_rppd_pair_bad {words}"), "rppd_pair", option)
 
 
-def test_bad_option_writes_nothing(tmp_path):
-    result = run_generator("rdp::rppd_pair rdp_rppd_pair_bad -segments 3", tmp_path)
-    assert result.returncode == 1
-    last = result.stderr.strip().splitlines()[-1]
-    assert last.startswith("rdp::rppd_pair: ") and "-segments" in last
-    assert list(tmp_path.iterdir()) == []
-
-
 # A klayout that fails stands in for a kit that cannot add EXTBlock. The
 # generator must stop with its reason and leave neither view behind.
 def test_extblock_failure_writes_nothing(tmp_path):

@@ -4,6 +4,7 @@ import sys
 import klayout.db as db
 
 from layers import EXTBLOCK, GATPOLY, METAL1, POLYRES, SALBLOCK, VIA1
+import pair_variants
 from pair_variants import derive, devices, move_device, region, remove_device, replace, ring_boxes
 
 segments = devices
@@ -77,16 +78,7 @@ def regroup(index, donor):
 
 
 def swap_names(pairs=(("A1", "B1"), ("A2", "B2"))):
-    swap = {}
-    for a, b in pairs:
-        swap[a], swap[b] = b, a
-
-    def operation(layout, top):
-        for layer_index in layout.layer_indexes():
-            for shape in top.shapes(layer_index).each():
-                if shape.is_text() and shape.text_string in swap:
-                    shape.text_string = swap[shape.text_string]
-    return operation
+    return pair_variants.swap_names(pairs)
 
 
 def strip_extblock():
