@@ -56,12 +56,12 @@ Architecture, first round
      - With switch bases near ``VDD`` a core under a Gilbert quad would need the quad's bases above ``VDD``.
      - high
      - A voltage-output DAC with ``rppd`` loads, an emitter follower into the modulator's tail pair, and the whole stack budgeted before layout.
-     - "rdp_dac8 rotator stack budget" and the ``stack_*`` rows of ``signoff/dac.toml``; the DAC itself is open, release 2
+     - "rdp_dac8 rotator stack budget" and the ``stack_*`` rows of ``signoff/dac.toml``, which also holds the analog core's schematic to the ``vce_static`` row with the switch bases 0.3 V below ``VDD``; the drivers are open, release 2
    * - R9
      - One ``op`` for each of 256 codes takes 1.5 to 2.9 s on a core of 330 devices, several CPU hours for the DAC benches.
      - medium
      - One ``dc`` sweep of a code source, the Verilog-A model in the loop bench, and every bench timed before layout.
-     - ``doc/ci-time.md`` for release 1; the DAC benches are open, release 2
+     - ``doc/ci-time.md``, with the time of the core's static and soa benches at each corner and of one mismatch sample; the settle bench is open, release 2
    * - R10
      - A well-sized DAC passes every one of 400 samples, so the yield reads 1.0 at 1 % and at 2 % unit sigma alike.
      - medium
@@ -89,7 +89,7 @@ Architecture, second round
      - With ``npn13G2`` self-heating on, one 256-code ``dc`` at ss, wcs, 2.375 V and -40 C gives DNL of -1.64 to +1.66 LSB, and at ff, bcs, 2.375 V and 125 C the operating point fails.
      - high
      - ``.option rshunt=1e12`` in the static and soa decks, and the static bench fails its own run when the supply current spreads by more than 0.05 unit currents.
-     - ``benches/dac/static.sp`` sets the option and checks the spread, and ``tests/test_dac_static.py`` holds the check just past its limit; at fast and -40 C the check still fires on the core ("rdp_dac8 analog core", section Open problems), so the finding stays open, release 2
+     - ``benches/dac/static.sp`` sets the option and checks the spread, and ``tests/test_dac_static.py`` holds the check just past its limit. The drive moves between codes in eight steps of the sweep ("rdp_dac8 analog core", section Benches), and in ``signoff run signoff/dac.toml`` the static bench's supply spread stays below 0.004 uA at every corner and sample. At both cases' points the core's DNL is within 0.0007 LSB, from ``signoff sim signoff/dac.toml static --schematic --samples 0`` at slow with ``--at temp=-40 --at vdd=2.375`` and at fast with ``--at temp=125 --at vdd=2.375``
    * - R13
      - A 100 ohm load at 20 um width is 7.7 um long and gives an offset sigma of 0.094 % against 0.06 % in a 60-seed run.
      - medium

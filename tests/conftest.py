@@ -1,7 +1,6 @@
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -26,12 +25,17 @@ def built(cell, suffix=".gds"):
     return path
 
 
+# The kit's start-up file leaves ngspice at two threads.
+def spiceinit(folder):
+    (folder / ".spiceinit").write_text((KIT / ".spiceinit").read_text() + "set num_threads=1\n")
+
+
 # One ngspice run of a deck in its own folder, on one thread. Any error line,
 # a failed measure or a value left empty fails the run, and the figures come
 # back as lists under their lower-case names.
 def run_deck(folder, header, body):
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
+    spiceinit(folder)
     (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
                          env=dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))

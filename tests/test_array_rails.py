@@ -1,13 +1,12 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from conftest import PDK_ROOT, ROOT, built
+from conftest import PDK_ROOT, ROOT, built, spiceinit
 
 CELL = "rdp_unit_array_15x17"
 KIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -59,7 +58,7 @@ def simulate(netlist, folder):
     units = sources(netlist)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "netlist.spice").write_text(netlist)
-    shutil.copy(KIT / ".spiceinit", folder / ".spiceinit")
+    spiceinit(folder)
     nodes = sorted({source for _, source in units.values()})
     pins = " ".join(group.lower() for group in GROUPS)
     meters = "\n".join(f"V{group} drain {group.lower()} 0" for group in GROUPS)

@@ -1,4 +1,5 @@
 from concurrent.futures import ThreadPoolExecutor
+import re
 from pathlib import Path
 
 import pytest
@@ -12,7 +13,7 @@ CORE = ROOT / "design" / "dac8" / "rdp_dac8_core.spice"
 PRIMITIVES = ("rdp_unit_array_15x17", "rdp_dac_bias", "rdp_dac_load")
 THERMOMETER = [f"t{index:02d}" for index in range(1, 16)]
 VDD = 2.5
-IREF = 31.4e-6
+IREF = 34.2e-6
 OFFSET = 0.3
 SEED = 1
 
@@ -50,6 +51,7 @@ def header(seed=None):
 # must find its text, so that a changed deck cannot pass untested.
 def bench(name, folder, cells, seed=None, edits=(), control=None):
     deck = (BENCHES / f"{name}.sp").read_text().split("\n", 1)[1]
+    deck = re.sub(r"^\.include (benches/\S+)$", lambda match: (ROOT / match[1]).read_text(), deck, flags=re.M)
     for old, new in edits:
         if old not in deck:
             raise ValueError(f"{name}.sp has no '{old}'")
@@ -61,8 +63,13 @@ def bench(name, folder, cells, seed=None, edits=(), control=None):
     return run_deck(folder, header(seed), ".include cells.spice\n" + deck)
 
 
+# Newton's method starts with the code node at zero and then has every base
+# jump at once, which it does not survive at midscale, so the node starts at
+# the code.
 def at_code(code, prints=""):
-    return {"edits": [("Vcode code 0 0", f"Vcode code 0 {code}")], "control": OPERATING.format(prints=prints)}
+    edits = [("Vcode code 0 0", f"Vcode code 0 {code}"),
+             (".nodeset v(iref)", f".nodeset v(code)={code} v(iref)")]
+    return {"edits": edits, "control": OPERATING.format(prints=prints)}
 
 
 @pytest.fixture(scope="module")
@@ -153,6 +160,43 @@ def test_soa_finds_the_worst_segment_in_either_place(cells, code_zero, tmp_path,
     vbe = code_zero[f"vbe_{segment}_v"][0]
     assert OFFSET + shift + vbe > OFFSET + largest_thermometer_vbe(code_zero) + 0.02
     assert values["vce_max_v"][0] == pytest.approx(OFFSET + shift + vbe, abs=0.005)
+
+
+# A current forced into the last unit drain that the loop visits lifts it far
+# above every other thin-oxide node, and the loop must find it with its net
+# list in either order.
+PLANTED_DRAIN = "Iplant VDD D_B0 5u\n.ends rdp_dac8_core"
+THIN_OXIDE_NETS = ("xdut.xbias.n1 " + " ".join(f"xdut.d_{segment}" for segment in THERMOMETER)
+                   + " xdut.d_b3 xdut.d_b2 xdut.d_b1 xdut.d_b0")
+PLANTED_PRINT = """  echo "vds_lv_max_v = $&vds_max"
+  let planted = vecmax(integer * abs(v(xdut.d_b0)))
+  echo "planted_v = $&planted"
+"""
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_soa_finds_the_worst_thin_oxide_node_in_either_order(cells, soa, tmp_path, reverse):
+    planted_cells = cells.replace(".ends rdp_dac8_core", PLANTED_DRAIN)
+    assert planted_cells != cells
+    nets = " ".join(reversed(THIN_OXIDE_NETS.split())) if reverse else THIN_OXIDE_NETS
+    edits = [(f"foreach net {THIN_OXIDE_NETS}\n", f"foreach net {nets}\n"),
+             ('  echo "vds_lv_max_v = $&vds_max"\n', PLANTED_PRINT)]
+    values = bench("soa", tmp_path, planted_cells, edits=edits)
+    assert values["planted_v"][0] > soa["vds_lv_max_v"][0] + 0.2
+    assert values["vds_lv_max_v"] == [pytest.approx(planted) for planted in values["planted_v"]]
+
+
+# inl pass flag
+
+# One code is moved by a shift in LSB against the end-point line, which the
+# end codes do not see, so the largest INL is the shift itself.
+@pytest.mark.parametrize("shift, passes", [(1.02, False), (-1.02, False), (0.98, True), (-0.98, True)])
+def test_inl_just_past_one_lsb_fails_the_flag(cells, tmp_path, shift, passes):
+    moved = f"end\nlet output[100] = output[100] + {shift} * (output[255] - output[0]) / 255\n\n* supply current"
+    values = bench("static", tmp_path, cells, edits=[("end\n\n* supply current", moved)])
+    extreme = values["inl_lsb"][1] if shift > 0 else values["inl_lsb"][0]
+    assert extreme == pytest.approx(shift, abs=0.005)
+    assert values["inl_ok"] == [1.0 if passes else 0.0]
 
 
 # supply spread guard

@@ -13,15 +13,15 @@ MODELS = KIT / "models"
 BENCHES = ROOT / "benches" / "prims"
 CELLS = {"xbias": "rdp_dac_bias", "xsplit": "rdp_iref_split"}
 SAMPLES = 40
-IREF = 31.4e-6
+IREF = 34.2e-6
 VDD = 2.5
 
 OPERATING = """.include cells.spice
 Vdd vdd 0 {{vdd}}
-Ibias vdd bias_in 31.4u
+Ibias vdd bias_in 34.2u
 Xbias bias_in bias_vb bias_out 0 rdp_dac_bias
 Vbias bias_out 0 1.2
-Isplit split_in 0 31.4u
+Isplit split_in 0 34.2u
 Xsplit split_in split_out1 split_out2 vdd 0 rdp_iref_split
 Vsplit1 split_out1 0 1.325
 Vsplit2 split_out2 0 1.325
@@ -213,8 +213,8 @@ def test_split_mirror_at_saturation_edge(netlists, fingers, tmp_path):
     finger, model, *_ = fingers["xsplit"]["A"][0]
     name = f"@n.xsplit.{finger}.n{model}"
     values = simulate(tmp_path, OPERATING.format(prints=f"print {name}[vds]\nprint {name}[vdss]"), process="mos_tt")
-    assert abs(values[f"{name}[vds]"][0]) == pytest.approx(0.36, abs=0.01)
-    assert abs(values[f"{name}[vdss]"][0]) == pytest.approx(0.39, abs=0.01)
+    assert abs(values[f"{name}[vds]"][0]) == pytest.approx(0.37, abs=0.01)
+    assert abs(values[f"{name}[vdss]"][0]) == pytest.approx(0.41, abs=0.01)
 
 
 def test_kit_coefficients_are_read():

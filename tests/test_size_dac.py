@@ -11,7 +11,7 @@ SCRIPT = ROOT / "tools" / "size_dac.tcl"
 MODELS = pathlib.Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 MODEL_FILES = ["sg13g2_moslv_mismatch.lib", "sg13g2_moslv_mod_mismatch.lib",
                "sg13g2_moshv_mismatch.lib", "sg13g2_moshv_mod_mismatch.lib", "resistors_mod_mismatch.lib"]
-QUICK = ["--gm-id", "6.96", "--splitter-gm-id", "3.315", "--trials", "50"]
+QUICK = ["--gm-id", "6.96", "--splitter-gm-id", "3.176", "--trials", "50"]
 
 
 def size(*options, quick=True):
@@ -71,9 +71,9 @@ def test_splitter_sigma_by_hand():
     result = size("--gm-id", "6.96", "--trials", "50", quick=False)
     assert result.returncode == 0, result.stderr
     printed = figures(result)
-    assert printed["splitter_gm_id_per_v"] == pytest.approx(3.315, rel=0.02)
+    assert printed["splitter_gm_id_per_v"] == pytest.approx(3.176, rel=0.02)
     area = 4 * 10.0 * 6.0
-    gate = math.hypot(3.315 * 4.5e-3, 0.004) / math.sqrt(area)
+    gate = math.hypot(3.176 * 4.5e-3, 0.004) / math.sqrt(area)
     edges = math.hypot(0.003 / 10.0, 0.003 / 6.0) / math.sqrt(4)
     device = math.hypot(gate, edges)
     hand = 100 * math.sqrt(2) * device
@@ -82,8 +82,8 @@ def test_splitter_sigma_by_hand():
     assert printed["xy_gain_sigma_pct"] == pytest.approx(gain, rel=0.01)
 
 
-# the splitter sigma is 0.1469 % at the defaults
-@pytest.mark.parametrize("target, passes", [("0.146", False), ("0.148", True)])
+# the splitter sigma is 0.1416 % at the defaults
+@pytest.mark.parametrize("target, passes", [("0.141", False), ("0.142", True)])
 def test_splitter_sigma_target(target, passes):
     result = size("--splitter-sigma-max", target)
     if passes:

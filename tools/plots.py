@@ -133,7 +133,7 @@ def header_of(run):
 
 def simulate(folder, header, body, cells):
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "set num_threads=1\n")
     shutil.copy(cells, folder / "cells.spice")
     (folder / "plot.sp").write_text("plot sweep\n" + "\n".join(header) + "\n" + body)
     result = subprocess.run(["ngspice", "-b", "plot.sp"], cwd=folder, capture_output=True, text=True,
@@ -208,7 +208,7 @@ def steering_curve(spec, work):
 
 COMPLIANCE = """
 Vdd vdd 0 {vdd}
-Isplit split_in 0 31.4u
+Isplit split_in 0 34.2u
 Xsplit split_in out out2 vdd 0 rdp_iref_split
 Vheld out2 0 1.325
 Vout held 0 1.325
@@ -233,7 +233,7 @@ def splitter_compliance(spec, work):
                         folder / "cells.spice")
         temp, vdd = re.match(r"tt_temp_(\S+)_vdd_(\S+)", where).groups()
         series.append((f"{temp} C, {vdd} V", [(row[0], 1e6 * row[1]) for row in rows]))
-    return svg_chart("rdp_iref_split, OUT1 current at tt, 31.4 uA reference", "OUT1 voltage (V)",
+    return svg_chart("rdp_iref_split, OUT1 current at tt, 34.2 uA reference", "OUT1 voltage (V)",
                      "OUT1 current (uA)", series, source="mirror_dc of the last sign-off run")
 
 

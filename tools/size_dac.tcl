@@ -34,7 +34,7 @@ set defaults {
     splitter-width 10.0
     splitter-length 6.0
     splitter-fingers 4
-    splitter-current-ua 31.4
+    splitter-current-ua 34.2
     splitter-gm-id {}
     load-width 20.0
     load-length 38.4
@@ -230,7 +230,11 @@ proc simulate_gm_id {name title library instance circuit} {
     if {![file readable $init]} {
         fail "$init is missing"
     }
+    # the kit's start-up file leaves ngspice at two threads
     file copy -force $init [file join $folder .spiceinit]
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
     set deck [file join $folder ${name}_op.sp]
     set channel [open $deck w]
     puts $channel $title
@@ -305,7 +309,6 @@ set unit_sigma [expr {sqrt([source_variance $unit_area $unit_length $option(gm-i
 # their own gm/Id and only its current factor error goes through its gm/Id.
 set reference_area $option(reference-area)
 set reference_length $option(reference-length)
-set reference_current [expr {$unit_current * $reference_area * $unit_length / ($unit_width * $reference_length ** 2)}]
 set reference_sigma [expr {sqrt([source_variance $reference_area $reference_length $option(gm-id) $option(reference-gm-id)])}]
 
 # splitter
@@ -478,7 +481,6 @@ figure gm_id_per_v $option(gm-id)
 figure unit_sigma_pct [expr {100 * $unit_sigma}]
 figure midscale_step_sigma_pct [expr {100 * $midscale_sigma}]
 figure inl_sigma_lsb $inl_sigma
-figure reference_current_ua [expr {1e6 * $reference_current}]
 figure reference_sigma_pct [expr {100 * $reference_sigma}]
 figure load_sigma_pct [expr {100 * $load_sigma}]
 figure full_scale_sigma_pct [expr {100 * $full_scale_sigma}]

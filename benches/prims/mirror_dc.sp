@@ -1,6 +1,6 @@
-bias mirror and IREF splitter output current against output voltage at 31.4 uA
+bias mirror and IREF splitter output current against output voltage at 34.2 uA
 
-.param iref=31.4u
+.param iref=34.2u
 .param bias_point=1.2
 .param split_point=1.325
 .param split_low=1.15

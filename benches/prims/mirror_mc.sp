@@ -1,6 +1,6 @@
-bias mirror and IREF splitter mismatch at 31.4 uA
+bias mirror and IREF splitter mismatch at 34.2 uA
 
-.param iref=31.4u
+.param iref=34.2u
 .param held=1.325
 .csparam iref={iref}
 

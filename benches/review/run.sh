@@ -8,7 +8,7 @@ runs=../../build/review
 probe() {
   dir=$runs/$1/$3_$5V_$6C${7:+_$7}
   mkdir -p "$dir"
-  cp "$kit/.spiceinit" "$dir/"
+  { cat "$kit/.spiceinit"; echo "set num_threads=1"; } > "$dir/.spiceinit"
   {
     echo "* $2 $3 $4 at $5 V and $6 C"
     echo ".lib $kit/models/cornerMOSlv.lib $2"

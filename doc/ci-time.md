@@ -14,4 +14,16 @@ The whole `.ci/run` on a clean clone of commit 8bf38e5, pinned to 2 cores with `
 | spec | 136 s | 20 s |
 | faults | 37 s | |
 
-Extraction and the spec check of the library are led by `rdp_unit_array_15x17`, which is extracted with wire resistance for the systematic weight error and then simulated over 40 mismatch samples. `rdp_dac_load` and `rdp_rppd_pair_x2` are extracted with wire resistance too. `rdp_rppd_pair_x16` is not, because with its resistance the extraction check took 488 s on 8 cores, against 56 s without. The DAC configuration so far holds the stack budget, 12 small operating points at each corner, and extracts the array and the loads again. The core's static and soa benches are not in it yet. Run one at a time with `signoff sim` on 8 cores, the static bench with 40 samples took 106 s at tt and 131 s at slow, and the soa bench 20 to 27 minutes a corner, nearly all of it in the sweeps at -40 C ("rdp_dac8 analog core", section Open problems). One static sweep takes 4.8 s and one soa run 17.2 s at tt and 27 C in ngspice alone. Scaled by four to 2 cores, the static bench's 40 samples would take some 7 to 9 minutes a corner at tt and slow, which fits the 60 minutes, while the soa bench and the cold sweeps at fast would not.
+Extraction and the spec check of the library are led by `rdp_unit_array_15x17`, which is extracted with wire resistance for the systematic weight error and then simulated over 40 mismatch samples. `rdp_dac_load` and `rdp_rppd_pair_x2` are extracted with wire resistance too. `rdp_rppd_pair_x16` is not, because with its resistance the extraction check took 488 s on 8 cores, against 56 s without.
+
+## The DAC core's benches
+
+`signoff/dac.toml` now runs the analog core's static bench at each corner and over 40 mismatch samples at tt, and its soa bench at the four supply and temperature points of each corner. Each run below is one ngspice process on one thread, taken from the run folders of `signoff run signoff/dac.toml` and run again eight at a time on 8 cores.
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| static, nominal | 17.0 s | 21.6 s | 25.7 s |
+| static, one mismatch sample | 16.6 s | | |
+| soa, each of four points | 34.0 to 38.3 s | 34.3 to 38.9 s | 33.5 to 42.6 s |
+
+The 40 samples take 664 s, the three nominal static runs 64 s and the twelve soa runs 446 s, 1174 s of ngspice in all, or some 10 minutes on 2 cores. The soa bench is the larger share because it sweeps twice at each of its points. This leaves most of the 60 minutes to the settle bench and to the rotator configuration's benches.

@@ -189,24 +189,24 @@ The mirror drains meet the cascode sources on Metal3 tracks between the rows, on
 
 ### Figures
 
-`rdp_dac_bias` and `rdp_iref_split` are measured as extracted cells by `benches/prims/mirror_mc.sp` and `benches/prims/mirror_dc.sp`, whose limits and reasons are in "rdp_dac8 sizing", section Bias mirror and splitter. `IREF` is 31.4 uA. The bias output is held at 1.2 V and the splitter outputs at 1.325 V, except where a row sweeps them. Each DC row runs at the four combinations of 2.375 and 2.625 V with -40 and 125 C, and the table gives the range over those four at each corner. `signoff run signoff/prims.toml` gives the values below.
+`rdp_dac_bias` and `rdp_iref_split` are measured as extracted cells by `benches/prims/mirror_mc.sp` and `benches/prims/mirror_dc.sp`, whose limits and reasons are in "rdp_dac8 sizing", section Bias mirror and splitter. `IREF` is 34.2 uA. The bias output is held at 1.2 V and the splitter outputs at 1.325 V, except where a row sweeps them. Each DC row runs at the four combinations of 2.375 and 2.625 V with -40 and 125 C, and the table gives the range over those four at each corner. `signoff run signoff/prims.toml` gives the values below.
 
 | row | tt | slow | fast |
 |---|---|---|---|
-| `bias_in`, `IN` of `rdp_dac_bias` | 1.296 to 1.344 V | 1.395 to 1.441 V | 1.195 to 1.246 V |
-| `bias_compliance` | 0.496 to 0.531 V | 0.530 to 0.564 V | 0.464 to 0.501 V |
-| `bias_rout` | 21.4 to 29.5 Mohm | 21.9 to 30.2 Mohm | 20.8 to 28.2 Mohm |
-| `split_compliance` | 1.79 to 2.17 V | 1.78 to 2.16 V | 1.80 to 2.19 V |
-| `split_rout` | 10.4 to 14.9 Mohm | 9.66 to 13.1 Mohm | 11.4 to 17.3 Mohm |
-| `split_error`, at 1.15 and 1.5 V | -0.119 to +0.053 % | -0.146 to +0.039 % | -0.094 to +0.064 % |
+| `bias_in`, `IN` of `rdp_dac_bias` | 1.324 to 1.362 V | 1.425 to 1.459 V | 1.224 to 1.264 V |
+| `bias_compliance` | 0.506 to 0.547 V | 0.540 to 0.580 V | 0.473 to 0.517 V |
+| `bias_rout` | 20.1 to 27.4 Mohm | 20.6 to 28.0 Mohm | 19.5 to 26.3 Mohm |
+| `split_compliance` | 1.77 to 2.16 V | 1.76 to 2.14 V | 1.78 to 2.17 V |
+| `split_rout` | 9.28 to 13.5 Mohm | 8.60 to 12.0 Mohm | 10.1 to 15.6 Mohm |
+| `split_error`, at 1.15 and 1.5 V | -0.132 to +0.045 % | -0.160 to +0.032 % | -0.106 to +0.057 % |
 
 ![OUT1 current of the splitter against its voltage at tt](figures/splitter_compliance.svg)
 
 `make plots` draws the splitter's output current at tt on the cells extracted in the last sign-off run, at the four combinations of supply and temperature.
 
-Over 40 mismatch samples at tt the output of `rdp_dac_bias` spreads by 0.347 % against `IREF` (row `bias_ratio_sigma`), and the splitter's outputs by 0.131 % each against its reference and 0.122 % against each other (rows `split_out1_sigma`, `split_out2_sigma`, `split_xy_sigma`).
+Over 40 mismatch samples at tt the output of `rdp_dac_bias` spreads by 0.336 % against `IREF` (row `bias_ratio_sigma`), and the splitter's outputs by 0.127 % each against its reference and 0.118 % against each other (rows `split_out1_sigma`, `split_out2_sigma`, `split_xy_sigma`).
 
-The crossings, run once outside CI with `signoff sim benches/prims/crossings.toml mirror_dc --corner NAME`, each at the same four combinations of supply and temperature, meet every row. They give `IN` of `rdp_dac_bias` from 1.195 to 1.441 V, a splitter compliance of at least 1.78 V, output resistances of at least 9.66 Mohm and a split error from -0.146 to +0.064 %, all at the extremes that the corners already reach.
+The crossings, run once outside CI with `signoff sim benches/prims/crossings.toml mirror_dc --corner NAME`, each at the same four combinations of supply and temperature, meet every row. They give `IN` of `rdp_dac_bias` from 1.224 to 1.459 V, a splitter compliance of at least 1.76 V, output resistances of at least 8.60 Mohm and a split error from -0.160 to +0.057 %, all at the extremes that the corners already reach.
 
 ## rdp::rppd_pair
 
