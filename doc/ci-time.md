@@ -26,4 +26,4 @@ Extraction and the spec check of the library are led by `rdp_unit_array_15x17`, 
 | static, one mismatch sample | 16.6 s | | |
 | soa, each of four points | 34.0 to 38.3 s | 34.3 to 38.9 s | 33.5 to 42.6 s |
 
-The 40 samples take 664 s, the three nominal static runs 64 s and the twelve soa runs 446 s, 1174 s of ngspice in all, or some 10 minutes on 2 cores. The soa bench is the larger share because it sweeps twice at each of its points. This leaves most of the 60 minutes to the settle bench and to the rotator configuration's benches.
+The 40 samples take 664 s, the three nominal static runs 64 s and the twelve soa runs 446 s, 1174 s of ngspice in all, or some 10 minutes on 2 cores. In the whole `.ci/run` on a clean clone of commit 6bed02f, pinned to 2 cores, the spec check of `signoff/dac.toml` took 767 s, the unit tests 563 s and the run 1584 s in all, with exit status 0. The soa bench is the larger share because it sweeps twice at each of its points. This leaves most of the 60 minutes to the settle bench and to the rotator configuration's benches.
