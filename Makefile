@@ -13,7 +13,7 @@ RESISTORS := $(shell awk '$$1 == "cell" && $$3 == "rdp::rppd_pair" {print $$2}' 
 LIBRARY := $(wildcard lib/rdp/*.tcl lib/rdp/*.py)
 VENV := build/venv
 
-.PHONY: all prims structure test signoff sizing gradient plots clean
+.PHONY: all prims structure test signoff sizing dac-mc mc400 gradient plots clean
 
 all: prims
 
@@ -42,6 +42,18 @@ signoff: prims
 
 sizing:
 	tclsh tools/size_dac.tcl --measured build/signoff/prims/spec/values.csv
+
+build/sizing/predicted.txt: tools/size_dac.tcl
+	@mkdir -p build/sizing
+	tclsh tools/size_dac.tcl > $@
+
+# the 40 samples of the last sign-off run of the DAC against the sizing record
+dac-mc: build/sizing/predicted.txt
+	$(PYTHON_EXE) tools/dac_mc.py build/signoff/dac/spec/static --predicted $<
+
+mc400: build/sizing/predicted.txt
+	signoff sim signoff/dac.toml static --corner tt --schematic --samples 400
+	$(PYTHON_EXE) tools/dac_mc.py build/signoff/dac.sim.static/spec/static --predicted $< --against build/signoff/dac/spec/static
 
 clean:
 	rm -rf build

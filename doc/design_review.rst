@@ -51,7 +51,7 @@ Architecture, first round
      - The off switch's worst collector-emitter voltage is at high supply, cold and high ``rppd`` together, which no corner holds.
      - high
      - The soa rows are judged at -40 and 125 C and at 2.375 and 2.625 V at every corner, and the driver offset does not follow the resistor corner.
-     - open, release 2 (locked ``at`` of the soa rows, crossing runs)
+     - "rdp_dac8 segment drivers" budgets the offset at its largest, 0.310 V at slow, -40 C and 2.625 V in ``tests/test_dac_driver.py``, 0.010 V above the bench drive of the core's soa bench, whose largest collector-emitter voltage is 1.148 V. The soa rows on the whole DAC are open with its static sweep ("rdp_dac8 schematic", section Static sweep of the whole DAC), release 2
    * - R8
      - With switch bases near ``VDD`` a core under a Gilbert quad would need the quad's bases above ``VDD``.
      - high
@@ -66,7 +66,7 @@ Architecture, first round
      - A well-sized DAC passes every one of 400 samples, so the yield reads 1.0 at 1 % and at 2 % unit sigma alike.
      - medium
      - ``make mc400``, the 40-sample run and the sizing compared on the sigma of the midscale step and the mean of the largest INL.
-     - open, release 2 (``make mc400``)
+     - ``make mc400`` and ``make dac-mc`` with ``tools/dac_mc.py`` and ``tests/test_dac_mc.py``; the 400 samples of the core's static bench lie within 0.97 to 1.09 of the sizing record and 1.04 to 1.18 of the 40 samples ("rdp_dac8 schematic", section Monte Carlo against the sizing record)
 
 Architecture, second round
 --------------------------

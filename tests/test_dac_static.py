@@ -17,12 +17,6 @@ IREF = 34.2e-6
 OFFSET = 0.3
 SEED = 1
 
-MIDSCALE = """
-let midscale = dnl[127]
-echo "midscale_dnl_lsb = $&midscale"
-.endc
-"""
-
 OPERATING = """.control
 op
 let output = v(outp) - v(outn)
@@ -87,7 +81,7 @@ def nominal(cells, tmp_path_factory):
 @pytest.fixture(scope="module")
 def midscale(cells, tmp_path_factory):
     folder = tmp_path_factory.mktemp("midscale")
-    runs = [("sweep", {"edits": [(".endc\n", MIDSCALE)]}), ("code127", at_code(127)), ("code128", at_code(128))]
+    runs = [("sweep", {}), ("code127", at_code(127)), ("code128", at_code(128))]
     with ThreadPoolExecutor(3) as pool:
         values = pool.map(lambda run: bench("static", folder / run[0], cells, SEED, **run[1]), runs)
     return dict(zip((name for name, _ in runs), values))

@@ -65,6 +65,17 @@ def test_unit_sigma_by_hand():
     assert figures(size())["unit_sigma_pct"] == pytest.approx(hand, rel=0.01)
 
 
+# The largest INL is linear in the unit sigma for the same draws, and the
+# largest of 256 codes lies well above the midscale INL sigma.
+def test_largest_inl_follows_the_unit_sigma():
+    nominal = figures(size())
+    wider = figures(size("--unit-width", "6.0"))
+    ratio = wider["unit_sigma_pct"] / nominal["unit_sigma_pct"]
+    assert ratio < 0.6
+    assert wider["largest_inl_mean_lsb"] / nominal["largest_inl_mean_lsb"] == pytest.approx(ratio, rel=0.005)
+    assert 1.2 * nominal["inl_sigma_lsb"] < nominal["largest_inl_mean_lsb"] < 3 * nominal["inl_sigma_lsb"]
+
+
 # The kit gives sg13_hv_pmos 4.5 mV um and 0.4 % um, divided by the square
 # root of each finger's area, and 3 nm on each finger's width and length.
 def test_splitter_sigma_by_hand():

@@ -368,6 +368,21 @@ proc draw {sigma} {
     return [expr {$sigma * $value}]
 }
 
+# sum of the binary groups that each of the 16 low codes turns on
+proc binary_sums {binary} {
+    set low {}
+    for {set code 0} {$code < 16} {incr code} {
+        set sum 0.0
+        for {set bit 0} {$bit < 4} {incr bit} {
+            if {$code >> $bit & 1} {
+                set sum [expr {$sum + [lindex $binary $bit]}]
+            }
+        }
+        lappend low $sum
+    }
+    return $low
+}
+
 # One DAC's deviation from its ideal weight at every code, in units of the
 # peak output, linear in the group, reference, splitter and load errors. The
 # splitter's own reference device moves both DACs alike and is left out.
@@ -383,16 +398,7 @@ proc dac_deviation {} {
     foreach weight {1 2 4 8} {
         lappend binary [draw [expr {sqrt($weight) * $unit_sigma}]]
     }
-    set low {}
-    for {set code 0} {$code < 16} {incr code} {
-        set sum 0.0
-        for {set bit 0} {$bit < 4} {incr bit} {
-            if {$code >> $bit & 1} {
-                set sum [expr {$sum + [lindex $binary $bit]}]
-            }
-        }
-        lappend low $sum
-    }
+    set low [binary_sums $binary]
     set all [expr {[lindex $prefix 15] + [lindex $low 15]}]
     set gain [expr {[draw $reference_sigma] + [draw $splitter_device_sigma]}]
     set positive [draw $load_sigma]
@@ -473,6 +479,38 @@ for {set trial 0} {$trial < $option(trials)} {incr trial} {
 set sample_pass [expr {1 - $failure / $option(trials)}]
 set pass [expr {$sample_pass ** $option(samples)}]
 
+# largest INL of one DAC
+# A plain Monte Carlo of the end-point INL from the segment sums and the binary
+# groups in unit currents. Gain, offset and the loads drop out of the INL.
+proc largest_inl {} {
+    global unit_sigma units
+    set prefix {0.0}
+    set sum 0.0
+    for {set k 0} {$k < 15} {incr k} {
+        set sum [expr {$sum + 16 + 4.0 * $unit_sigma * [gauss]}]
+        lappend prefix $sum
+    }
+    set binary {}
+    foreach weight {1 2 4 8} {
+        lappend binary [expr {$weight + sqrt($weight) * $unit_sigma * [gauss]}]
+    }
+    set low [binary_sums $binary]
+    set lsb [expr {([lindex $prefix 15] + [lindex $low 15]) / $units}]
+    set largest 0.0
+    for {set code 0} {$code < 256} {incr code} {
+        set on [expr {[lindex $prefix [expr {$code >> 4}]] + [lindex $low [expr {$code & 15}]]}]
+        set largest [expr {max($largest, abs($on / $lsb - $code))}]
+    }
+    return $largest
+}
+
+expr {srand($option(seed))}
+set largest_total 0.0
+for {set trial 0} {$trial < $option(trials)} {incr trial} {
+    set largest_total [expr {$largest_total + [largest_inl]}]
+}
+set largest_inl_mean [expr {$largest_total / $option(trials)}]
+
 # figures
 proc figure {name value} {
     puts [format "%s = %.4g" $name $value]
@@ -481,6 +519,7 @@ figure gm_id_per_v $option(gm-id)
 figure unit_sigma_pct [expr {100 * $unit_sigma}]
 figure midscale_step_sigma_pct [expr {100 * $midscale_sigma}]
 figure inl_sigma_lsb $inl_sigma
+figure largest_inl_mean_lsb $largest_inl_mean
 figure reference_sigma_pct [expr {100 * $reference_sigma}]
 figure load_sigma_pct [expr {100 * $load_sigma}]
 figure full_scale_sigma_pct [expr {100 * $full_scale_sigma}]

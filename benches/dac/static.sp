@@ -68,6 +68,10 @@ echo "inl_ok = $&inl_ok"
 let lsb_mv = 1e3 * lsb
 echo "lsb_mv = $&lsb_mv"
 
+* midscale step, for the sizing record's comparison
+let midscale = dnl[127]
+echo "midscale_dnl_lsb = $&midscale"
+
 * offset
 let offset_pct = 100 * (output[0] + output[255]) / (output[255] - output[0])
 echo "offset_pct = $&offset_pct"

@@ -27,3 +27,7 @@ Extraction and the spec check of the library are led by `rdp_unit_array_15x17`, 
 | soa, each of four points | 34.0 to 38.3 s | 34.3 to 38.9 s | 33.5 to 42.6 s |
 
 The 40 samples take 664 s, the three nominal static runs 64 s and the twelve soa runs 446 s, 1174 s of ngspice in all, or some 10 minutes on 2 cores. In the whole `.ci/run` on a clean clone of commit 6bed02f, pinned to 2 cores, the spec check of `signoff/dac.toml` took 767 s, the unit tests 563 s and the run 1584 s in all, with exit status 0. The soa bench is the larger share because it sweeps twice at each of its points. This leaves most of the 60 minutes to the settle bench and to the rotator configuration's benches.
+
+## The whole DAC's settle bench
+
+`signoff/dac.toml` also runs the settle bench of `rdp_dac8` at each corner. One run took 23 s in `signoff sim signoff/dac.toml settle --corner tt --schematic --samples 0`, and the spec check of `signoff run signoff/dac.toml` on 8 cores took 190 s with it against 173 s before. The decoder's and the drivers' tests, `tests/test_dac_decoder.py` and `tests/test_dac_driver.py`, took 99 s together on 8 cores. The whole DAC's static sweep takes 7 to 10 minutes a run ("rdp_dac8 schematic", section Static sweep of the whole DAC), and its 40 samples would not fit, so the static and soa rows stay on the core's benches.
