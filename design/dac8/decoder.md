@@ -14,7 +14,7 @@ D7 to D4 form the MSB value m, 0 to 15. Thermometer line k is on when m is at le
 | `VDDD` | supply | 1.08 to 1.32 V |
 | `VSS` | ground | |
 
-Each output drives the gate of one `sg13_hv_nmos` of W 2 um and L 0.45 um in the switch driver, taken as 5 fF.
+The bench loads each output with 5 fF, the gate of an `sg13_hv_nmos` of W 2 um and L 0.45 um. The drivers' pair devices are W 4 um, about twice that load, which the whole DAC's settle bench carries ("rdp_dac8 schematic", section Settling).
 
 ## Design
 
