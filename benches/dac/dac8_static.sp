@@ -14,6 +14,7 @@ Iref vdd iref {iref}
 
 Xdut d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn vdd vddd 0 rdp_dac8
 
+.include benches/dac/code.sp
 .include benches/dac/code_drive.sp
 
 .control

@@ -42,7 +42,7 @@ The glitch misses its stretch row at `slow_cold` as at slow. The whole DAC's sta
 
 ## Static sweep of the whole DAC
 
-`benches/dac/dac8_static.sp` is the static bench of the core with the data pins of `rdp_dac8` driven from the code through `benches/dac/code_drive.sp`. Its figures agree with the core's, but the decoder switches within one step of the sweep, the switch bases jump, and the sweep needs gmin stepping at about 200 of its points. One run of this deck, under `signoff sim` on the schematic with no samples, took 7 minutes at tt and 10 minutes at fast on a machine shared with other runs, against 17 and 26 s for the core's bench, so 40 samples would take over two hours on 2 cores. The static and soa rows are therefore still judged on the core in `signoff/dac.toml`, with the bench-side drive that the driver's figures bound.
+`benches/dac/dac8_static.sp` is the static bench of the core with the data pins of `rdp_dac8` driven from the code of `benches/dac/code.sp` through `benches/dac/code_drive.sp`. Its figures agree with the core's, but the decoder switches within one step of the sweep, the switch bases jump, and the sweep needs gmin stepping at about 200 of its points. One run of this deck, under `signoff sim` on the schematic with no samples, took 7 minutes at tt and 10 minutes at fast on a machine shared with other runs, against 17 and 26 s for the core's bench, so 40 samples would take over two hours on 2 cores. The static and soa rows are therefore still judged on the core in `signoff/dac.toml`, with the bench-side drive that the driver's figures bound.
 
 | figure | tt | fast |
 |---|---|---|
