@@ -51,7 +51,7 @@ Architecture, first round
      - The off switch's worst collector-emitter voltage is at high supply, cold and high ``rppd`` together, which no corner holds.
      - high
      - The soa rows are judged at -40 and 125 C and at 2.375 and 2.625 V at every corner, and the driver offset does not follow the resistor corner.
-     - "rdp_dac8 segment drivers" budgets the offset at its largest, 0.310 V at slow, -40 C and 2.625 V in ``tests/test_dac_driver.py``, 0.010 V above the bench drive of the core's soa bench, whose largest collector-emitter voltage is 1.148 V. The soa rows on the whole DAC are open with its static sweep ("rdp_dac8 schematic", section Static sweep of the whole DAC), release 2
+     - "rdp_dac8 segment drivers" budgets the offset at its largest, 0.310 V at slow, -40 C and 2.625 V in ``tests/test_dac_driver.py``. The soa bench runs on ``rdp_dac8`` with its own drivers at the four supply and temperature points of every corner in ``signoff run signoff/dac.toml``, and its largest collector-emitter voltage is at slow, -40 C and 2.625 V ("rdp_dac8 schematic", section Figures)
    * - R8
      - With switch bases near ``VDD`` a core under a Gilbert quad would need the quad's bases above ``VDD``.
      - high
@@ -60,13 +60,13 @@ Architecture, first round
    * - R9
      - One ``op`` for each of 256 codes takes 1.5 to 2.9 s on a core of 330 devices, several CPU hours for the DAC benches.
      - medium
-     - One ``dc`` sweep of a code source, the Verilog-A model in the loop bench, and every bench timed before layout.
-     - ``doc/ci-time.md``, with the time of the core's static and soa benches at each corner and of one mismatch sample; the settle bench is open, release 2
+     - One pass of a code source through the 256 codes, the Verilog-A model in the loop bench, and every bench timed before layout.
+     - ``doc/ci-time.md``. The whole DAC's static and soa benches step the code in one transient, since a ``dc`` sweep of the whole DAC needs gmin stepping at nearly every code ("rdp_dac8 schematic", section Static and soa benches)
    * - R10
      - A well-sized DAC passes every one of 400 samples, so the yield reads 1.0 at 1 % and at 2 % unit sigma alike.
      - medium
      - ``make mc400``, the 40-sample run and the sizing compared on the sigma of the midscale step and the mean of the largest INL.
-     - ``make mc400`` and ``make dac-mc`` with ``tools/dac_mc.py`` and ``tests/test_dac_mc.py``; the 400 samples of the core's static bench lie within 0.97 to 1.09 of the sizing record and 1.04 to 1.18 of the 40 samples ("rdp_dac8 schematic", section Monte Carlo against the sizing record)
+     - ``make mc400`` and ``make dac-mc`` with ``tools/dac_mc.py`` and ``tests/test_dac_mc.py`` on the whole DAC's static bench ("rdp_dac8 schematic", section Monte Carlo against the sizing record)
 
 Architecture, second round
 --------------------------
@@ -88,8 +88,8 @@ Architecture, second round
    * - R12
      - With ``npn13G2`` self-heating on, one 256-code ``dc`` at ss, wcs, 2.375 V and -40 C gives DNL of -1.64 to +1.66 LSB, and at ff, bcs, 2.375 V and 125 C the operating point fails.
      - high
-     - ``.option rshunt=1e12`` in the static and soa decks, and the static bench fails its own run when the supply current spreads by more than 0.05 unit currents.
-     - ``benches/dac/static.sp`` sets the option and checks the spread, and ``tests/test_dac_static.py`` holds the check just past its limit. The drive moves between codes in eight steps of the sweep ("rdp_dac8 analog core", section Benches), and in ``signoff run signoff/dac.toml`` the static bench's supply spread stays below 0.004 uA at every corner and sample. At both cases' points the core's DNL is within 0.0007 LSB, from ``signoff sim signoff/dac.toml static --schematic --samples 0`` at slow with ``--at temp=-40 --at vdd=2.375`` and at fast with ``--at temp=125 --at vdd=2.375``
+     - ``.option rshunt=1e12`` in the static and soa decks, and the static bench fails its own run when the supply current spreads over the codes.
+     - ``benches/dac/static.sp`` sets the option and checks the spread, now against a quarter of a unit current, since the drivers' and switches' mismatch moves the supply current by up to a tenth of a unit. ``tests/test_dac_static.py`` holds the check just past its limit. At both cases' points the whole DAC's DNL is within 0.019 LSB, from ``signoff sim`` runs of the static bench of ``signoff/dac.toml`` on the schematic at slow with ``--at temp=-40 --at vdd=2.375`` and at fast with ``--at temp=125 --at vdd=2.375``
    * - R13
      - A 100 ohm load at 20 um width is 7.7 um long and gives an offset sigma of 0.094 % against 0.06 % in a 60-seed run.
      - medium

@@ -30,4 +30,9 @@ The 40 samples take 664 s, the three nominal static runs 64 s and the twelve soa
 
 ## The whole DAC's settle bench
 
-`signoff/dac.toml` also runs the settle bench of `rdp_dac8` at each corner. One run took 23 s in `signoff sim signoff/dac.toml settle --corner tt --schematic --samples 0`, and the spec check of `signoff run signoff/dac.toml` on 8 cores took 190 s with it against 173 s before. The decoder's and the drivers' tests, `tests/test_dac_decoder.py` and `tests/test_dac_driver.py`, took 99 s together on 8 cores. The whole DAC's static sweep takes 7 to 10 minutes a run ("rdp_dac8 schematic", section Static sweep of the whole DAC), and its 40 samples would not fit, so the static and soa rows stay on the core's benches.
+`signoff/dac.toml` also runs the settle bench of `rdp_dac8` at each corner. One run took 23 s in `signoff sim signoff/dac.toml settle --corner tt --schematic --samples 0`, and the spec check of `signoff run signoff/dac.toml` on 8 cores took 190 s with it against 173 s before. The decoder's and the drivers' tests, `tests/test_dac_decoder.py` and `tests/test_dac_driver.py`, took 99 s together on 8 cores.
+
+## The whole DAC's static and soa benches
+
+The static and soa benches now run on `rdp_dac8` and step the code through a transient ("rdp_dac8 schematic", section Static and soa benches). The times below are those of single runs in the clean-clone run of `.ci/run` on 2 cores described below, from each run folder of `signoff run signoff/dac.toml`.
+

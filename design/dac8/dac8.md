@@ -25,31 +25,58 @@ The core's `IDRV` output feeds `rdp_dac8_driver_bias`, and each segment's ON and
 
 The figures come from `signoff run signoff/dac.toml`. The glitch misses its stretch row at slow, at one of the two steps. Its cause has not been studied yet.
 
+The bench uses the trapezoidal rule with steps of at most 100 ps. The slow run of that sign-off, repeated with steps of at most 20 ps, and with second-order Gear at both step limits, gives the figures below.
+
+| integration | settling | glitch | largest Vce |
+|---|---|---|---|
+| trapezoidal rule, 100 ps, the bench | 1.412 and 1.078 ns | 3.42 and 2.00 pV s | 1.001 V |
+| trapezoidal rule, 20 ps | 1.382 and 1.076 ns | 3.37 and 2.03 pV s | 1.012 V |
+| Gear, 100 ps | 1.414 and 1.120 ns | 3.07 and 2.04 pV s | 0.993 V |
+| Gear, 20 ps | 1.382 and 1.076 ns | 3.28 and 2.01 pV s | 1.010 V |
+
+The bench's settling is within 0.03 ns and its glitch within 4 % of the 20 ps runs, and the glitch at slow stays above 3 pV s with every setting.
+
+The DAC's own output pole is short. Nineteen switches a side at 2.48 fF of zero-bias collector capacitance each on 101.3 ohm give 4.8 ps, so the settling is set by the decoder and the drivers. `tests/test_dac_settle.py` adds 30 pF and then 50 pF on each output at tt. The settling then follows R C ln 2 for a one-LSB step into a half-LSB band, and its change between the two loads must agree with the hand figure of 1.405 ns within 10 %. The bench gave 1.424 and 1.417 ns. The same file checks the settling against a planted error just inside and just outside the band, and the Vce loop against a segment lowered by 0.2 V at the first and at the last segment it visits.
+
 ## Crossings
 
-`benches/dac/crossings.toml` adds the six crossing corners of the plan to `signoff/dac.toml`, with `slow_cold` at `VDDD` 1.08 V. The core's static bench and the whole DAC's settle bench were run once at each with `signoff sim benches/dac/crossings.toml BENCH --corner NAME --schematic --samples 0`. Every binding row is met.
+`benches/dac/crossings.toml` adds the six crossing corners of the plan to `signoff/dac.toml`, with `slow_cold` at `VDDD` 1.08 V. The static and settle benches of the whole DAC were run once at each with `signoff sim benches/dac/crossings.toml BENCH --corner NAME --schematic --samples 0`. Every binding row is met. With no mismatch the DNL and INL are small, and at slow nearly all of them is what is left of the settling at the end of each hold (section Static and soa benches).
 
-| crossing | DNL, largest | INL, largest | supply current of the core | settling | largest Vce, steps | glitch |
+| crossing | DNL, largest | INL, largest | supply current | settling | largest Vce, steps | glitch |
 |---|---|---|---|---|---|---|
-| `slow_cold` | 0.00016 LSB | 0.00014 LSB | 1.015 mA | 1.23 ns | 1.189 V | 3.69 pV s |
-| `fast_hot_low` | 0.00066 LSB | 0.00063 LSB | 1.109 mA | 0.83 ns | 0.949 V | 1.84 pV s |
-| `slow_mos_fast_passive` | 0.00043 LSB | 0.00039 LSB | 1.043 mA | 1.00 ns | 1.084 V | 2.16 pV s |
-| `fast_mos_slow_passive` | 0.00033 LSB | 0.00033 LSB | 1.092 mA | 0.64 ns | 1.148 V | 1.95 pV s |
-| `skew_sf` | 0.00048 LSB | 0.00047 LSB | 1.082 mA | 1.12 ns | 0.968 V | 2.65 pV s |
-| `skew_fs` | 0.00053 LSB | 0.00051 LSB | 1.100 mA | 1.13 ns | 0.994 V | 2.75 pV s |
+| `slow_cold` | 0.019 LSB | 0.019 LSB | 1.329 mA | 1.23 ns | 1.189 V | 3.69 pV s |
+| `fast_hot_low` | 0.008 LSB | 0.008 LSB | 1.440 mA | 0.83 ns | 0.949 V | 1.84 pV s |
+| `slow_mos_fast_passive` | 0.006 LSB | 0.006 LSB | 1.369 mA | 1.00 ns | 1.084 V | 2.16 pV s |
+| `fast_mos_slow_passive` | 0.005 LSB | 0.005 LSB | 1.429 mA | 0.64 ns | 1.148 V | 1.95 pV s |
+| `skew_sf` | 0.023 LSB | 0.022 LSB | 1.391 mA | 1.12 ns | 0.968 V | 2.65 pV s |
+| `skew_fs` | 0.019 LSB | 0.019 LSB | 1.426 mA | 1.13 ns | 0.994 V | 2.75 pV s |
 
-The glitch misses its stretch row at `slow_cold` as at slow. The whole DAC's static sweep has not been run at the crossings.
+The glitch misses its stretch row at `slow_cold` as at slow.
 
-## Static sweep of the whole DAC
+## Static and soa benches
 
-`benches/dac/dac8_static.sp` is the static bench of the core with the data pins of `rdp_dac8` driven from the code of `benches/dac/code.sp` through `benches/dac/code_drive.sp`. Its figures agree with the core's, but the decoder switches within one step of the sweep, the switch bases jump, and the sweep needs gmin stepping at about 200 of its points. One run of this deck, under `signoff sim` on the schematic with no samples, took 7 minutes at tt and 10 minutes at fast on a machine shared with other runs, against 17 and 26 s for the core's bench, so 40 samples would take over two hours on 2 cores. The static and soa rows are therefore still judged on the core in `signoff/dac.toml`, with the bench-side drive that the driver's figures bound.
+`benches/dac/static.sp` and `benches/dac/soa.sp` drive the data pins of `rdp_dac8` from one code source, `benches/dac/code.sp`. The code climbs from 0 to 255 in a transient, one step every 5 ns with 0.2 ns edges, and each data bit follows the code through a behavioural source. The counter's bits are pulse sources, so every edge is a breakpoint and no time step spans one. `linearize` keeps one sample a code, at the end of its hold just before the next edge, and the benches compute their figures from those 256 samples. A constant source `Vbase` adds to the code, which sets a fixed code for an operating point or a `dc` analysis.
 
-| figure | tt | fast |
-|---|---|---|
-| DNL | -0.00009 to +0.00008 LSB | -0.00035 to +0.00004 LSB |
-| INL | -0.00014 to +0.00014 LSB | -0.00035 to +0.00035 LSB |
-| supply current | 1.401 mA | 1.418 mA |
-| supply spread over the codes | 0.00007 uA | 0.00008 uA |
+A `dc` sweep of the codes does not serve the whole DAC. The decoder turns a bit that moves over eight steps of the sweep into a full step of its outputs, the switch bases then jump by 0.3 V, and Newton's method needs gmin stepping at nearly every code. One such sweep took 7 to 10 minutes. A lowered `VDDD` between codes made the decoder's steps gradual but moved every driver, and needed 32 steps a code. The transient solves the switching in time instead.
+
+The integration is backward Euler with `trtol=100` and steps of at most 1 ns. The settings below were each run on the schematic over all codes, or up to their failure.
+
+| integration | outcome |
+|---|---|
+| trapezoidal rule, default truncation check | DNL -0.56 to +0.58 LSB at tt, from ringing at the ends of the holds |
+| second-order Gear, `trtol=30`, steps up to a hold | time step too small at tt at the code 216 to 217 edge |
+| second-order Gear, `trtol=20` | met at the three corners, 24 to 26 steps a code |
+| backward Euler, no truncation check | time step too small at slow after the code 1 to 2 edge |
+| backward Euler, `trtol=300` | time step too small at slow after the code 7 to 8 edge |
+| backward Euler, `trtol=100` | met at the three corners, 22 to 32 steps a code |
+
+The failures come some 0.11 ns after an edge, while the drivers switch, and a smaller step does not get past them. They remain with the self-heating of the `npn13G2` turned off and go away with a tighter truncation check.
+
+The holds end close to the static solution but not on it, as the bias settles slowly after each step. With 10 ns holds (`signoff sim` of the static bench with `--at hold=10n`, no mismatch) the DNL spans -0.0010 to +0.0008 LSB at tt and -0.0012 to +0.0004 LSB at slow, against -0.0051 to +0.0042 LSB and -0.034 to +0.033 LSB with the bench's 5 ns. The 5 ns holds are kept for the run time, and the residue is a fifteenth of the DNL limit at slow. The second simulation of `tests/test_dac_static.py` compares the midscale step of a mismatch sample with two separate operating points at codes 127 and 128.
+
+The static bench voids its run when the sweep gives fewer than 256 samples or when the supply current spreads over the codes by more than a quarter of a unit current. The spread shows a wrong solution of the `npn13G2`, which moves a unit or more. Mismatch of the drivers and switches moved it by 0.23 to 0.43 uA in three samples at tt, a tenth of a unit, and what is left of the settling at the end of a hold by 0.20 uA at `slow_cold` with no mismatch.
+
+`benches/dac/soa.sp` runs all codes with `IREF` running. With `IREF` at zero the core sends no current into `IDRV`, the drivers' tails are off and every base sits at `VDD` whatever the code, so that pass solves the two end codes in a `dc` analysis. The thin-oxide figure covers the units' drains, the mirror's nodes and the gate line of the current path, against `VSS` and against the units' gates.
 
 ## Monte Carlo against the sizing record
 
