@@ -31,7 +31,7 @@ Architecture, first round
      - At a unit sigma near 4 %, which the INL yield alone allows, all 40 phase samples pass with a probability of about 0.002.
      - high
      - Sizing from the rotator's 40-sample rows, with the predicted pass probability printed and the unit sigma held to the Monte Carlo within 20 %.
-     - ``tests/test_size_dac.py``, ``make sizing`` against the ``unit_sigma`` row; the DAC's static Monte Carlo is open, release 2
+     - ``tests/test_size_dac.py``, ``make sizing`` against the ``unit_sigma`` row, and ``make dac-mc`` and ``make mc400`` against the whole DAC's static Monte Carlo ("rdp_dac8 schematic", section Monte Carlo against the sizing record)
    * - R4
      - Aiming each code at the absolute angle gives a worst phase error near 0.5 degree on ideal weights.
      - high
@@ -56,7 +56,7 @@ Architecture, first round
      - With switch bases near ``VDD`` a core under a Gilbert quad would need the quad's bases above ``VDD``.
      - high
      - A voltage-output DAC with ``rppd`` loads, an emitter follower into the modulator's tail pair, and the whole stack budgeted before layout.
-     - "rdp_dac8 rotator stack budget" and the ``stack_*`` rows of ``signoff/dac.toml``, which also holds the analog core's schematic to the ``vce_static`` row with the switch bases 0.3 V below ``VDD``; the drivers are open, release 2
+     - "rdp_dac8 rotator stack budget" and the ``stack_*`` rows of ``signoff/dac.toml``, which also holds ``rdp_dac8`` with its drivers to the ``vce_static`` row
    * - R9
      - One ``op`` for each of 256 codes takes 1.5 to 2.9 s on a core of 330 devices, several CPU hours for the DAC benches.
      - medium
@@ -119,7 +119,7 @@ These cases came from a reading of the plan, each confirmed by a probe under ``b
      - With ``VDD`` up and ``IREF`` at zero a thin-oxide cascode sees 1.74 V at -40 C and 1.89 V at 125 C (``iref_off`` at mos_ff, 2.625 V) against 1.32 V.
      - high
      - Segment cascodes and their bias replica on ``sg13_hv_nmos``.
-     - open, release 2 (soa bench with an ``IREF`` zero point)
+     - the ``vds_lv`` row, whose soa bench solves ``rdp_dac8`` with ``IREF`` at zero at the four supply and temperature points of every corner, and ``tests/test_dac_static.py``, which holds the thin-oxide nodes near ground there
    * - D2
      - With a 0.4 V swing and a 0.4 V degeneration drop the tail source is left -0.15 V at 100 uA, 2.375 V and -40 C (``stack_budget`` at hbt_wcs).
      - high
@@ -134,12 +134,12 @@ These cases came from a reading of the plan, each confirmed by a probe under ``b
      - The sizing budget left out the offset from unequal loads, which moves code 128 against code 0 by 0.61 degree at 2.5 sigma with 0.3 % loads.
      - medium
      - An offset sigma limit in the sizing and in the static Monte Carlo.
-     - ``tools/size_dac.tcl`` (``--offset-sigma-max``); the static Monte Carlo is open, release 2
+     - ``tools/size_dac.tcl`` (``--offset-sigma-max``), the project's ``offset`` row over 40 samples of the whole DAC's static bench, ``make mc400`` ("rdp_dac8 schematic", section Monte Carlo against the sizing record)
    * - D5
      - No functional run covers the switch drivers at low ``VDDD`` and cold.
      - medium
      - The ``slow_cold`` crossing runs at 1.08 V with the static and settle benches.
-     - open, release 2 (``unbuilt:dac:crossings``)
+     - ``benches/dac/crossings.toml``, whose static and settle runs on ``rdp_dac8`` meet every binding row at ``slow_cold`` ("rdp_dac8 schematic", section Crossings)
 
 Found in the project's own work
 -------------------------------

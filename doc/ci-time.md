@@ -18,7 +18,7 @@ Extraction and the spec check of the library are led by `rdp_unit_array_15x17`, 
 
 ## The DAC core's benches
 
-`signoff/dac.toml` now runs the analog core's static bench at each corner and over 40 mismatch samples at tt, and its soa bench at the four supply and temperature points of each corner. Each run below is one ngspice process on one thread, taken from the run folders of `signoff run signoff/dac.toml` and run again eight at a time on 8 cores.
+Until the whole DAC's benches replaced them, `signoff/dac.toml` ran the analog core's static bench at each corner and over 40 mismatch samples at tt, and its soa bench at the four supply and temperature points of each corner. Each run below is one ngspice process on one thread, taken from the run folders of `signoff run signoff/dac.toml` and run again eight at a time on 8 cores.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
