@@ -31,7 +31,7 @@ Architecture, first round
      - At a unit sigma near 4 %, which the INL yield alone allows, all 40 phase samples pass with a probability of about 0.002.
      - high
      - Sizing from the rotator's 40-sample rows, with the predicted pass probability printed and the unit sigma held to the Monte Carlo within 20 %.
-     - ``tests/test_size_dac.py``, ``make sizing`` against the ``unit_sigma`` row, and ``make dac-mc`` and ``make mc400`` against the whole DAC's static Monte Carlo ("rdp_dac8 schematic", section Monte Carlo against the sizing record)
+     - ``tests/test_size_dac.py``, ``make sizing`` against the ``unit_sigma`` row; the DAC's static Monte Carlo is open, release 2
    * - R4
      - Aiming each code at the absolute angle gives a worst phase error near 0.5 degree on ideal weights.
      - high
@@ -51,22 +51,22 @@ Architecture, first round
      - The off switch's worst collector-emitter voltage is at high supply, cold and high ``rppd`` together, which no corner holds.
      - high
      - The soa rows are judged at -40 and 125 C and at 2.375 and 2.625 V at every corner, and the driver offset does not follow the resistor corner.
-     - "rdp_dac8 segment drivers" budgets the offset at its largest, 0.310 V at slow, -40 C and 2.625 V in ``tests/test_dac_driver.py``. The soa bench runs on ``rdp_dac8`` with its own drivers at the four supply and temperature points of every corner in ``signoff run signoff/dac.toml``, and its largest collector-emitter voltage is at slow, -40 C and 2.625 V ("rdp_dac8 schematic", section Figures)
+     - "rdp_dac8 segment drivers" budgets the offset at its largest, 0.310 V at slow, -40 C and 2.625 V in ``tests/test_dac_driver.py``, 0.010 V above the bench drive of the core's soa bench, whose largest collector-emitter voltage is 1.148 V. The soa rows on the whole DAC are open with its static sweep ("rdp_dac8 schematic", section Static sweep of the whole DAC), release 2
    * - R8
      - With switch bases near ``VDD`` a core under a Gilbert quad would need the quad's bases above ``VDD``.
      - high
      - A voltage-output DAC with ``rppd`` loads, an emitter follower into the modulator's tail pair, and the whole stack budgeted before layout.
-     - "rdp_dac8 rotator stack budget" and the ``stack_*`` rows of ``signoff/dac.toml``, which also holds ``rdp_dac8`` with its drivers to the ``vce_static`` row
+     - "rdp_dac8 rotator stack budget" and the ``stack_*`` rows of ``signoff/dac.toml``, which also holds the analog core's schematic to the ``vce_static`` row with the switch bases 0.3 V below ``VDD``; the drivers are open, release 2
    * - R9
      - One ``op`` for each of 256 codes takes 1.5 to 2.9 s on a core of 330 devices, several CPU hours for the DAC benches.
      - medium
-     - One pass of a code source through the 256 codes, the Verilog-A model in the loop bench, and every bench timed before layout.
-     - ``doc/ci-time.md``. The whole DAC's static and soa benches step the code in one transient, since a ``dc`` sweep of the whole DAC needs gmin stepping at nearly every code ("rdp_dac8 schematic", section Static and soa benches)
+     - One ``dc`` sweep of a code source, the Verilog-A model in the loop bench, and every bench timed before layout.
+     - ``doc/ci-time.md``, with the time of the core's static and soa benches at each corner and of one mismatch sample; the settle bench is open, release 2
    * - R10
      - A well-sized DAC passes every one of 400 samples, so the yield reads 1.0 at 1 % and at 2 % unit sigma alike.
      - medium
      - ``make mc400``, the 40-sample run and the sizing compared on the sigma of the midscale step and the mean of the largest INL.
-     - ``make mc400`` and ``make dac-mc`` with ``tools/dac_mc.py`` and ``tests/test_dac_mc.py`` on the whole DAC's static bench ("rdp_dac8 schematic", section Monte Carlo against the sizing record)
+     - ``make mc400`` and ``make dac-mc`` with ``tools/dac_mc.py`` and ``tests/test_dac_mc.py``; the 400 samples of the core's static bench lie within 0.97 to 1.09 of the sizing record and 1.04 to 1.18 of the 40 samples ("rdp_dac8 schematic", section Monte Carlo against the sizing record)
 
 Architecture, second round
 --------------------------
@@ -88,8 +88,8 @@ Architecture, second round
    * - R12
      - With ``npn13G2`` self-heating on, one 256-code ``dc`` at ss, wcs, 2.375 V and -40 C gives DNL of -1.64 to +1.66 LSB, and at ff, bcs, 2.375 V and 125 C the operating point fails.
      - high
-     - ``.option rshunt=1e12`` in the static and soa decks, and the static bench fails its own run when the supply current spreads over the codes.
-     - ``benches/dac/static.sp`` sets the option and checks the spread, now against a quarter of a unit current, since the drivers' and switches' mismatch moves the supply current by up to a tenth of a unit. ``tests/test_dac_static.py`` holds the check just past its limit. At both cases' points the whole DAC's DNL is within 0.019 LSB, from ``signoff sim`` runs of the static bench of ``signoff/dac.toml`` on the schematic at slow with ``--at temp=-40 --at vdd=2.375`` and at fast with ``--at temp=125 --at vdd=2.375``
+     - ``.option rshunt=1e12`` in the static and soa decks, and the static bench fails its own run when the supply current spreads by more than 0.05 unit currents.
+     - ``benches/dac/static.sp`` sets the option and checks the spread, and ``tests/test_dac_static.py`` holds the check just past its limit. The drive moves between codes in eight steps of the sweep ("rdp_dac8 analog core", section Benches), and in ``signoff run signoff/dac.toml`` the static bench's supply spread stays below 0.004 uA at every corner and sample. At both cases' points the core's DNL is within 0.0007 LSB, from ``signoff sim signoff/dac.toml static --schematic --samples 0`` at slow with ``--at temp=-40 --at vdd=2.375`` and at fast with ``--at temp=125 --at vdd=2.375``
    * - R13
      - A 100 ohm load at 20 um width is 7.7 um long and gives an offset sigma of 0.094 % against 0.06 % in a 60-seed run.
      - medium
@@ -119,7 +119,7 @@ These cases came from a reading of the plan, each confirmed by a probe under ``b
      - With ``VDD`` up and ``IREF`` at zero a thin-oxide cascode sees 1.74 V at -40 C and 1.89 V at 125 C (``iref_off`` at mos_ff, 2.625 V) against 1.32 V.
      - high
      - Segment cascodes and their bias replica on ``sg13_hv_nmos``.
-     - the ``vds_lv`` row, whose soa bench solves ``rdp_dac8`` with ``IREF`` at zero at the four supply and temperature points of every corner, and ``tests/test_dac_static.py``, which holds the thin-oxide nodes near ground there
+     - open, release 2 (soa bench with an ``IREF`` zero point)
    * - D2
      - With a 0.4 V swing and a 0.4 V degeneration drop the tail source is left -0.15 V at 100 uA, 2.375 V and -40 C (``stack_budget`` at hbt_wcs).
      - high
@@ -134,12 +134,12 @@ These cases came from a reading of the plan, each confirmed by a probe under ``b
      - The sizing budget left out the offset from unequal loads, which moves code 128 against code 0 by 0.61 degree at 2.5 sigma with 0.3 % loads.
      - medium
      - An offset sigma limit in the sizing and in the static Monte Carlo.
-     - ``tools/size_dac.tcl`` (``--offset-sigma-max``), the project's ``offset`` row over 40 samples of the whole DAC's static bench, ``make mc400`` ("rdp_dac8 schematic", section Monte Carlo against the sizing record)
+     - ``tools/size_dac.tcl`` (``--offset-sigma-max``); the static Monte Carlo is open, release 2
    * - D5
      - No functional run covers the switch drivers at low ``VDDD`` and cold.
      - medium
      - The ``slow_cold`` crossing runs at 1.08 V with the static and settle benches.
-     - ``benches/dac/crossings.toml``, whose static and settle runs on ``rdp_dac8`` meet every binding row at ``slow_cold`` ("rdp_dac8 schematic", section Crossings)
+     - ``benches/dac/crossings.toml``, whose runs of the whole DAC's static and settle benches meet every binding row at ``slow_cold`` ("rdp_dac8 schematic", section Crossings)
 
 Found in the project's own work
 -------------------------------
@@ -238,3 +238,13 @@ The library was tried with new sizes and bad options, 64 random layout mutations
      - low
      - none yet. The track's place in its channel sets 44 to 58 fF a track, and two segments carry a fifth track on the centre row.
      - drain capacitance printed by the array bench, "rdp layout primitive library", section Figures
+   * - L11
+     - A ``dc`` sweep of the whole DAC needs gmin stepping at nearly every code, and its transient replacement stops on a time step too small in 25 of 400 mismatch samples at tt and takes CI over its 60 minutes on 2 cores.
+     - medium
+     - none yet. The static and soa rows stay on the core, and the whole DAC's benches run outside CI.
+     - ``unbuilt:dac:schematic``, "rdp_dac8 schematic", section Static and soa benches of the whole DAC
+   * - L12
+     - ``tools/dac_mc.py`` read a sample run that ngspice had voided, whose figures come from the part it solved, as INL of up to 24 LSB.
+     - medium
+     - The tool refuses a run whose log holds an ngspice error.
+     - ``tests/test_dac_mc.py::test_missing_or_garbled_sample_fails``

@@ -87,7 +87,8 @@ def test_second_run_just_past_twenty_percent_fails(tmp_path, scale, passes):
 
 @pytest.mark.parametrize("replace", [("offset_pct = -0.01\n", ""), ("inl_lsb = 0.1\n", ""),
                                      ("midscale_dnl_lsb = -0.02", "midscale_dnl_lsb = nan"),
-                                     ("offset_pct = -0.01", "offset_pct = -0.01x")])
+                                     ("offset_pct = -0.01", "offset_pct = -0.01x"),
+                                     ("offset_pct = -0.01\n", "offset_pct = -0.01\ndoAnalyses: TRAN:  Timestep too small\n")])
 def test_missing_or_garbled_sample_fails(tmp_path, replace):
     result = run(write_runs(tmp_path / "runs", replace=replace), "--predicted", write_predicted(tmp_path / "p.txt"))
     assert result.returncode != 0

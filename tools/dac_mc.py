@@ -9,6 +9,7 @@ from pathlib import Path
 TOLERANCE = 0.2
 FIGURES = ("midscale_step_sigma_lsb", "largest_inl_mean_lsb", "offset_sigma_pct")
 LINE = re.compile(r"^(\w+) = (\S+)$")
+VOIDED = re.compile(r"^\s*(Error|doAnalyses:)")
 
 
 class MonteCarloError(Exception):
@@ -25,9 +26,12 @@ def number(text, where):
     return value
 
 
+# A run that ngspice voided still prints its figures from the part it solved.
 def printed(path):
     values = {}
     for line in path.read_text().splitlines():
+        if VOIDED.match(line):
+            raise MonteCarloError(f"{path}: the run was voided: {line.strip()}")
         match = LINE.match(line)
         if match:
             values.setdefault(match[1], []).append(number(match[2], path))

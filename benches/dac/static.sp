@@ -1,46 +1,50 @@
-static transfer of the dac over all 256 codes, each code held until it settles
+static transfer of the dac core over all 256 codes in one dc sweep
 
 .param iref=34.2u
 .param unit=3.92u
+.param offset=0.3
+.param drive=0.3
 .csparam unit={unit}
+.option rshunt=1e12
 
-* Backward Euler, with a truncation-error bound loose enough that the steps
-* grow to 1 ns within a hold. A looser bound stopped on a time step too small
-* partway through the codes at slow, and the trapezoidal rule rang by half an
-* LSB at the ends of the holds.
-.option rshunt=1e12 method=gear maxord=1 trtol=100
+* Some mismatch samples find no operating point at code 0 from zero, so the
+* pins start near that code's solution.
+.nodeset v(iref)=1.33 v(outp)={vdd - 0.09} v(outn)={vdd}
 
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
+Vdrv vdd idrv 0
 
-Xdut d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn vdd vddd 0 rdp_dac8
+Xdut bp_t01 bn_t01 bp_t02 bn_t02 bp_t03 bn_t03 bp_t04 bn_t04 bp_t05 bn_t05 bp_t06 bn_t06 bp_t07 bn_t07 bp_t08 bn_t08 bp_t09 bn_t09 bp_t10 bn_t10 bp_t11 bn_t11 bp_t12 bn_t12 bp_t13 bn_t13 bp_t14 bn_t14 bp_t15 bn_t15 bp_b3 bn_b3 bp_b2 bn_b2 bp_b1 bn_b1 bp_b0 bn_b0 outp outn iref idrv vdd 0 rdp_dac8_core
 
 .include benches/dac/code.sp
+.include benches/dac/core_drive.sp
 
 .control
-* one sample at the end of each hold, just before the next edge
-let start = hold - edge
-let stop = 256 * hold - edge
-tran $&hold $&stop $&start 1n
-linearize
-if length(time) <> 256
-  echo "the transient gave no sample for every code"
-  meas tran samples_failed find v(outp) at=-1
+dc vcode 0 255 0.125
+if length(v(code)) < 2041
+  echo "the sweep stopped before the last code"
+  meas dc sweep_failed find v(outp) at=-1
 end
-let output = v(outp) - v(outn)
-let supply = -i(vdd)
+let swept = v(outp) - v(outn)
+let swept_supply = -i(vdd)
 let codes = vector(256)
+let output = vector(256)
+let supply = vector(256)
+foreach code $&codes
+  let output[$code] = swept[8 * $code]
+  let supply[$code] = swept_supply[8 * $code]
+end
 
 * supply current
-* The kit's npn13G2 can land on a wrong solution, which shows as a supply
-* current that moves with the code by a unit or more. Mismatch of the drivers
-* and the switches moves it by up to a tenth of a unit. The run is failed on a
+* The kit's npn13G2 can land on a wrong solution in this sweep, which shows
+* as a supply current that moves with the code. The run is failed on a
 * measure that cannot succeed, since a control script has no exit status.
 let spread = vecmax(supply) - vecmin(supply)
 let spread_ua = 1e6 * spread
-if spread > 0.25 * unit
+if spread > 0.05 * unit
   echo "the supply current spreads by $&spread_ua uA over the codes"
-  meas tran spread_failed find v(outp) at=-1
+  meas dc spread_failed find v(outp) at=-1
   echo "idd_spread_ua = $&spread_failed"
 else
   echo "idd_spread_ua = $&spread_ua"

@@ -18,7 +18,7 @@ Extraction and the spec check of the library are led by `rdp_unit_array_15x17`, 
 
 ## The DAC core's benches
 
-Until the whole DAC's benches replaced them, `signoff/dac.toml` ran the analog core's static bench at each corner and over 40 mismatch samples at tt, and its soa bench at the four supply and temperature points of each corner. Each run below is one ngspice process on one thread, taken from the run folders of `signoff run signoff/dac.toml` and run again eight at a time on 8 cores.
+`signoff/dac.toml` runs the analog core's static bench at each corner and over 40 mismatch samples at tt, and its soa bench at the four supply and temperature points of each corner. Each run below is one ngspice process on one thread, taken from the run folders of `signoff run signoff/dac.toml` and run again eight at a time on 8 cores.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
@@ -34,5 +34,12 @@ The 40 samples take 664 s, the three nominal static runs 64 s and the twelve soa
 
 ## The whole DAC's static and soa benches
 
-The static and soa benches now run on `rdp_dac8` and step the code through a transient ("rdp_dac8 schematic", section Static and soa benches). The times below are those of single runs in the clean-clone run of `.ci/run` on 2 cores described below, from each run folder of `signoff run signoff/dac.toml`.
+The whole DAC's static and soa benches step the code through a transient ("rdp_dac8 schematic", section Static and soa benches of the whole DAC). With them in `signoff/dac.toml` in place of the core's, `.ci/run` on a clean clone of commit fd9d191, pinned to 2 cores while a 400-sample run used the 6 others, took 3712 s and failed. Its unit tests took 541 s and the spec check of `signoff/dac.toml` 2948 s.
 
+| bench | tt | slow | fast |
+|---|---|---|---|
+| static, nominal | 116 s | 93 s | 137 s |
+| static, one mismatch sample | up to 115 s | | |
+| soa, each of four points | 108 to 119 s | 82 to 103 s | 110 to 121 s |
+
+The spec check's runs took 5827 s of ngspice, five times the core's 1174 s, so the benches stay outside CI until they are restructured. `tests/test_dac8_static.py` runs three of the whole DAC's transients and took 148 s on 6 cores, and `tests/test_dac_settle.py` seven settle runs.

@@ -18,11 +18,17 @@ The reference carries 8.71 units' current rather than 8 ("rdp_dac8 sizing", sect
 
 ## Benches
 
-Until the decoder and drivers were built, the static and soa benches drove the core's bases from bench-side sources, 0.3 V below `VDD` for the high level and 0.3 V below that for the low, and swept the 256 codes in one `dc` analysis that moved the drive between codes in eight steps. The benches now run on the whole DAC ("rdp_dac8 schematic", section Static and soa benches). The figures below are those of the core alone and are kept for comparison with the whole DAC.
+`benches/dac/static.sp` sweeps the 256 codes in one `dc` analysis. The code source is in `benches/dac/code.sp` and the bench-side base drivers in `benches/dac/core_drive.sp`, with the high level 0.3 V below `VDD` and the low level 0.3 V below that. The sweep moves from each code to the next in eight steps, with the drive moving linearly between the two codes' levels, and the figures are read at the integer codes only. A whole 0.3 V step of a base at once is more than Newton's method takes from the previous solution at fast and -40 C. It then needs gmin stepping at every code and lands on wrong solutions, with the supply current spread over 0.55 unit currents. In eight steps the sweep needs no gmin stepping after its first point, and the cold sweep at fast takes 26 s of ngspice rather than about 20 minutes ("CI time", section The DAC core's benches).
+
+Two traps of the drive are avoided in `benches/dac/code.sp`. The solver returns the code a hair off an integer, so a bare `floor()` flips between two codes. This gave two of 40 samples at fast a segment on at the wrong code and DNL of 16 LSB. The whole code is therefore taken 1/16 above the code and the bits half a code above. The whole code and its fraction also stay inline as `.func` expressions, since as nodes of their own they lag the code by one Newton step, and the sweep then failed at fast, 125 C and 2.375 V.
+
+The static bench prints the DNL and INL extremes, the largest supply current, `inl_ok` and the offset, and voids its run when the supply current spreads by more than 0.05 unit currents or when the sweep stops early. `benches/dac/soa.sp` runs the same sweep with `IREF` running and again with it at zero, and prints the largest collector-emitter voltage of any switch and the largest voltage across a thin-oxide device, from the core's inner nets at the integer codes. A pair driven halfway holds its emitters lower than either static state, so the points between codes would overstate the static figures. Both set `.option rshunt=1e12` and start the pins near the code-0 solution, without which 8 of 40 samples at tt found no operating point.
+
+`signoff/dac.toml` lists `rdp_dac8_core` with no layout, so `signoff run signoff/dac.toml` holds the core's schematic to the `dnl`, `inl`, `idd`, `vce_static`, `vds_lv`, `offset` and `inl_yield` rows. The `offset` row is the project's, the sigma of `offset_pct` over 40 samples at most 0.06 % by design rule D4. Each row but the stretch row `inl_yield` stays open in `signoff/pending` until the layout exists.
 
 ## Figures
 
-All figures below come from `signoff run signoff/dac.toml` with the core's own benches, which commit f94e857 still holds. The static bench ran at each corner and over 40 samples at tt, the soa bench at -40 and 125 C and 2.375 and 2.625 V at each corner.
+All figures below come from `signoff run signoff/dac.toml`. The static bench runs at each corner and over 40 samples at tt, the soa bench at -40 and 125 C and 2.375 and 2.625 V at each corner.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -46,3 +52,5 @@ The collector-emitter voltage is largest at -40 C and the thin-oxide voltage at 
 | `inl_ok` | 1 in every sample |
 
 The offset sigma agrees with the sizing record's prediction of 0.039 % within 8 %.
+
+`tests/test_dac_static.py` holds the benches to a second simulation and to hand figures at tt. The midscale DNL from the sweep agrees within 0.001 LSB with two separate `op` runs at codes 127 and 128 of the same sample. The LSB is twice the load, 101.33 ohm from the kit's formula, times the full-scale current over 255, and must agree within 1 %. The off switch's collector-emitter voltage is the driver offset plus its Vbe, and must agree within 5 mV.
