@@ -51,17 +51,17 @@ Architecture, first round
      - The off switch's worst collector-emitter voltage is at high supply, cold and high ``rppd`` together, which no corner holds.
      - high
      - The soa rows are judged at -40 and 125 C and at 2.375 and 2.625 V at every corner, and the driver offset does not follow the resistor corner.
-     - "rdp_dac8 segment drivers" budgets the offset at its largest, 0.310 V at slow, -40 C and 2.625 V in ``tests/test_dac_driver.py``, 0.010 V above the bench drive of the core's soa bench, whose largest collector-emitter voltage is 1.148 V. The soa rows on the whole DAC are open with its static sweep ("rdp_dac8 schematic", section Static sweep of the whole DAC), release 2
+     - "rdp_dac8 segment drivers" budgets the offset at its largest, 0.310 V at slow, -40 C and 2.625 V in ``tests/test_dac_driver.py``, 0.010 V above the bench drive of the core's soa bench, whose largest collector-emitter voltage is 1.148 V. The whole DAC's soa bench, outside CI, gives at most 1.158 V at slow, -40 C and 2.625 V with the drivers' own levels ("rdp_dac8 schematic", section Static and soa benches of the whole DAC); the rows on the whole DAC are open with L11
    * - R8
      - With switch bases near ``VDD`` a core under a Gilbert quad would need the quad's bases above ``VDD``.
      - high
      - A voltage-output DAC with ``rppd`` loads, an emitter follower into the modulator's tail pair, and the whole stack budgeted before layout.
-     - "rdp_dac8 rotator stack budget" and the ``stack_*`` rows of ``signoff/dac.toml``, which also holds the analog core's schematic to the ``vce_static`` row with the switch bases 0.3 V below ``VDD``; the drivers are open, release 2
+     - "rdp_dac8 rotator stack budget" and the ``stack_*`` rows of ``signoff/dac.toml``, which also holds the analog core's schematic to the ``vce_static`` row with the switch bases 0.3 V below ``VDD``; the whole DAC with its drivers meets it outside CI, open with L11
    * - R9
      - One ``op`` for each of 256 codes takes 1.5 to 2.9 s on a core of 330 devices, several CPU hours for the DAC benches.
      - medium
      - One ``dc`` sweep of a code source, the Verilog-A model in the loop bench, and every bench timed before layout.
-     - ``doc/ci-time.md``, with the time of the core's static and soa benches at each corner and of one mismatch sample; the settle bench is open, release 2
+     - ``doc/ci-time.md``, with the time of the core's static and soa benches at each corner and of one mismatch sample, of the settle bench, and of the whole DAC's static and soa benches, which overran CI (L11)
    * - R10
      - A well-sized DAC passes every one of 400 samples, so the yield reads 1.0 at 1 % and at 2 % unit sigma alike.
      - medium
