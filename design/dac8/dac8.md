@@ -87,7 +87,7 @@ The two benches are in `benches/dac/dac8.toml`, outside CI, and the static and s
 | 400 mismatch samples at tt, `signoff sim` of the bench as `static` of `signoff/dac.toml`, as committed in 556f0a6 | 25 samples stop on a time step too small, 4 and 5 among the first 40, each within 0.1 ns of an edge of the four most significant bits |
 | `.ci/run` on a clean clone of commit fd9d191 with the bench in `signoff/dac.toml`, pinned to 2 cores | 3712 s with exit status 1, against the 60 minutes of CI, since samples 4 and 5 voided the `offset` row and `make dac-mc` read them |
 
-With trtol=50 and a relative tolerance of 2e-3 the slow corner ran through, but took as many iterations as the bench. Loosening the truncation check to save iterations stopped at slow. The static rows need a bench that is both robust over the samples and about twice as fast, for example the core's `dc` sweep with each segment's two base levels taken from operating points of the whole DAC.
+The 25 stopped samples all ran through when their decks were run again with `trtol=50`, at 134 to 666 s a run with up to eight runs on the machine, so a tighter truncation check buys robustness with run time. Loosening it to save iterations stopped at slow, and a relative tolerance of 2e-3 with `trtol=50` took as many iterations as the bench. The static rows need a bench that is both robust over the samples and about twice as fast, for example the core's `dc` sweep with each segment's two base levels taken from operating points of the whole DAC.
 
 | figure, whole DAC | tt | slow | fast | limit |
 |---|---|---|---|---|
