@@ -44,4 +44,4 @@ The whole DAC's static and soa benches step the code through a transient ("rdp_d
 
 The spec check's runs took 5827 s of ngspice, five times the core's 1174 s, so the benches stay outside CI until they are restructured. `tests/test_dac8_static.py` runs three of the whole DAC's transients and took 148 s on 6 cores, and `tests/test_dac_settle.py` seven settle runs.
 
-With the whole DAC's benches outside CI, `.ci/run` on a clean clone of commit a51f2ed, pinned to 2 cores with an empty `HOME` and the machine otherwise idle, took 1681 s with exit status 0. Its unit tests took 792 s, with the whole DAC's static and settle tests among them.
+With the whole DAC's benches outside CI, `.ci/run` on a clean clone of commit a51f2ed, pinned to 2 cores with an empty `HOME`, took 1681 s with other runs on the 6 other cores for its first 14 minutes, and ended with exit status 0. Its unit tests took 792 s, with the whole DAC's static and settle tests among them.
