@@ -32,10 +32,12 @@ structure: prims
 
 $(VENV)/bin/pytest:
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install --quiet pytest
+	$(VENV)/bin/pip install --quiet pytest pytest-xdist
 
+# Each file's tests stay on one worker, since they share its module fixtures
+# and the sizing script's run folder.
 test: prims $(VENV)/bin/pytest
-	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider -n 2 --dist loadfile tests
 
 signoff: prims
 	signoff run signoff/prims.toml
@@ -45,7 +47,8 @@ sizing:
 
 build/sizing/predicted.txt: tools/size_dac.tcl
 	@mkdir -p build/sizing
-	tclsh tools/size_dac.tcl > $@
+	tclsh tools/size_dac.tcl > $@.part || { rm -f $@.part; exit 1; }
+	mv $@.part $@
 
 # the 40 samples of the last sign-off run of the DAC against the sizing record
 dac-mc: build/sizing/predicted.txt

@@ -241,10 +241,60 @@ The library was tried with new sizes and bad options, 64 random layout mutations
    * - L11
      - A ``dc`` sweep of the whole DAC needs gmin stepping at nearly every code, and its transient replacement stops on a time step too small in 25 of 400 mismatch samples at tt and takes CI over its 60 minutes on 2 cores.
      - medium
-     - none yet. The static and soa rows stay on the core, and the whole DAC's benches run outside CI.
-     - ``unbuilt:dac:schematic``, "rdp_dac8 schematic", section Static and soa benches of the whole DAC
+     - The static and soa benches solve the whole DAC at fixed codes in operating points, then read the deck again without it and sweep the core's codes in one ``dc`` analysis. The transient through all codes stays a study outside CI.
+     - rows ``idd``, ``vce_static``, ``vds_lv`` and ``agree`` of ``signoff/dac.toml``, "rdp_dac8 schematic", section Static and soa benches
    * - L12
      - ``tools/dac_mc.py`` read a sample run that ngspice had voided, whose figures come from the part it solved, as INL of up to 24 LSB.
      - medium
-     - The tool refuses a run whose log holds an ngspice error.
-     - ``tests/test_dac_mc.py::test_missing_or_garbled_sample_fails``
+     - The tool counts a run whose log holds an ngspice error as a failed sample, names it and fails.
+     - ``tests/test_dac_mc.py`` (``test_missing_or_garbled_sample_fails``, ``test_stopped_sample_counts_as_failed``)
+
+Whole DAC schematic and the layout plan
+---------------------------------------
+
+A review of the whole schematic and of the plan's layout sections, with its probes, and a run of the library's generators and tools with bad inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - At ``mos_ff``, ``res_wcs``, ``hbt_wcs``, -40 C, 2.625 V and ``VDDD`` 1.32 V the drivers' offset is 0.339 V and the off switch's Vce 1.189 V, against the locked corners' largest 0.310 V and 1.158 V. No corner or crossing held that point.
+     - low
+     - The crossing ``fast_mos_cold_high`` in ``benches/dac/crossings.toml``, run with the soa bench. It meets both rows, 1.189 V of Vce and 0.840 V on a thin-oxide device, so it is not added as a corner.
+     - crossing run, "rdp_dac8 schematic", section Crossings
+   * - R19
+     - ``static.idd_ma`` read 1.069 mA on ``rdp_dac8_core`` while the whole ``rdp_dac8`` draws 1.4007, 1.3684 and 1.4180 mA at tt, slow and fast, since the drivers' 333 uA are not in the core. The soa bench's thin-oxide loop did not see the drivers' tails or their bias diode.
+     - medium
+     - The static bench reads the supply of the whole DAC at four codes, and the soa bench solves the whole DAC at four codes with ``IREF`` running and at zero, with every driver's tail and ``VBD`` in its thin-oxide loop.
+     - rows ``idd``, ``vce_static`` and ``vds_lv``, ``tests/test_dac_static.py`` (``test_whole_supply_exceeds_the_core_by_the_drivers``, ``test_soa_finds_the_lowered_driver_in_either_place``, ``test_soa_finds_the_lifted_tail_in_either_order``)
+   * - R20
+     - The kit draws mismatch once for each device instance, so a whole DAC and a core in one deck differ by about 0.08 LSB sigma at a carry, and an agreement check within 0.02 LSB inside every sample would void nearly all 40.
+     - high
+     - The agreement is a bench of its own at the corners and crossings, with a project row. The samples are judged on the core's sweep, and the drivers' own mismatch is bounded once outside CI.
+     - row ``agree``, ``tests/test_dac_agree.py``, "rdp_dac8 schematic", section Mismatch of the drivers
+   * - R21
+     - With 32 operating points of the whole DAC inside every static run, each run takes 113 to 122 s and the 40 samples and three corners some 40 minutes on 2 cores.
+     - high
+     - The agreement runs at the corners only. The static bench solves the whole DAC at four codes and sweeps the core without it, 26 s a run at tt. The unit tests run under two pytest workers.
+     - "CI time", section The whole DAC in CI
+   * - R22
+     - With 19 switch pairs each output has 19 devices, whose centroids can never meet, at least 0.15 um apart at the 5.8 um pitch.
+     - high
+     - A twentieth, idle pair, 20 devices a side in A B B A order.
+     - open, layout of the switch row
+   * - R23
+     - At every carry and at codes 0 and 255 the four binary segments switch together, so two binary drive lines swapped at the drivers leave those steps unchanged while DNL is +1 and -2 LSB.
+     - medium
+     - Codes 1, 2, 3, 4, 7 and 8 in the agreement set, and a copy of ``rdp_dac8.spice`` with the drive lines of ``B1`` and ``B0`` swapped, which must fail the row.
+     - ``tests/test_dac_agree.py::test_swapped_binary_lines_fail_the_row`` (step errors of -2 and +1 LSB)
+   * - P5
+     - ``rdp::cascode_mirror`` with ``-ratios 1e400`` stopped on a bare Tcl message. A cell named ``rppd`` or ``sg13_lv_nmos`` was built into a netlist that ngspice refuses. A repeated option was taken silently. ``tools/dac_mc.py`` gave a traceback on a file that is not UTF-8, a failed ``make build/sizing/predicted.txt`` left a file that the next ``make`` took as up to date, and ``size_dac.tcl --measured`` took a row with an unbalanced quote.
+     - medium
+     - Each stops with one line naming the option or file and writes nothing. List options are checked as plain decimals in range before any arithmetic, a kit device's name is refused as a cell name, and the prediction is written to a temporary file first.
+     - ``tests/test_generators.py`` (``test_repeated_option_rejected``, ``test_kit_device_name_rejected``, ``test_unreadable_kit_models``, ``test_bad_option_writes_nothing``), ``tests/test_cascode_mirror.py``, ``tests/test_dac_mc.py::test_input_not_utf8_fails_on_one_line``, ``tests/test_size_dac.py`` (``test_failed_prediction_leaves_no_file``, ``test_monte_carlo_row_that_does_not_parse``)

@@ -25,6 +25,16 @@ rejected = [
     ("-fingers 2 -ratios {1 \"}", "-ratios"),
     ("-fingers 2 -ratios 17", "-ratios"),
     ("-fingers 16 -ratios {1 1.125}", "-ratios"),
+    ("-fingers 4 -ratios 1e400", "-ratios"),
+    ("-fingers 4 -ratios 1e309", "-ratios"),
+    ("-fingers 4 -ratios {1 1e400}", "-ratios"),
+    ("-fingers 4 -ratios -1e400", "-ratios"),
+    ("-fingers 4 -ratios 1e308", "-ratios"),
+    ("-fingers 4 -ratios 1e-320", "-ratios"),
+    ("-fingers 4 -ratios 100000000000000000000", "-ratios"),
+    ("-fingers 1 -ratios 32.5", "-ratios"),
+    ("-fingers 16 -ratios 0.0624", "-ratios"),
+    ("-fingers 4 -ratios Inf", "-ratios"),
     (f"{MIRROR} -polarity cmos", "-polarity"),
     (f"{MIRROR} -topology folded", "-topology"),
     (f"{MIRROR} -cascode sg13_lv_pmos", "-cascode"),
@@ -68,7 +78,8 @@ def test_interdigitate(counts, expected):
     assert result.stdout.removeprefix("ok: ").split() == expected.split()
 
 
-@pytest.mark.parametrize("fingers,ratios", [(16, "1"), (4, "1 1"), (1, "2"), (8, "2 1"), (2, "0.5"), (3, "2 2")])
+@pytest.mark.parametrize("fingers,ratios", [(16, "1"), (4, "1 1"), (1, "2"), (8, "2 1"), (2, "0.5"), (3, "2 2"),
+                                            (1, "32"), (16, "0.0625"), (4, "1e0 5e-1")])
 def test_interdigitation_is_mirrored(fingers, ratios):
     names = "R A B"[:2 * len(ratios.split()) + 1]
     result = tcl(f"rdp::interdigitate {{{names}}} [rdp::check_ratios test {{{ratios}}} {fingers}]")

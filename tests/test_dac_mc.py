@@ -19,7 +19,8 @@ def write_runs(folder, samples=SAMPLES, replace=None):
     for index, (midscale, (low, high), offset) in enumerate(samples, 1):
         run = folder / f"tt_sample_{index}"
         run.mkdir(parents=True)
-        text = (f"dnl_lsb = -0.1\ndnl_lsb = 0.1\ninl_lsb = {low}\ninl_lsb = {high}\n"
+        flag = int(max(abs(low), abs(high)) <= 1)
+        text = (f"dnl_lsb = -0.1\ndnl_lsb = 0.1\ninl_lsb = {low}\ninl_lsb = {high}\ninl_ok = {flag}\n"
                 f"midscale_dnl_lsb = {midscale}\noffset_pct = {offset}\n")
         if replace and index == 2:
             text = text.replace(*replace)
@@ -88,11 +89,30 @@ def test_second_run_just_past_twenty_percent_fails(tmp_path, scale, passes):
 @pytest.mark.parametrize("replace", [("offset_pct = -0.01\n", ""), ("inl_lsb = 0.1\n", ""),
                                      ("midscale_dnl_lsb = -0.02", "midscale_dnl_lsb = nan"),
                                      ("offset_pct = -0.01", "offset_pct = -0.01x"),
+                                     ("inl_ok = 1\n", ""), ("inl_ok = 1", "inl_ok = 0.5"),
                                      ("offset_pct = -0.01\n", "offset_pct = -0.01\ndoAnalyses: TRAN:  Timestep too small\n")])
 def test_missing_or_garbled_sample_fails(tmp_path, replace):
     result = run(write_runs(tmp_path / "runs", replace=replace), "--predicted", write_predicted(tmp_path / "p.txt"))
     assert result.returncode != 0
     assert "tt_sample_2" in result.stderr
+
+
+@pytest.mark.parametrize("which", ["predicted", "sample"])
+def test_input_not_utf8_fails_on_one_line(tmp_path, which):
+    runs = write_runs(tmp_path / "runs")
+    predicted = write_predicted(tmp_path / "predicted.txt")
+    broken = predicted if which == "predicted" else runs / "tt_sample_2" / "run.log"
+    broken.write_bytes(broken.read_bytes() + b"note = \xb5\xff\n")
+    result = run(runs, "--predicted", predicted)
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == [f"dac_mc: {broken}: not UTF-8 text at byte {len(broken.read_bytes()) - 3}"]
+
+
+def test_input_in_utf8_beyond_ascii_is_read(tmp_path):
+    predicted = write_predicted(tmp_path / "predicted.txt")
+    predicted.write_text(predicted.read_text() + "note = \u03c3 in %\n", encoding="utf-8")
+    result = run(write_runs(tmp_path / "runs"), "--predicted", predicted)
+    assert result.returncode == 0, result.stderr
 
 
 def test_missing_prediction_line_fails(tmp_path):
@@ -113,3 +133,43 @@ def test_too_few_samples_fail(tmp_path, samples):
 
 def test_no_comparison_fails(tmp_path):
     assert run(write_runs(tmp_path / "runs")).returncode != 0
+
+
+# yield
+
+# A voided sample is a failed sample: it lowers the yield and is named, and
+# the spreads come from the samples that finished.
+def test_stopped_sample_counts_as_failed(tmp_path):
+    replace = ("offset_pct = -0.01\n", "offset_pct = -0.01\nError: The operating point could not be simulated\n")
+    result = run(write_runs(tmp_path / "runs", replace=replace), "--predicted", write_predicted(tmp_path / "p.txt"))
+    values = figures(result)
+    assert result.returncode != 0
+    assert values["stopped"] == 1
+    assert values["inl_yield"] == pytest.approx(2 / 3, rel=1e-3)
+    assert values["offset_sigma_pct"] == pytest.approx(statistics.stdev([0.030, 0.040]), rel=1e-3)
+    assert "tt_sample_2" in result.stderr and "1 of 3 samples stopped" in result.stderr
+
+
+def many(folder, count, failing):
+    samples = [(0.01 * (index % 5), (-0.1, 2.0 if index < failing else 0.1), 0.01 * (index % 3))
+               for index in range(count)]
+    return write_runs(folder, samples)
+
+
+# Clopper and Pearson's bounds for 40 samples: all passing gives a lower
+# bound of 0.025 to the power 1/40, none passing an upper bound of one less
+# that, and 39 passing a lower bound p where p^40 + 40 p^39 (1 - p) = 0.025.
+@pytest.mark.parametrize("failing", [0, 40, 1])
+def test_yield_interval_matches_the_hand_bounds(tmp_path, failing):
+    result = run(many(tmp_path / "runs", 40, failing), "--predicted", write_predicted(tmp_path / "p.txt"))
+    values = figures(result)
+    assert values["inl_yield"] == pytest.approx((40 - failing) / 40)
+    low, high = values["inl_yield_low"], values["inl_yield_high"]
+    if failing == 0:
+        assert (low, high) == (pytest.approx(0.025 ** (1 / 40), abs=2e-4), 1)
+    elif failing == 40:
+        assert (low, high) == (0, pytest.approx(1 - 0.025 ** (1 / 40), abs=2e-4))
+    else:
+        assert low ** 40 + 40 * low ** 39 * (1 - low) == pytest.approx(0.025, abs=2e-4)
+        assert low == pytest.approx(0.8684, abs=2e-4)
+        assert high == pytest.approx(0.9994, abs=2e-4)

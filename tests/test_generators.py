@@ -74,6 +74,8 @@ rejected = [
     ("npn_pair", f"{PAIR} -ring 0.295", "-ring"),
     ("npn_pair", f"{PAIR} -ring 5.005", "-ring"),
     ("npn_pair", f"{PAIR} -emitters 2", "-emitters"),
+    ("guard_ring", "-width 10 -height 6 -width 12", "-width"),
+    ("npn_pair", "-devices 4 -devices 4", "-devices"),
 ]
 
 
@@ -113,6 +115,81 @@ def test_cell_name_required(call):
     result = tcl(call)
     assert result.returncode == 1
     assert "cell name" in result.stdout
+
+
+# a repeated option is refused whatever its value and wherever it stands
+@pytest.mark.parametrize("generator,words,option", [
+    ("guard_ring", "-ring 0.6 -width 10 -height 6 -ring 0.6", "-ring"),
+    ("npn_pair", "-devices 2 -dummies 1 -devices 4", "-devices"),
+    ("unit_array", "-rows 3 -rows 3 -columns 3 -groups {A 4 B 4 C 1}", "-rows"),
+    ("unit_array", "-rows 3 -columns 3 -groups {A 4 B 4 C 1} -groups {A 8 B 1}", "-groups"),
+    ("cascode_mirror", "-fingers 2 -ratios 1 -ratios 2", "-ratios"),
+    ("cascode_mirror", "-fingers 2 -polarity pmos -polarity pmos", "-polarity"),
+    ("rppd_pair", "-segments 2 -segments 4", "-segments"),
+])
+def test_repeated_option_rejected(generator, words, option):
+    result = check_options(generator, words)
+    assert_rejected(result, generator, option)
+    assert result.stdout == f"error: rdp::{generator}: option {option} is given twice\n"
+
+
+@pytest.mark.parametrize("generator,words", [
+    ("unit_array", "-rows 3 -columns 3 -groups {A 4 B 4 C 1}"),
+    ("cascode_mirror", "-fingers 2 -ratios 1"),
+    ("rppd_pair", "-segments 4"),
+])
+def test_options_given_once_accepted(generator, words):
+    assert check_options(generator, words).returncode == 0
+
+
+# ngspice refuses a netlist whose cell is named like a kit device
+@pytest.mark.parametrize("generator,call", [
+    ("rppd_pair", "rdp::rppd_pair rppd -segments 2"),
+    ("cascode_mirror", "rdp::cascode_mirror sg13_lv_nmos -fingers 2"),
+    ("cascode_mirror", "rdp::cascode_mirror SG13_HV_PMOS -fingers 2 -polarity pmos"),
+    ("npn_pair", "rdp::npn_pair npn13G2 -devices 2"),
+    ("guard_ring", "rdp::guard_ring Rsil -width 4 -height 3"),
+    ("guard_ring", "rdp::guard_ring rhigh -width 4 -height 3"),
+])
+def test_kit_device_name_rejected(generator, call):
+    result = tcl(call)
+    assert_rejected(result, generator, "cell name")
+    assert "is a device of the kit" in result.stdout
+
+
+def test_kit_devices_read_from_the_models():
+    result = tcl("rdp::kit_devices test")
+    assert result.returncode == 0, result.stdout
+    names = result.stdout.removeprefix("ok: ").split()
+    for name in ("rppd", "rsil", "rhigh", "sg13_lv_nmos", "sg13_hv_pmos", "npn13g2", "res_rppd"):
+        assert name in names
+    assert "rdp_dac_load" not in names
+
+
+def models_folder(tmp_path, files):
+    folder = tmp_path / "nokit" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    folder.mkdir(parents=True)
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    return tmp_path / "nokit"
+
+
+@pytest.mark.parametrize("files,words", [
+    (None, "no model files"),
+    ({}, "no model files"),
+    ({"resistors_mod.lib": "* garbled\n"}, "incomplete"),
+    ({"resistors_mod.lib": ".subckt rppd 1 2 3\n.ends\n"}, "incomplete"),
+])
+def test_unreadable_kit_models(tmp_path, files, words):
+    root = tmp_path / "nokit" if files is None else models_folder(tmp_path, files)
+    result = tcl("rdp::guard_ring rdp_guard_ring_probe -width 4 -height 3", dict(os.environ, PDK_ROOT=str(root)))
+    assert_rejected(result, "guard_ring", "nokit")
+    assert words in result.stdout
+
+
+def test_kit_models_without_pdk_root():
+    env = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    assert_rejected(tcl("rdp::guard_ring rdp_guard_ring_probe -width 4 -height 3", env), "guard_ring", "PDK_ROOT")
 
 
 reasons = [
@@ -162,6 +239,12 @@ def run_generator(call, folder):
     ("rdp::guard_ring rdp_guard_ring_bad -width 10.002 -height 6", "-width"),
     ("rdp::cascode_mirror rdp_cascode_mirror_bad -fingers 3 -ratios {1 1}", "-ratios"),
     ("rdp::rppd_pair rdp_rppd_pair_bad -segments 3", "-segments"),
+    ("rdp::cascode_mirror rdp_cascode_mirror_bad -fingers 4 -ratios 1e400", "-ratios"),
+    ("rdp::cascode_mirror rdp_cascode_mirror_bad -fingers 4 -ratios {1 1e400}", "-ratios"),
+    ("rdp::unit_array rdp_unit_array_bad -rows 3 -columns 3 -groups {A 4 B 4 C 100000000000000000000}", "-groups"),
+    ("rdp::rppd_pair rdp_rppd_pair_bad -segments 2 -segments 4", "-segments"),
+    ("rdp::rppd_pair rppd -segments 2", "'rppd'"),
+    ("rdp::cascode_mirror sg13_lv_nmos -fingers 2", "'sg13_lv_nmos'"),
 ])
 def test_bad_option_writes_nothing(tmp_path, call, option):
     result = run_generator(call, tmp_path)
@@ -171,11 +254,12 @@ def test_bad_option_writes_nothing(tmp_path, call, option):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_generator_writes_both_views(tmp_path):
-    result = run_generator("rdp::guard_ring rdp_guard_ring_probe -width 4 -height 3", tmp_path)
+@pytest.mark.parametrize("cell", ["rdp_guard_ring_probe", "rppd_ring"])
+def test_generator_writes_both_views(tmp_path, cell):
+    result = run_generator(f"rdp::guard_ring {cell} -width 4 -height 3", tmp_path)
     assert result.returncode == 0, result.stderr
     names = sorted(path.name for path in tmp_path.iterdir())
-    assert names == ["rdp_guard_ring_probe.gds", "rdp_guard_ring_probe.spice"]
+    assert names == [f"{cell}.gds", f"{cell}.spice"]
 
 
 def test_pair_netlist_follows_options():
@@ -229,6 +313,11 @@ array_rejected = [
     ('-rows 3 -columns 3 -groups {A "4 B 4 C 1}', "-groups"),
     ("-rows 3 -columns 3 -groups {A 9}", "-groups"),
     ("-rows 3 -columns 3 -groups {A 4 B 6 C -1}", "-groups"),
+    ("-rows 3 -columns 3 -groups {A 9 B 1}", "-groups"),
+    ("-rows 3 -columns 5 -groups {A 15 B 1}", "-groups"),
+    ("-rows 3 -columns 3 -groups {A 4 B 4 C 1e400}", "-groups"),
+    ("-rows 3 -columns 3 -groups {A 4 B 4 C 100000000000000000000}", "-groups"),
+    ("-rows 3 -columns 3 -groups {A 4 B 4 C -100000000000000000000}", "-groups"),
     ("-rows 3 -columns 3", "-groups"),
 ]
 
@@ -245,6 +334,7 @@ def test_array_option_rejected(words, option):
     (15, 17, DAC_GROUPS),
     (3, 3, "A +4 B 4 C +1"),
     (3, 3, "vb1 4 vss_A 4 C 1"),
+    (3, 3, "A 8 B 1"),
 ])
 def test_array_groups_accepted(rows, columns, groups):
     result = tcl(f"rdp::check_groups rdp::unit_array {{{groups}}} {rows} {columns}")

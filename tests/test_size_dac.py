@@ -1,4 +1,5 @@
 import math
+import os
 import pathlib
 import shutil
 import subprocess
@@ -283,3 +284,64 @@ def test_monte_carlo_values_file(tmp_path, kind, words):
         values(tmp_path, "unit_sigma", 1.04)
         path.write_text(path.read_text() + "unit_sigma,ss,1.05,%,layout\n")
     refused(size("--measured", str(path)), words)
+
+
+@pytest.mark.parametrize("rows, line", [
+    (['unit_sigma,"tt, mean of 40 samples,1.04,%,layout'], 3),
+    (['unit_sigma,tt",1.04,%,layout'], 3),
+    (['pair_steering,"tt,0.00133609,%,layout', 'unit_sigma,tt,1.04,%,layout'], 3),
+    (['unit_sigma,tt,1.04,%,layout', 'pair_steering,t"t,0.00133609,%,layout'], 4),
+    (['unit_sigma,"tt" mean,1.04,%,layout'], 3),
+    (['unit_sigma,tt,1.04,%'], 3),
+])
+def test_monte_carlo_row_that_does_not_parse(tmp_path, rows, line):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\npair_steering,tt,0.00133609,%,layout\n" + "\n".join(rows) + "\n")
+    result = size("--measured", str(path))
+    refused(result, f"{path} line {line}")
+
+
+@pytest.mark.parametrize("where", ['"tt, ""mean"" of 40 samples"', '""', "tt"])
+def test_monte_carlo_quoted_fields_accepted(tmp_path, where):
+    path = tmp_path / "values.csv"
+    path.write_bytes(f"row,where,value,unit,netlist\r\nunit_sigma,{where},1.04,%,layout\r\n".encode())
+    result = size("--measured", str(path))
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["measured_unit_sigma_pct"] == 1.04
+
+
+# The rule runs in a copy of the tree, so that no run touches the project's
+# own build folder.
+@pytest.fixture
+def tree(tmp_path):
+    (tmp_path / "tools").mkdir()
+    (tmp_path / "lib" / "rdp").mkdir(parents=True)
+    shutil.copy(SCRIPT, tmp_path / "tools")
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    shutil.copy(ROOT / "lib" / "rdp" / "cells.tcl", tmp_path / "lib" / "rdp")
+    return tmp_path
+
+
+def make_predicted(tree, pdk_root):
+    return subprocess.run(["make", "--no-print-directory", "build/sizing/predicted.txt"], cwd=tree,
+                          env=dict(os.environ, PDK_ROOT=str(pdk_root)), capture_output=True, text=True, timeout=300)
+
+
+# the second run must fail again rather than find the target up to date
+def test_failed_prediction_leaves_no_file(tree):
+    for attempt in range(2):
+        result = make_predicted(tree, tree / "nokit")
+        assert result.returncode != 0
+        assert result.stderr.splitlines()[0].startswith(f"size_dac: model file {tree / 'nokit'}")
+        assert list((tree / "build" / "sizing").iterdir()) == []
+
+
+def test_prediction_made_once(tree):
+    result = make_predicted(tree, PDK_ROOT)
+    assert result.returncode == 0, result.stderr
+    sizing = tree / "build" / "sizing"
+    assert not (sizing / "predicted.txt.part").exists()
+    assert "pass_probability = " in (sizing / "predicted.txt").read_text()
+    again = make_predicted(tree, PDK_ROOT)
+    assert again.returncode == 0, again.stderr
+    assert "is up to date" in again.stdout

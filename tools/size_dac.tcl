@@ -19,6 +19,24 @@ proc is_whole {text} {
     return [regexp {^[+-]?(0|[1-9][0-9]*)$} $text]
 }
 
+# A quoted field doubles its own quotes, and a bare field holds none.
+proc csv_fields {line} {
+    set fields {}
+    set rest $line
+    while 1 {
+        if {[regexp {^"((?:[^"]|"")*)"(,|$)(.*)$} $rest -> quoted comma rest]} {
+            lappend fields [string map {{""} {"}} $quoted]
+        } elseif {[regexp {^([^,"]*)(,|$)(.*)$} $rest -> bare comma rest]} {
+            lappend fields $bare
+        } else {
+            error "a quote is left open or stands inside a bare field"
+        }
+        if {$comma eq ""} {
+            return $fields
+        }
+    }
+}
+
 # options
 set defaults {
     kit ihp-sg13g2
@@ -123,13 +141,32 @@ if {$option(measured) ne ""} {
     } reason]} {
         fail "cannot read signoff's values $path: $reason"
     }
-    set rows [regexp -all -line {^unit_sigma,} $text]
-    if {$rows > 1} {
-        fail "$path has $rows unit_sigma rows, not one"
+    set found {}
+    set line_number 0
+    set header_fields {}
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trimright $line \r]
+        if {$line eq ""} continue
+        if {[catch {csv_fields $line} fields]} {
+            fail "$path line $line_number is not a CSV row: $fields"
+        }
+        if {$header_fields eq ""} {
+            set header_fields [llength $fields]
+        } elseif {[llength $fields] != $header_fields} {
+            fail "$path line $line_number has [llength $fields] fields, the first line has $header_fields"
+        }
+        if {[lindex $fields 0] eq "unit_sigma"} {
+            lappend found $fields
+        }
     }
-    if {![regexp -line {^unit_sigma,(?:"[^"]*"|[^,]*),([^,]*),} $text -> measured]} {
+    if {[llength $found] > 1} {
+        fail "$path has [llength $found] unit_sigma rows, not one"
+    }
+    if {![llength $found]} {
         fail "$path has no unit_sigma row"
     }
+    set measured [lindex $found 0 2]
     if {![is_number $measured] || $measured <= 0} {
         fail "$path gives unit_sigma a garbled value '$measured'"
     }

@@ -18,17 +18,16 @@ proc rdp::cascode_mirror_spec {} {
 
 # Each output has the reference's fingers times its ratio. A row of fingers
 # mirrored about its centre has an exact common centroid only when at most one
-# group has an odd count, and that group owns the centre finger.
+# group has an odd count, and that group owns the centre finger. A ratio
+# outside 1/16 to 32 gives an output no whole count from 1 to 32 fingers.
 proc rdp::check_ratios {generator ratios fingers} {
     if {![string is list $ratios] || [llength $ratios] < 1 || [llength $ratios] > 2} {
         rdp::fail $generator "option -ratios: '$ratios' is not one or two output ratios"
     }
     set counts [list $fingers]
     foreach ratio $ratios {
-        if {![rdp::is_decimal $ratio] || $ratio <= 0} {
-            rdp::fail $generator "option -ratios: '$ratio' is not a positive decimal ratio"
-        }
-        set count [expr {$fingers * double($ratio)}]
+        set number [rdp::check_number $generator "option -ratios" decimal $ratio 0.0625 32]
+        set count [expr {$fingers * $number}]
         if {abs($count - round($count)) > 1e-9} {
             rdp::fail $generator "option -ratios: ratio $ratio of $fingers reference fingers is not a whole number of fingers"
         }

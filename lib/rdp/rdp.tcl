@@ -21,13 +21,57 @@ proc rdp::cell_name {generator args} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         rdp::fail $generator "cell name '$name' is not a plain identifier"
     }
+    if {[string tolower $name] in [rdp::kit_devices $generator]} {
+        rdp::fail $generator "cell name '$name' is a device of the kit, so ngspice would refuse its netlist"
+    }
     return $name
+}
+
+# A subcircuit named like a kit device clashes with that device in ngspice,
+# so every subcircuit and model name of the kit's model files is kept, in
+# lower case as SPICE reads it.
+proc rdp::kit_devices {generator} {
+    variable kit_devices
+    if {[info exists kit_devices]} {
+        return $kit_devices
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        rdp::fail $generator "PDK_ROOT is not set, so the kit's device names cannot be read"
+    }
+    set folder [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set files [lsort [glob -nocomplain -types f -directory $folder *]]
+    if {![llength $files]} {
+        rdp::fail $generator "no model files in $folder, so the kit's device names cannot be read"
+    }
+    set names {}
+    foreach path $files {
+        if {[catch {
+            set channel [open $path]
+            set text [read $channel]
+            close $channel
+        } reason]} {
+            rdp::fail $generator "cannot read the kit's model file $path: $reason"
+        }
+        foreach {line name} [regexp -all -inline -line -nocase {^\s*\.(?:subckt|model)\s+(\S+)} $text] {
+            lappend names [string tolower $name]
+        }
+    }
+    set names [lsort -unique $names]
+
+    # a kit missing a device that the generators draw is taken as unreadable
+    foreach device {sg13_lv_nmos sg13_hv_nmos sg13_hv_pmos npn13g2 rppd} {
+        if {$device ni $names} {
+            rdp::fail $generator "the model files in $folder have no $device, so the list of the kit's devices is incomplete"
+        }
+    }
+    set kit_devices $names
+    return $kit_devices
 }
 
 # Each entry of spec is {name kind default low high}. Kinds are um (a length
 # on the 5 nm grid), int, even (a positive even count), choice (one of the
 # words listed in low), and groups and ratios (lists checked by the
-# generator).
+# generator, each number with rdp::check_number).
 proc rdp::options {generator spec words} {
     set values [dict create]
     set known {}
@@ -39,11 +83,16 @@ proc rdp::options {generator spec words} {
     if {[llength $words] % 2} {
         rdp::fail $generator "option [lindex $words end] has no value"
     }
+    set given {}
     foreach {key value} $words {
         set name [string range $key 1 end]
         if {[string index $key 0] ne "-" || $name ni $known} {
             rdp::fail $generator "unknown option $key"
         }
+        if {$name in $given} {
+            rdp::fail $generator "option $key is given twice"
+        }
+        lappend given $name
         dict set values $name $value
     }
     foreach entry $spec {
@@ -68,10 +117,7 @@ proc rdp::is_decimal {text} {
     return [regexp {^[+-]?(0|[1-9][0-9]*)(\.[0-9]*)?([eE][+-]?[0-9]+)?$} $text]
 }
 
-# A length too large for a double reads as Inf, so the range is checked
-# before the grid, where Inf has no step count.
 proc rdp::check_value {generator name kind value low high} {
-    variable grid
     switch -- $kind {
         groups - ratios {
             return $value
@@ -82,29 +128,40 @@ proc rdp::check_value {generator name kind value low high} {
             }
             return $value
         }
-        um {
+    }
+    return [rdp::check_number $generator "option -$name" $kind $value $low $high]
+}
+
+# A number too large for a double reads as Inf, so the range is checked
+# before the grid, where Inf has no step count. Kinds are um, decimal, int and
+# even, and label starts each message, as in "option -width".
+proc rdp::check_number {generator label kind value low high} {
+    variable grid
+    switch -- $kind {
+        um - decimal {
             if {![rdp::is_decimal $value]} {
-                rdp::fail $generator "option -$name: '$value' is not a length in um, a decimal number with no leading zero"
+                set form [expr {$kind eq "um" ? "a length in um, a decimal number" : "a decimal number"}]
+                rdp::fail $generator "$label: '$value' is not $form with no leading zero"
             }
             set number [expr {double($value)}]
         }
         int - even {
             if {![rdp::is_whole $value]} {
-                rdp::fail $generator "option -$name: '$value' is not a whole number, decimal digits with no leading zero"
+                rdp::fail $generator "$label: '$value' is not a whole number, decimal digits with no leading zero"
             }
             set number [expr {$value + 0}]
             if {$kind eq "even" && $number % 2} {
-                rdp::fail $generator "option -$name: $value is odd, a matched pair takes an even count per side"
+                rdp::fail $generator "$label: $value is odd, a matched pair takes an even count per side"
             }
         }
     }
     if {$number < $low - 1e-9 || $number > $high + 1e-9} {
-        rdp::fail $generator "option -$name: $value is outside $low to $high"
+        rdp::fail $generator "$label: $value is outside $low to $high"
     }
     if {$kind eq "um"} {
         set steps [expr {$number / $grid}]
         if {abs($steps - round($steps)) > 1e-6} {
-            rdp::fail $generator "option -$name: $value um is off the 5 nm grid"
+            rdp::fail $generator "$label: $value um is off the 5 nm grid"
         }
         # counted in nm, so that 11.2 does not come out as 11.200000000000001
         set number [expr {round($steps) * round($grid * 1000) / 1000.0}]

@@ -14,7 +14,7 @@ proc rdp::unit_array_spec {} {
 
 # Groups are name and weight pairs. Each even group is placed in pairs
 # mirrored through the array centre, so only an odd by odd array has a centre
-# cell for the one odd group.
+# cell for the one odd group. A weight leaves at least one unit to the others.
 proc rdp::check_groups {generator groups rows columns} {
     if {![string is list $groups]} {
         rdp::fail $generator "option -groups: '$groups' is not a list of names and weights"
@@ -22,6 +22,7 @@ proc rdp::check_groups {generator groups rows columns} {
     if {[llength $groups] < 4 || [llength $groups] % 2} {
         rdp::fail $generator "option -groups: give at least two name and weight pairs"
     }
+    set most [expr {$rows * $columns - 1}]
     set total 0
     set odd {}
     set seen [dict create]
@@ -46,10 +47,7 @@ proc rdp::check_groups {generator groups rows columns} {
         }
         dict set seen $key $name
 
-        if {![rdp::is_whole $weight] || $weight < 1} {
-            rdp::fail $generator "option -groups: weight '$weight' of $name is not a positive whole number"
-        }
-        set weight [expr {$weight + 0}]
+        set weight [rdp::check_number $generator "option -groups, weight of $name" int $weight 1 $most]
         lappend checked $name $weight
         incr total $weight
         if {$weight % 2} {lappend odd $name}
