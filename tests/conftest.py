@@ -25,6 +25,12 @@ def built(cell, suffix=".gds"):
     return path
 
 
+# Each pytest worker starts as many ngspice runs at once as its share of the
+# cores it may use, so that two workers on CI's two cores run one each and
+# no run waits past its time-out.
+RUNS_AT_ONCE = max(1, len(os.sched_getaffinity(0)) // int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1")))
+
+
 # The kit's start-up file leaves ngspice at two threads.
 def spiceinit(folder):
     (folder / ".spiceinit").write_text((KIT / ".spiceinit").read_text() + "set num_threads=1\n")

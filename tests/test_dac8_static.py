@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, built, run_deck
+from conftest import PDK_ROOT, ROOT, RUNS_AT_ONCE, built, run_deck
 from test_rppd_hand import rppd_ends, segments, sheet_resistance, side_resistance
 
 MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -152,7 +152,7 @@ def runs(cells, tmp_path_factory):
              "code127": ("static", cells, SEED, at_code(127)),
              "code128": ("static", cells, SEED, at_code(128)),
              "code0": ("static", with_load_source(cells), None, at_code(0, CODE_ZERO_PRINTS))}
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         futures = {name: pool.submit(bench, case[0], folder / name, case[1], case[2], **case[3])
                    for name, case in cases.items()}
     futures["raw"] = folder / "nominal" / "linearized.raw"
@@ -216,7 +216,7 @@ def processed(runs, nominal_raw, cells, tmp_path_factory):
     for margin in SPREAD_MARGINS:
         cases[f"spread_{margin}"] = ("static", [loaded("static", raw),
                                                 (".param unit=3.92u", f".param unit={margin * spread / 0.25:.6e}")])
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         futures = {name: pool.submit(bench, deck, folder / name, cells, edits=edits)
                    for name, (deck, edits) in cases.items()}
     return futures

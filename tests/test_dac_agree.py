@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from conftest import ROOT, run_deck
+from conftest import ROOT, RUNS_AT_ONCE, run_deck
 from test_dac_static import bench, netlist
 
 BENCHES = ROOT / "benches" / "dac"
@@ -45,7 +45,7 @@ def swapped(cells):
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("agree")
     cells = netlist()
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         return {"nominal": pool.submit(bench, "agree", folder / "nominal", cells),
                 "swapped": pool.submit(bench, "agree", folder / "swapped", swapped(cells))}
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, run_deck
+from conftest import PDK_ROOT, ROOT, RUNS_AT_ONCE, run_deck
 
 MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 BENCH = ROOT / "benches" / "dac" / "decoder.sp"
@@ -90,7 +90,7 @@ def patched(*edits):
 def figures(tmp_path_factory):
     folder = tmp_path_factory.mktemp("decoder")
     cells = DECODER.read_text()
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         runs = pool.map(lambda condition: bench(folder / condition, cells, condition), CONDITIONS)
         values = dict(zip(CONDITIONS, runs))
     for condition, figure in values.items():

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, run_deck
+from conftest import PDK_ROOT, ROOT, RUNS_AT_ONCE, run_deck
 from test_rppd_hand import rppd_ends, segment_parts, sheet_resistance
 
 MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -165,7 +165,7 @@ def cells():
 @pytest.fixture(scope="module")
 def conditions(cells, tmp_path_factory):
     folder = tmp_path_factory.mktemp("conditions")
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         values = pool.map(lambda condition: bench(folder / "_".join(map(str, condition)), cells, condition),
                           CONDITIONS)
     return dict(zip(CONDITIONS, values))

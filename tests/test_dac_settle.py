@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, built, run_deck
+from conftest import PDK_ROOT, ROOT, RUNS_AT_ONCE, built, run_deck
 from test_rppd_hand import rppd_ends, segments, sheet_resistance, side_resistance
 
 MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -110,7 +110,7 @@ def runs(cells, tmp_path_factory):
              "band_0.48": (cells, band_plant(0.48)),
              "band_0.52": (cells, band_plant(0.52)),
              **{f"load_{farad:.0e}": (cells, capacitors(farad)) for farad in CAPACITANCE}}
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         values = pool.map(lambda name: bench(folder / name, *cases[name]), cases)
     return dict(zip(cases, values))
 

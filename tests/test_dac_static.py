@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, built, run_deck
+from conftest import PDK_ROOT, ROOT, RUNS_AT_ONCE, built, run_deck
 from test_rppd_hand import rppd_ends, segments, sheet_resistance, side_resistance
 
 MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -158,7 +158,7 @@ def runs(cells, tmp_path_factory):
              "code128": ("static", cells, SEED, core_at_code(128)),
              "core_zero": ("static", cells, None, core_at_code(0, vbe_prints)),
              "whole_zero": ("static", cells, None, whole_at_zero(CODE_ZERO_PRINTS))}
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         return {name: pool.submit(bench, case[0], folder / name, case[1], case[2], **case[3])
                 for name, case in cases.items()}
 
@@ -207,7 +207,7 @@ def planted(cells, tmp_path_factory):
         cases[f"core_drain_{reverse}"] = ("soa", cells.replace(".ends rdp_dac8_core", PLANTED_DRAIN),
                                           {"edits": edits, "drop": CORE_DROP})
     cases["whole_tail_op"] = ("static", lifted_tail(cells, "b0"), whole_at_zero(CODE_ZERO_PRINTS))
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         return {name: pool.submit(bench, case[0], folder / name, case[1], **case[2])
                 for name, case in cases.items()}
 

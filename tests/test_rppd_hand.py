@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, built, run_deck
+from conftest import PDK_ROOT, ROOT, RUNS_AT_ONCE, built, run_deck
 
 KIT = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODELS = KIT / "models"
@@ -76,7 +76,7 @@ def characteristic(netlists, tmp_path_factory):
 @pytest.fixture(scope="module")
 def samples(netlists, tmp_path_factory):
     folder = tmp_path_factory.mktemp("samples")
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         runs = list(pool.map(lambda seed: bench("rppd_mc", netlists, folder / f"seed{seed}", "res_typ_mismatch", seed),
                              range(1, SAMPLES + 1)))
     return [value for run in runs for value in run["load_mismatch_pct"]]

@@ -22,35 +22,23 @@ The reference carries 8.71 units' current rather than 8 ("rdp_dac8 sizing", sect
 
 Two traps of the drive are avoided in `benches/dac/code.sp`. The solver returns the code a hair off an integer, so a bare `floor()` flips between two codes. This gave two of 40 samples at fast a segment on at the wrong code and DNL of 16 LSB. The whole code is therefore taken 1/16 above the code and the bits half a code above. The whole code and its fraction also stay inline as `.func` expressions, since as nodes of their own they lag the code by one Newton step, and the sweep then failed at fast, 125 C and 2.375 V.
 
-The static bench prints the DNL and INL extremes, the largest supply current, `inl_ok` and the offset, and voids its run when the supply current spreads by more than 0.05 unit currents or when the sweep stops early. `benches/dac/soa.sp` runs the same sweep with `IREF` running and again with it at zero, and prints the largest collector-emitter voltage of any switch and the largest voltage across a thin-oxide device, from the core's inner nets at the integer codes. A pair driven halfway holds its emitters lower than either static state, so the points between codes would overstate the static figures. Both set `.option rshunt=1e12` and start the pins near the code-0 solution, without which 8 of 40 samples at tt found no operating point.
+From the core's sweep the static bench prints the DNL and INL extremes, `inl_ok` and the offset, and voids its run when the supply current spreads by more than 0.05 unit currents or when the sweep stops early. `benches/dac/soa.sp` runs the same sweep with `IREF` running and again with it at zero, and prints the largest collector-emitter voltage of any switch and the largest voltage across a thin-oxide device, from the core's inner nets at the integer codes. A pair driven halfway holds its emitters lower than either static state, so the points between codes would overstate the static figures. Both set `.option rshunt=1e12` and start the pins near the code-0 solution, without which 8 of 40 samples at tt found no operating point.
 
-`signoff/dac.toml` lists `rdp_dac8_core` with no layout, so `signoff run signoff/dac.toml` holds the core's schematic to the `dnl`, `inl`, `idd`, `vce_static`, `vds_lv`, `offset` and `inl_yield` rows. The `offset` row is the project's, the sigma of `offset_pct` over 40 samples at most 0.06 % by design rule D4. Each row but the stretch row `inl_yield` stays open in `signoff/pending` until the layout exists.
+The static and soa benches also hold the whole DAC, which they solve at four codes before the core's sweep ("rdp_dac8 schematic", section Static and soa benches). `signoff/dac.toml` lists `rdp_dac8_core` with no layout, so `signoff run signoff/dac.toml` holds the core's schematic sweep to the `dnl`, `inl`, `offset` and `inl_yield` rows, and the agreement row `agree` holds the whole DAC to it. The `offset` row is the project's, the sigma of `offset_pct` over 40 samples at most 0.06 % by design rule D4. Each row but the stretch row `inl_yield` stays open in `signoff/pending` until the layout exists.
 
 ## Figures
 
-All figures below come from `signoff run signoff/dac.toml`. The static bench runs at each corner and over 40 samples at tt, the soa bench at -40 and 125 C and 2.375 and 2.625 V at each corner.
-
-| figure | tt | slow | fast | limit |
-|---|---|---|---|---|
-| DNL, nominal | -0.00004 to +0.00008 LSB | -0.0002 to +0.0002 LSB | -0.0003 to +0.00004 LSB | -0.5 to +0.5 LSB |
-| INL, nominal | -0.0001 to +0.0001 LSB | -0.0003 to +0.0003 LSB | -0.0003 to +0.0003 LSB | -1 to +1 LSB |
-| supply current | 1.069 mA | 1.070 mA | 1.074 mA | at most 2 mA |
-| LSB | 0.795 mV | 0.890 mV | 0.714 mV | |
-| largest collector-emitter voltage, `IREF` running | 1.142 V | 1.148 V | 1.138 V | at most 1.5 V |
-| largest collector-emitter voltage, `IREF` at zero | 0.805 V | 0.810 V | 0.800 V | at most 1.5 V |
-| largest thin-oxide voltage, `IREF` running | 0.518 V | 0.556 V | 0.480 V | at most 1.32 V |
-| largest thin-oxide voltage, `IREF` at zero | 0.17 mV | 0.19 mV | 0.18 mV | at most 1.32 V |
-
-The collector-emitter voltage is largest at -40 C and the thin-oxide voltage at 125 C, both at 2.625 V. With `IREF` at zero the cascodes hold the unit drains near ground.
+The nominal figures of the core's sweep at the three corners are in "rdp_dac8 schematic", section Static and soa benches. The mismatch samples below come from `signoff run signoff/dac.toml` on the working tree of commit 998845e. The kit draws the core's mismatch when the deck is read again without the whole DAC, so these samples differ from those of the core's bench before, which read the core alone.
 
 | figure, 40 samples at tt | value |
 |---|---|
-| DNL | -0.194 to +0.180 LSB |
-| INL | -0.246 to +0.202 LSB |
-| mean of the largest INL | 0.143 LSB |
-| offset sigma | 0.036 % |
-| `inl_ok` | 1 in every sample |
+| DNL | -0.195 to +0.182 LSB |
+| INL | -0.204 to +0.216 LSB |
+| sigma of the step from code 127 to 128 | 0.0672 LSB |
+| mean of the largest INL | 0.146 LSB |
+| offset sigma | 0.0346 % |
+| `inl_ok` | 1 in every sample, none stopped |
 
-The offset sigma agrees with the sizing record's prediction of 0.039 % within 8 %.
+The offset sigma is 0.89 of the sizing record's prediction of 0.039 % (`make dac-mc`).
 
-`tests/test_dac_static.py` holds the benches to a second simulation and to hand figures at tt. The midscale DNL from the sweep agrees within 0.001 LSB with two separate `op` runs at codes 127 and 128 of the same sample. The LSB is twice the load, 101.33 ohm from the kit's formula, times the full-scale current over 255, and must agree within 1 %. The off switch's collector-emitter voltage is the driver offset plus its Vbe, and must agree within 5 mV.
+`tests/test_dac_static.py` holds the core's sweep to a second simulation and to hand figures at tt. The midscale DNL from the sweep agrees within 0.001 LSB with two separate `op` runs at codes 127 and 128 of the same sample. The LSB is twice the load, 101.33 ohm from the kit's formula, times the full-scale current over 255, and must agree within 1 %. The off switch's collector-emitter voltage is the bench's base offset plus its Vbe, and must agree within 5 mV.
