@@ -277,7 +277,7 @@ A review of the whole schematic and of the plan's layout sections, with its prob
      - The kit draws mismatch once for each device instance, so a whole DAC and a core in one deck differ by about 0.08 LSB sigma at a carry, and an agreement check within 0.02 LSB inside every sample would void nearly all 40.
      - high
      - The agreement is a bench of its own at the corners and crossings, with a project row. The samples are judged on the core's sweep, and the drivers' own mismatch is bounded once outside CI.
-     - row ``agree``, ``tests/test_dac_agree.py``, "rdp_dac8 schematic", section Mismatch of the drivers
+     - row ``agree``, ``tests/test_dac_agree.py``, "rdp_dac8 schematic", section Mismatch of the drivers and switches (at most 0.005 LSB of DNL, 0.02 LSB of INL and 0.01 % of offset at slow)
    * - R21
      - With 32 operating points of the whole DAC inside every static run, each run takes 113 to 122 s and the 40 samples and three corners some 40 minutes on 2 cores.
      - high

@@ -14,7 +14,8 @@ Iref vdd iref {iref}
 
 * The deck is read twice, first with the whole DAC and then with the core
 * alone. Both in one circuit would put the whole DAC's devices into every
-* point of the sweep, which takes three times as long.
+* point of the sweep, which took three times as long, and their first
+* operating point together did not converge at tt.
 .if (whole == 1)
 
 * whole dac

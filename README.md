@@ -16,7 +16,9 @@ Run the tests:
 
     make test
 
-`make` alone builds the cells, and `make structure` runs the guard ring, dummy and centroid check on every generated pair, ring, array and mirror. `make sizing` prints the DAC's sizing predictions and compares the unit sigma with the last sign-off run's Monte Carlo. `make gradient` prints the INL and DNL of the DAC's unit array under threshold gradients, for the row fill and for the spread placement. `make plots` draws the datasheet's figures in `doc/figures/` from the last sign-off run. `.ci/run` installs what it needs and runs all of it.
+`make test` installs pytest and pytest-xdist into `build/venv` and runs the tests under two workers.
+
+`make` alone builds the cells, and `make structure` runs the guard ring, dummy and centroid check on every generated pair, ring, array and mirror. `make sizing` prints the DAC's sizing predictions and compares the unit sigma with the last sign-off run's Monte Carlo. `make dac-mc` compares the DAC's 40 mismatch samples of the last sign-off run with the sizing record, and `make mc400` runs 400 samples of its static bench and prints their yield with its 95 % confidence interval and how many stopped. `make gradient` prints the INL and DNL of the DAC's unit array under threshold gradients, for the row fill and for the spread placement. `make plots` draws the datasheet's figures in `doc/figures/` from the last sign-off run. `.ci/run` installs what it needs and runs all of it.
 
 ## Cells
 

@@ -58,6 +58,48 @@ The binary codes are in the set because at every carry and at the end codes all 
 
 The corners come from the `signoff run` above and the crossings from `signoff sim benches/dac/crossings.toml agree static --corner ... --schematic --samples 0` on the same tree.
 
+## Mismatch of the drivers and switches
+
+The static rows are judged on the core's sweep with every base at `VDD` less 0.3 V, or less 0.6 V when steered, so the drivers' own mismatch is not in their samples, nor what the switches' base currents do to the drivers' levels. `benches/dac/levels.sp` takes each segment's four base levels from operating points of the whole `rdp_dac8` at codes 0 and 255 (run A). The spread between segments of one sample is what can move a step, and it is some 2 mV at tt. At slow a side's drive spreads twice as much (row 2), because the tail current of a driver changes with the segment's state (row 5). The margin of the off switch, the high base less the low one at one code, spreads far less (row 3), and the off switch's leakage follows that margin alone.
+
+`benches/dac/levels_sweep.sp` repeats the core's sweep with each segment's offset and drive moved by a group sign times a shift (runs B to D). T13 alone gives the sensitivity of one 16 LSB step (rows 6 and 7), and the leakage of row 8 follows from the two sides of row 7. The worst pattern for DNL and INL moves the eight thermometer segments up to T13 in the switching order one way, and the seven after it and the binary segments the other, by at least 4 sigma of the high level and of the margin (run C). For the offset every segment's margin at code 0 moves against its margin at code 255, by 4 sigma of their difference in all (run D). The hand figures of row 12 take rows 6 to 8, 16 LSB a thermometer segment and 15/16 of one for the four binary segments, and agree with the sweeps within 3 %.
+
+`benches/dac/levels_static.sp` measures the whole effect in each mismatch sample (run E). It takes the 76 levels from the whole DAC, then sweeps the core first with the bench's levels and then with the drivers', on one netlist and so one mismatch draw. The first sweep gives the `static` bench's midscale step of the same sample to the last printed digit and its offset within 1e-7 % (run F, samples 1 to 3). The change between the two sweeps holds the drivers' mismatch, its interaction with the switches' own, and the binary drivers' higher high levels, which their smaller base currents give even without mismatch (row 16). The levels come from the whole DAC's own draw, so the base currents in them are those of other switches than the swept ones, a small part of row 1.
+
+| row | figure | tt | slow | run |
+|---|---|---|---|---|
+| 1 | sigma of a segment's high base level, segment to segment | 2.01 mV | 2.13 mV | A |
+| 2 | sigma of a side's drive | 2.19 mV | 4.65 mV | A |
+| 3 | sigma of the off switch's margin | 2.13 mV | 2.64 mV | A |
+| 4 | rms difference of a segment's margin between codes 0 and 255 | 1.96 mV | 3.28 mV | A |
+| 5 | rms change of a driver's common resistor current between codes 0 and 255 | 0.12 % | 0.89 % | A |
+| 6 | T13 step, high bases 10 mV up with the drive held | +2.05e-4 LSB | +1.70e-4 LSB | B |
+| 7 | T13 step, margins 10 mV down and 10 mV up | -1.87e-4 and +1.28e-4 LSB | -2.46e-3 and +1.86e-3 LSB | B |
+| 8 | off switch leakage from row 7 | 1.25e-5 of a segment | 2.28e-4 of a segment, 0.0036 LSB | B |
+| 9 | pattern, change of the largest DNL | 0.00058 LSB | 0.0048 LSB (0.0084 LSB) | C |
+| 10 | pattern, change of the largest INL | 0.0025 LSB | 0.020 LSB (0.035 LSB) | C |
+| 11 | pattern, change of the offset | 0.00039 % | 0.0094 % | D |
+| 12 | hand, midscale DNL, INL at code 128 and offset under the patterns | 0.00063 LSB, 0.0026 LSB, 0.00039 % | 0.0049 LSB, 0.020 LSB, 0.0094 % | rows 6 to 8 |
+| 13 | 20 samples, largest change of any step | 0.00017 LSB | 0.0026 LSB | E |
+| 14 | 20 samples, largest change of any code's INL | 0.00021 LSB | 0.0025 LSB | E |
+| 15 | 20 samples, change of the offset, sigma and extremes | 0.000033 %, -0.000066 to +0.000052 % | 0.00068 %, -0.0011 to +0.0019 % | E |
+| 16 | no mismatch, largest change of any step and of any INL | 0.00005 LSB, 0.00004 LSB | 0.00076 LSB, 0.00072 LSB | E, nominal |
+
+Runs C and D took their shifts from rows 1 to 4 rounded up, 9 mV for the high level and the margin at tt and 9 and 11 mV at slow, and 4 and 7 mV in run D, where a segment's two margins move apart by twice that. The figures in brackets in rows 9 and 10 take 4 sigma of a side's drive, 19 mV, in place of the margin. A side's drive spans the tail currents of the two codes, which the margin at one code does not see, so it overstates what moves the leakage. The leakage of row 8 is close to the 3e-4 of a segment expected at slow. No operating point or sweep failed in the 40 samples of run A or of run E.
+
+The drivers' and the switches' own mismatch adds at most 0.005 LSB to the DNL, 0.02 LSB to the INL and 0.01 % to the offset at slow, and 0.0007 LSB, 0.003 LSB and 0.0004 % at tt, on 4 sigma in every segment with the worst signs. That is a hundredth of the DNL limit, a fiftieth of the INL limit and a sixth of the 0.06 % offset sigma. The largest change in the 20 samples is half the bound for the DNL at slow and at most a quarter of it elsewhere. Taking the per-side drive in place of the margin, the bound at slow is 0.0084 LSB and 0.035 LSB. The offset row judges a sigma at tt, and the 0.000033 % of row 15 leaves the 0.035 % of the same 20 samples unchanged in its third digit.
+
+The runs below were made outside CI on the netlists of commit 998845e, each with its own `--out` folder.
+
+- A: `signoff sim benches/dac/levels.toml levels --corner tt --schematic --samples 20 -j 3`, and with `--corner slow`.
+- B: `signoff sim benches/dac/levels.toml levels_sweep --corner tt --schematic --samples 0 -j 3 --at middle=1 --at offset_shift=-0.01,0.01`, the same with `drive_shift` in place of `offset_shift`, both with `--corner slow`, and each corner without `--at` for the reference.
+- C: `signoff sim benches/dac/levels.toml levels_sweep --corner tt --schematic --samples 0 -j 1 --at early=1 --at middle=1 --at late=-1 --at binary=-1 --at offset_shift=0.009 --at drive_shift=-0.009`, and with both shifts of the other sign. At slow `offset_shift=0.009` with `drive_shift=-0.011` or `-0.019`, each also with both signs turned.
+- D: `signoff sim benches/dac/levels.toml levels_sweep --corner tt --schematic --samples 0 -j 1 --at early=1 --at middle=1 --at late=1 --at binary=1 --at sides=-1 --at drive_shift=0.004`, and with `-0.004`. At slow `0.007` and `-0.007`.
+- E: `signoff sim benches/dac/levels.toml levels_static --corner tt --schematic --samples 20 -j 3`, with `--corner slow`, and each with `--samples 0 -j 1` for row 16.
+- F: `signoff sim signoff/dac.toml static --corner tt --schematic --samples 3 -j 3`.
+
+Run E took 317 s at tt and 394 s at slow for 20 samples on 3 cores, and each run of the sweep deck 20 to 25 s.
+
 ## Settling
 
 `benches/dac/settle.sp` steps the code from 0 to 255, then to 127, to 128 and back to 127, with 100 ps data edges and 50 ns between edges. The LSB comes from the two end codes. At each carry step the final value is the output 49 ns after the edge, the settling time runs from the 50 % point of the data edge to the last exit from a band of 0.5 LSB around it, and the glitch is the integral of the absolute error over the 25 ns after that point. The largest collector-emitter voltage of any switch is taken over both steps.
@@ -110,14 +152,18 @@ It cannot carry 40 samples in CI. Over 400 mismatch samples at tt, as committed 
 
 ## Monte Carlo against the sizing record
 
-`make mc400` runs the core's static bench over 400 samples at tt and compares three figures with the sizing record's prediction and with the 40 samples of the last `signoff run signoff/dac.toml`, each within 20 % (`tools/dac_mc.py`). `make dac-mc` makes the 40-sample comparison alone and runs in CI.
+`make mc400` runs the static bench over 400 samples at tt, prints how many stopped and the share that passes `inl_ok` with its 95 % confidence interval (Clopper and Pearson's), and compares three figures with the sizing record's prediction and with the 40 samples of the last `signoff run signoff/dac.toml`, each within 20 % (`tools/dac_mc.py`). A sample that ngspice voided counts as a failed sample in the yield, is named, and fails the comparison. `make dac-mc` makes the 40-sample comparison alone and runs in CI.
 
 | figure | sizing | 40 samples | 400 samples |
 |---|---|---|---|
-| sigma of the step from code 127 to 128 | 0.0581 LSB | 0.0534 LSB | 0.0563 LSB |
-| mean of the largest INL | 0.148 LSB | 0.143 LSB | 0.149 LSB |
-| offset sigma | 0.0389 % | 0.0358 % | 0.0423 % |
+| sigma of the step from code 127 to 128 | 0.0581 LSB | 0.0672 LSB | 0.0582 LSB |
+| mean of the largest INL | 0.148 LSB | 0.146 LSB | 0.147 LSB |
+| offset sigma | 0.0389 % | 0.0346 % | 0.0390 % |
+| samples stopped | | 0 | 0 |
+| `inl_ok` yield | | 1, 0.912 to 1 | 1, 0.991 to 1 |
 
-The 400-sample run is the last against the other two: 0.97, 1.01 and 1.09 of the sizing record, and 1.06, 1.04 and 1.18 of the 40 samples. Over 400 samples DNL spans -0.199 to +0.238 LSB and INL -0.293 to +0.312 LSB, and every sample passes `inl_ok`. The whole DAC's static bench ran the same 400 samples, as committed in 556f0a6. Of the 375 that ran through, the sigma of the step from code 127 to 128 is 0.0518 LSB, the mean of the largest INL 0.143 LSB and the offset sigma 0.0406 %, 0.89, 0.97 and 1.04 of the sizing record. Their DNL spans -0.218 to +0.209 LSB and their INL -0.288 to +0.283 LSB, and every one passes `inl_ok`. `tools/dac_mc.py` now refuses a run that ngspice voided, since such a run still prints figures from the part it solved, and it read the 25 stopped samples as INL of up to 24 LSB before.
+Both runs are of the static bench of commit 998845e, the 40 samples from `signoff run signoff/dac.toml` and the 400 from `make mc400` on 6 cores in 43 minutes. The 400-sample run is 1.002, 0.999 and 1.003 of the sizing record, and 0.87, 1.01 and 1.13 of the 40 samples. Over 400 samples DNL spans -0.225 to +0.213 LSB and INL -0.321 to +0.293 LSB, and no sample stopped.
+
+Before the static bench held the whole DAC, the core's bench alone gave 0.0563 LSB, 0.149 LSB and 0.0423 % over 400 samples (`make mc400` as committed in 2d8d43d), and the transient through all codes 0.0518 LSB, 0.143 LSB and 0.0406 % over the 375 of 400 samples that ran through, as committed in 556f0a6. The kit draws different mismatch in each of these decks, so their samples are not the same.
 
 The sizing record's largest INL comes from a plain Monte Carlo of the segment sums in `tools/size_dac.tcl` (`largest_inl_mean_lsb`, 2000 draws with seed 1).

@@ -37,7 +37,7 @@ The thin-oxide devices are the tails and the bias's nmos diode. Their terminals 
 
 The resistances are the kit's formula at `res_typ`, 260 ohm a square on the width plus 0.006 um, with 35 ohm um at each end.
 
-The pmos are wide and short so that the diode's source-gate voltage leaves `IDRV` above the core mirror's 1.0 V compliance at 2.375 V and -40 C. The tail and its diode are 5 um long to hold the tail current against the tail's drain voltage, which moves with the decoder level and the corner. The pair's gate-source voltage sets the tail's drain voltage, which is least at slow with a 1.08 V decoder level. A wider pair would hold the slow tail current closer to nominal, but it loads each decoder output more and couples more of the decoder's edge into the bases.
+The pmos are wide and short so that the diode's source-gate voltage leaves `IDRV` above the core mirror's 1.0 V compliance at 2.375 V and -40 C. The tail and its diode are 5 um long to hold the tail current against the tail's drain voltage, which moves with the decoder level and the corner. The pair's gate-source voltage sets the tail's drain voltage, which is least at slow with a 1.08 V decoder level. A wider pair would hold the slow tail current closer to nominal, but it loads each decoder output more and couples more of the decoder's edge into the bases. With the tail's drain lowest at slow, the pair's own mismatch moves a driver's current with the segment's state, by 0.89 % rms between codes 0 and 255 at slow against 0.12 % at tt over 20 mismatch samples ("rdp_dac8 schematic", section Mismatch of the drivers and switches).
 
 ## Resistor
 
