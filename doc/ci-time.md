@@ -45,3 +45,28 @@ The whole DAC's static and soa benches step the code through a transient ("rdp_d
 The spec check's runs took 5827 s of ngspice, five times the core's 1174 s, so the benches stay outside CI until they are restructured. `tests/test_dac8_static.py` runs three of the whole DAC's transients and took 148 s on 6 cores, and `tests/test_dac_settle.py` seven settle runs.
 
 With the whole DAC's benches outside CI, `.ci/run` on a clean clone of commit a51f2ed, pinned to 2 cores with an empty `HOME`, took 1681 s with other runs on the 6 other cores for its first 14 minutes, and ended with exit status 0. Its unit tests took 792 s, with the whole DAC's static and settle tests among them.
+
+## The whole DAC in CI
+
+The static and soa benches now solve the whole DAC at four codes and then sweep the core, and the agreement bench runs at the three corners ("rdp_dac8 schematic", section Static and soa benches). The unit tests run under two pytest-xdist workers, and each worker starts one ngspice run at a time on 2 cores. The times below are from `.ci/run` on a clean clone of commit 0d225f4, pinned to cores 0 and 1 while `make mc400` ran on the 6 others. They come from the run folders' file times, so they include the wait for a core.
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| static, nominal | 69 s | 46 s | 46 s |
+| static, one mismatch sample | 22 to 62 s, 1103 s for 40 | | |
+| soa, each of four points | 48 to 51 s | 48 to 55 s | 46 to 53 s |
+| agree | 64 s | 85 s | 61 s |
+| settle | 20 s | 24 s | 23 s |
+
+The spec check's runs took some 2140 s of ngspice, and the spec check of `signoff/dac.toml` 1092 s. That run took 2342 s in all, of which the unit tests took 1025 s.
+
+`.ci/run` on a clean clone of commit 392cc0e, pinned to cores 2 and 3 with an empty `HOME`, took 2000 s, with the run above on cores 0 and 1 for its first 8 minutes. Every sign-off run ended in `SIGNOFF OPEN`, and `make sizing`, `make dac-mc` and `make gradient` passed.
+
+| step | time |
+|---|---|
+| unit tests, 1174 passed and 4 listed misses | 768 s |
+| `signoff run signoff/prims.toml`, spec check | 133 s |
+| `signoff run signoff/dac.toml`, spec check | 1026 s |
+| whole run | 2000 s |
+
+The unit tests were meant to take about 8 minutes under two workers. They take 13 because `tests/test_dac8_static.py` runs the whole DAC's transient through all codes six times, at about two minutes a run, on one worker. That study stays outside the sign-off.
