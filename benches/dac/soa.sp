@@ -4,6 +4,8 @@ largest npn13G2 collector-emitter and thin-oxide voltages of the whole dac at fo
 .param offset=0.3
 .param drive=0.3
 .param whole=1
+* The control script sees the reference current as reference, since a
+* vector named iref reads as that node's voltage once an analysis has run.
 .csparam reference={iref}
 .csparam logic_high={vddd}
 .option rshunt=1e12
