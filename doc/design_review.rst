@@ -104,7 +104,7 @@ Architecture, second round
 DAC requirements
 ----------------
 
-These cases came from a reading of the plan, each confirmed by a probe under ``benches/review/`` (run by ``benches/review/run.sh``) or by the budget arithmetic. Their rules are in "rdp_dac8 design requirements", section Rules.
+These cases came from a reading of the DAC's design, each confirmed by a probe under ``benches/review/`` (run by ``benches/review/run.sh``) or by the budget arithmetic. Their rules are in "rdp_dac8 design requirements", section Rules.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +209,7 @@ The library was tried with new sizes and bad options, 64 random layout mutations
      - Plain decimals only, group names distinct in any case and none a port name, KLayout's exception line in the error, one-line failures in the sizing.
      - ``tests/test_generators.py`` (``test_option_rejected``, ``test_array_option_rejected``, ``test_klayout_failure_reason``, ``test_klayout_reason_in_error``), ``tests/test_size_dac.py`` (``test_monte_carlo_values_file``, ``test_sigma_beyond_the_model``)
    * - L5
-     - The review was kept without severities, away from where the plan keeps it.
+     - The review was kept without severities and outside the project's documents.
      - low
      - This table.
      - this document
@@ -249,10 +249,10 @@ The library was tried with new sizes and bad options, 64 random layout mutations
      - The tool counts a run whose log holds an ngspice error as a failed sample, names it and fails.
      - ``tests/test_dac_mc.py`` (``test_missing_or_garbled_sample_fails``, ``test_stopped_sample_counts_as_failed``)
 
-Whole DAC schematic and the layout plan
----------------------------------------
+Whole DAC schematic and its layout
+----------------------------------
 
-A review of the whole schematic and of the plan's layout sections, with its probes, and a run of the library's generators and tools with bad inputs.
+A review of the whole schematic and of how the DAC is to be laid out, with its probes, and a run of the library's generators and tools with bad inputs.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +281,7 @@ A review of the whole schematic and of the plan's layout sections, with its prob
    * - R21
      - With 32 operating points of the whole DAC inside every static run, each run takes 113 to 122 s and the 40 samples and three corners some 40 minutes on 2 cores.
      - high
-     - The agreement runs at the corners only. The static bench solves the whole DAC at four codes and sweeps the core without it, 26 s a run at tt. The unit tests run under two pytest workers.
+     - The agreement runs at the corners only. The static bench solves the whole DAC at four codes and sweeps the core without it, 22 to 62 s a sample on CI's two cores. The unit tests run under two pytest workers.
      - "CI time", section The whole DAC in CI
    * - R22
      - With 19 switch pairs each output has 19 devices, whose centroids can never meet, at least 0.15 um apart at the 5.8 um pitch.

@@ -1,20 +1,13 @@
 from concurrent.futures import ThreadPoolExecutor
 import re
-from pathlib import Path
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, RUNS_AT_ONCE, built, run_deck
+from conftest import ROOT, RUNS_AT_ONCE, built, run_deck
+from dac_cells import SEGMENTS, base_offset, echo, header, netlist, on_vbe
 from test_rppd_hand import rppd_ends, segments, sheet_resistance, side_resistance
 
-MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 BENCHES = ROOT / "benches" / "dac"
-DESIGN = ROOT / "design" / "dac8"
-NETLISTS = ("rdp_dac8", "rdp_dac8_decoder", "rdp_dac8_driver", "rdp_dac8_driver_bias", "rdp_dac8_core")
-PRIMITIVES = ("rdp_unit_array_15x17", "rdp_dac_bias", "rdp_dac_load")
-SEGMENTS = [f"t{index:02d}" for index in range(1, 16)] + ["b3", "b2", "b1", "b0"]
-VDD = 2.5
-VDDD = 1.2
 SEED = 8
 
 TRANSIENT = "tran $&hold $&stop $&start 1n\n"
@@ -32,23 +25,6 @@ echo "output_v = $&output"
 
 
 # simulation
-
-def header(seed=None):
-    mismatch = "" if seed is None else "_mismatch"
-    lines = [f"* run at tt, {VDD} V, VDDD {VDDD} V, 27 C",
-             f".lib {MODELS}/cornerMOSlv.lib mos_tt{mismatch}",
-             f".lib {MODELS}/cornerMOShv.lib mos_tt{mismatch}",
-             f".lib {MODELS}/cornerRES.lib res_typ{mismatch}",
-             f".lib {MODELS}/cornerHBT.lib hbt_typ{mismatch}"]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    return lines + [".temp 27", f".param vdd={VDD}", f".param vddd={VDDD}"]
-
-
-def netlist(leave_out=()):
-    return ("".join((DESIGN / f"{name}.spice").read_text() for name in NETLISTS if name not in leave_out)
-            + "".join(built(cell, ".spice").read_text() for cell in PRIMITIVES if cell not in leave_out))
-
 
 # The control section is replaced whole or edited in place, and every edit
 # must find its text, so that a changed deck cannot pass untested.
@@ -78,10 +54,6 @@ def loaded(name, raw):
     return (f"{indent}{TRANSIENT}{indent}linearize\n", f"{indent}op\n{indent}load {raw}\n")
 
 
-def echo(name, expression):
-    return f'let value = {expression}\necho "{name} = $&value"'
-
-
 # code 0 operating point
 
 # A source in series with the load reads the full-scale current.
@@ -93,14 +65,6 @@ def with_load_source(cells):
 CODE_ZERO_PRINTS = "\n".join([echo("idd_a", "-i(vdd)"), echo("load_a", "i(v.xdut.xcore.vload)")]
                              + [echo(f"{node}_{segment}_v", f"v(xdut.{'xcore.' if node == 'e' else ''}{node}_{segment})")
                                 for segment in SEGMENTS for node in ("bp", "bn", "e")])
-
-
-def base_offset(code_zero, segment):
-    return VDD - max(code_zero[f"bp_{segment}_v"][0], code_zero[f"bn_{segment}_v"][0])
-
-
-def on_vbe(code_zero, segment):
-    return max(code_zero[f"bp_{segment}_v"][0], code_zero[f"bn_{segment}_v"][0]) - code_zero[f"e_{segment}_v"][0]
 
 
 # raw files

@@ -1,21 +1,14 @@
 from concurrent.futures import ThreadPoolExecutor
 import math
 import re
-from pathlib import Path
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, RUNS_AT_ONCE, built, run_deck
+from conftest import ROOT, RUNS_AT_ONCE, built, run_deck
+from dac_cells import MODELS, SEGMENTS, header, lowered, netlist
 from test_rppd_hand import rppd_ends, segments, sheet_resistance, side_resistance
 
-MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 BENCH = ROOT / "benches" / "dac" / "settle.sp"
-DESIGN = ROOT / "design" / "dac8"
-NETLISTS = ("rdp_dac8", "rdp_dac8_decoder", "rdp_dac8_driver", "rdp_dac8_driver_bias", "rdp_dac8_core")
-PRIMITIVES = ("rdp_unit_array_15x17", "rdp_dac_bias", "rdp_dac_load")
-SEGMENTS = [f"t{index:02d}" for index in range(1, 16)] + ["b3", "b2", "b1", "b0"]
-VDD = 2.5
-VDDD = 1.2
 
 # carry edges and the delay of their 50 % points, ns
 EDGES = (130, 180)
@@ -26,15 +19,6 @@ VCE_PRINT = 'echo "vce_max_v = $&vce_max"\n'
 
 
 # simulation
-
-def header():
-    return [f"* run at tt, {VDD} V, VDDD {VDDD} V, 27 C",
-            f".lib {MODELS}/cornerMOSlv.lib mos_tt",
-            f".lib {MODELS}/cornerMOShv.lib mos_tt",
-            f".lib {MODELS}/cornerRES.lib res_typ",
-            f".lib {MODELS}/cornerHBT.lib hbt_typ",
-            ".temp 27", f".param vdd={VDD}", f".param vddd={VDDD}"]
-
 
 # Every edit must find its text, so that a changed deck cannot pass untested.
 def bench(folder, cells, edits=()):
@@ -48,26 +32,16 @@ def bench(folder, cells, edits=()):
     return run_deck(folder, header(), ".include cells.spice\n" + deck)
 
 
-def netlist(leave_out=()):
-    return ("".join((DESIGN / f"{name}.spice").read_text() for name in NETLISTS if name not in leave_out)
-            + "".join(built(cell, ".spice").read_text() for cell in PRIMITIVES))
-
-
 # planted cases
 
-# A source in series with both bases of one segment lowers its emitter by the
-# shift, which lifts that segment's collector-emitter voltage by as much.
-def lowered(cells, segment, shift):
-    name = segment.upper()
-    line = f"Xdriver_{name} ON_{name} OFF_{name} BP_{name} BN_{name} VBD VDD VSS rdp_dac8_driver"
-    planted = (f"Xdriver_{name} ON_{name} OFF_{name} PLANT_P PLANT_N VBD VDD VSS rdp_dac8_driver\n"
-               f"Vplant_p PLANT_P BP_{name} {shift}\nVplant_n PLANT_N BN_{name} {shift}")
-    assert line in cells
+# The lowered segment's own collector-emitter voltage is printed beside the
+# bench's largest.
+def lowered_with_print(cells, segment, shift):
     edits = [(VCE_PRINT, VCE_PRINT + "".join(
         f"let vce_planted = v({side}) - v(xdut.xcore.e_{segment})\n"
         f"meas tran planted max vce_planted from=129n to=229n\n"
         f'echo "planted_v = $&planted"\n' for side in ("outp", "outn")))]
-    return cells.replace(line, planted), edits
+    return lowered(cells, segment, shift), edits
 
 
 # A planted error of a level in LSB starts 5 ns after each edge, holds until
@@ -105,8 +79,8 @@ def cells():
 def runs(cells, tmp_path_factory):
     folder = tmp_path_factory.mktemp("settle")
     cases = {"nominal": (cells, []),
-             "lowered_t01": lowered(cells, "t01", SHIFT),
-             "lowered_b0": lowered(cells, "b0", SHIFT),
+             "lowered_t01": lowered_with_print(cells, "t01", SHIFT),
+             "lowered_b0": lowered_with_print(cells, "b0", SHIFT),
              "band_0.48": (cells, band_plant(0.48)),
              "band_0.52": (cells, band_plant(0.52)),
              **{f"load_{farad:.0e}": (cells, capacitors(farad)) for farad in CAPACITANCE}}

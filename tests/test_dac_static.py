@@ -1,21 +1,14 @@
 from concurrent.futures import ThreadPoolExecutor
 import re
-from pathlib import Path
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, RUNS_AT_ONCE, built, run_deck
+from conftest import ROOT, RUNS_AT_ONCE, built, run_deck
+from dac_cells import (DESIGN, SEGMENTS, THERMOMETER, VDD, VDDD, base_offset, echo, header, lowered, netlist,
+                       on_vbe)
 from test_rppd_hand import rppd_ends, segments, sheet_resistance, side_resistance
 
-MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 BENCHES = ROOT / "benches" / "dac"
-DESIGN = ROOT / "design" / "dac8"
-NETLISTS = ("rdp_dac8", "rdp_dac8_decoder", "rdp_dac8_driver", "rdp_dac8_driver_bias", "rdp_dac8_core")
-PRIMITIVES = ("rdp_unit_array_15x17", "rdp_dac_bias", "rdp_dac_load")
-THERMOMETER = [f"t{index:02d}" for index in range(1, 16)]
-SEGMENTS = THERMOMETER + ["b3", "b2", "b1", "b0"]
-VDD = 2.5
-VDDD = 1.2
 IREF = 34.2e-6
 OFFSET = 0.3
 SEED = 1
@@ -36,23 +29,6 @@ echo "supply_a = $&supply"
 
 
 # simulation
-
-def header(seed=None):
-    mismatch = "" if seed is None else "_mismatch"
-    lines = [f"* run at tt, {VDD} V, VDDD {VDDD} V, 27 C",
-             f".lib {MODELS}/cornerMOSlv.lib mos_tt{mismatch}",
-             f".lib {MODELS}/cornerMOShv.lib mos_tt{mismatch}",
-             f".lib {MODELS}/cornerRES.lib res_typ{mismatch}",
-             f".lib {MODELS}/cornerHBT.lib hbt_typ{mismatch}"]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
-    return lines + [".temp 27", f".param vdd={VDD}", f".param vddd={VDDD}"]
-
-
-def netlist(leave_out=()):
-    return ("".join((DESIGN / f"{name}.spice").read_text() for name in NETLISTS if name not in leave_out)
-            + "".join(built(cell, ".spice").read_text() for cell in PRIMITIVES if cell not in leave_out))
-
 
 # The control section is replaced whole, cut before a marker, has a part
 # dropped or is edited in place, and every edit must find its text, so that a
@@ -89,22 +65,7 @@ def whole_at_zero(prints=""):
     return {"control": OPERATING.format(prints=prints)}
 
 
-def echo(name, expression):
-    return f'let value = {expression}\necho "{name} = $&value"'
-
-
 # planted cases
-
-# A source in series with both bases of one segment lowers its emitter by the
-# shift, which lifts that segment's collector-emitter voltage by as much.
-def lowered(cells, segment, shift):
-    name = segment.upper()
-    line = f"Xdriver_{name} ON_{name} OFF_{name} BP_{name} BN_{name} VBD VDD VSS rdp_dac8_driver"
-    planted = (f"Xdriver_{name} ON_{name} OFF_{name} PLANT_P PLANT_N VBD VDD VSS rdp_dac8_driver\n"
-               f"Vplant_p PLANT_P BP_{name} {shift}\nVplant_n PLANT_N BN_{name} {shift}")
-    assert line in cells
-    return cells.replace(line, planted)
-
 
 # A current into one driver's tail larger than the tail sinks pulls that node
 # up to the bases, far above every other thin-oxide node.
@@ -122,14 +83,6 @@ def lifted_tail(cells, segment):
 CODE_ZERO_PRINTS = "\n".join([echo(f"{node}_{segment}_v", f"v(xdac.{'xcore.' if node == 'e' else ''}{node}_{segment})")
                               for segment in SEGMENTS for node in ("bp", "bn", "e")]
                              + [echo(f"tail_{segment}_v", f"v(xdac.xdriver_{segment}.tail)") for segment in SEGMENTS])
-
-
-def base_offset(code_zero, segment):
-    return VDD - max(code_zero[f"bp_{segment}_v"][0], code_zero[f"bn_{segment}_v"][0])
-
-
-def on_vbe(code_zero, segment):
-    return max(code_zero[f"bp_{segment}_v"][0], code_zero[f"bn_{segment}_v"][0]) - code_zero[f"e_{segment}_v"][0]
 
 
 def largest_thermometer_vbe(values):

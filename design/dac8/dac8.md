@@ -110,7 +110,7 @@ Run E took 317 s at tt and 394 s at slow for 20 samples on 3 cores, and each run
 | glitch | 1.33 to 2.44 pV s | 2.00 to 3.42 pV s | 1.66 to 2.11 pV s | stretch, at most 3 pV s |
 | largest collector-emitter voltage | 1.110 V | 1.001 V | 1.144 V | at most 1.5 V |
 
-The figures come from `signoff run signoff/dac.toml`. The glitch misses its stretch row at slow, at one of the two steps. Its cause has not been studied yet.
+The figures come from `signoff run signoff/dac.toml` on the working tree of commit 998845e. The glitch misses its stretch row at slow, at one of the two steps. Its cause has not been studied yet.
 
 The bench uses the trapezoidal rule with steps of at most 100 ps. The slow run of that sign-off, repeated with steps of at most 20 ps, and with second-order Gear at both step limits, gives the figures below.
 
@@ -127,7 +127,7 @@ The DAC's own output pole is short. Nineteen switches a side at 2.48 fF of zero-
 
 ## Crossings
 
-`benches/dac/crossings.toml` adds the seven crossing corners of the plan to `signoff/dac.toml`, with `slow_cold` at `VDDD` 1.08 V. The static and agreement benches were run once at each on the working tree of commit 998845e, and the settle bench and the whole DAC's transient through all codes on the working tree of commit 556f0a6, each with `signoff sim benches/dac/crossings.toml BENCH --corner NAME --schematic --samples 0`. Every binding row is met. With no mismatch the core's DNL and INL stay below 0.001 LSB at every crossing.
+`benches/dac/crossings.toml` adds seven crossing corners to `signoff/dac.toml`, each a mix of the three corners' process, supply and temperature, with `slow_cold` at `VDDD` 1.08 V. The static and agreement benches were run once at each on the working tree of commit 998845e, and the settle bench and the whole DAC's transient through all codes on the working tree of commit 556f0a6, each with `signoff sim benches/dac/crossings.toml BENCH --corner NAME --schematic --samples 0`. Every binding row is met. With no mismatch the core's DNL and INL stay below 0.001 LSB at every crossing.
 
 | crossing | supply current | DNL, largest, transient | settling | largest Vce, steps | glitch |
 |---|---|---|---|---|---|
