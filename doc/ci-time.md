@@ -70,3 +70,5 @@ The spec check's runs took some 2140 s of ngspice, and the spec check of `signof
 | whole run | 2000 s |
 
 The unit tests were meant to take about 8 minutes under two workers. They take 13 because `tests/test_dac8_static.py` runs the whole DAC's transient through all codes six times, at about two minutes a run, on one worker. That study stays outside the sign-off.
+
+The same run on a clean clone of commit e2c671c, pinned to cores 0 and 1 with an empty `HOME` and nothing else on the machine, ended with exit status 0 after 1962 s. Its unit tests took 772 s and the spec check of `signoff/dac.toml` 972 s.
