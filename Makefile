@@ -10,6 +10,7 @@ RINGS := $(filter rdp_guard_ring_%,$(CELLS))
 ARRAYS := $(filter rdp_unit_array_%,$(CELLS))
 MIRRORS := $(shell awk '$$1 == "cell" && $$3 == "rdp::cascode_mirror" {print $$2}' lib/rdp/cells.tcl)
 RESISTORS := $(shell awk '$$1 == "cell" && $$3 == "rdp::rppd_pair" {print $$2}' lib/rdp/cells.tcl)
+DAC_GROUPS := $(shell sed -n 's/^cell rdp_unit_array_15x17 .*-groups {\([^}]*\)}.*/\1/p' lib/rdp/cells.tcl)
 LIBRARY := $(wildcard lib/rdp/*.tcl lib/rdp/*.py)
 VENV := build/venv
 
@@ -63,7 +64,7 @@ clean:
 
 gradient: build/prims/rdp_unit_array_15x17.gds
 	@mkdir -p build/study
-	RDP_CALL="rdp::unit_array rdp_unit_array_15x17_rows -rows 15 -columns 17 -placement rows -groups {T01 16 T02 16 T03 16 T04 16 T05 16 T06 16 T07 16 T08 16 T09 16 T10 16 T11 16 T12 16 T13 16 T14 16 T15 16 B3 8 B2 4 B1 2 B0 1}" RDP_OUT=build/study RDP_CELL=none $(MAGIC) lib/rdp/make.tcl > build/study/rdp_unit_array_15x17_rows.log 2>&1 || { cat build/study/rdp_unit_array_15x17_rows.log; exit 1; }
+	RDP_CALL="rdp::unit_array rdp_unit_array_15x17_rows -rows 15 -columns 17 -placement rows -groups {$(DAC_GROUPS)}" RDP_OUT=build/study RDP_CELL=none $(MAGIC) lib/rdp/make.tcl > build/study/rdp_unit_array_15x17_rows.log 2>&1 || { cat build/study/rdp_unit_array_15x17_rows.log; exit 1; }
 	$(PYTHON_EXE) tools/gradient.py build/study/rdp_unit_array_15x17_rows.gds --order build/study/rdp_unit_array_15x17_rows.order
 	$(PYTHON_EXE) tools/gradient.py build/prims/rdp_unit_array_15x17.gds --order build/prims/rdp_unit_array_15x17.order
 

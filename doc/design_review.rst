@@ -298,3 +298,53 @@ A review of the whole schematic and of how the DAC is to be laid out, with its p
      - medium
      - Each stops with one line naming the option or file and writes nothing. List options are checked as plain decimals in range before any arithmetic, a kit device's name is refused as a cell name, and the prediction is written to a temporary file first.
      - ``tests/test_generators.py`` (``test_repeated_option_rejected``, ``test_kit_device_name_rejected``, ``test_unreadable_kit_models``, ``test_bad_option_writes_nothing``), ``tests/test_cascode_mirror.py``, ``tests/test_dac_mc.py::test_input_not_utf8_fails_on_one_line``, ``tests/test_size_dac.py`` (``test_failed_prediction_leaves_no_file``, ``test_monte_carlo_row_that_does_not_parse``)
+
+Segment edges and the carry glitch
+----------------------------------
+
+A review of the glitch at the midscale carry, with probes of the whole DAC at the switch bases, and the project's own trim of the decoder that followed. R15 to R17 are the findings of that review, and R25 came from the layout plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - In the decoder's output stage ON came from an inverter and OFF through a transmission gate. At slow OFF rose in 170 to 274 ps against 73 to 97 ps for ON, and at the 127 to 128 step the bases of ``T13`` crossed about 80 ps before those of ``B3`` and ``B0``, about 1 pV s of the 3.42 pV s glitch.
+     - high
+     - One line a segment from the decoder, and the complementary pair made at each driver by two matched inverters, one fed through an inverter and one through a transmission gate of equal delay. The skew at the switch bases is printed by the settle bench and held to 15 ps by a project row.
+     - row ``skew`` (1.4 to 7.9 ps at the corners, at most 9.0 ps at the crossings), ``tests/test_dac_settle.py`` (``test_printed_skew_is_the_spread_of_the_crossings``, ``test_slowed_line_crosses_last_and_widens_the_skew``)
+   * - R16
+     - The 18 kohm base nodes took the decoder's edge through the pair's gate-drain capacitance. ``BP_T13`` rose to 2.189 V against its 2.070 V high level before it fell, ``BN_B0`` moved 0.1 V the wrong way, and held segments' bases moved by up to 122 mV at slow.
+     - medium
+     - A ``sg13_hv_nmos`` of half the pair's width with drain and source on the opposite base, from each pair gate, and no decoder pulse on a held line. The largest base excursion fell from 158 to 31 mV for a switching segment and from 122 to 3.4 mV for a held one at slow.
+     - settle bench ``base_switching_mv`` and ``base_held_mv``, ``tests/test_dac_settle.py::test_kicked_bases_set_the_excursions_in_either_place``, ``tests/test_dac_driver.py`` (the neutralising devices removed, and their overlap against the pair's)
+   * - R17
+     - ``meas integ`` of the absolute error on solver steps up to 100 ps gave 2.44 pV s at tt against 1.95 pV s piecewise-linear on the same waveform, and 3.35 against 3.07 at slow. The slow figure agreed with a 10 ps run only because two errors cancelled.
+     - medium
+     - The error is resampled to a 1 ps grid before the integral, and the bench puts a time point every 10 ps for 2 ns after each carry edge.
+     - ``tests/test_dac_settle.py`` (``test_slow_figures_agree_with_a_10_ps_step_run``, ``test_glitch_grows_by_the_planted_area``)
+   * - R25
+     - A 120 um line over the grounded shield adds about 13 fF against the driver gate's 10 fF. With ON and OFF as two lines the old drive's skew at slow grew from 80 to 183 to 228 ps and the glitch to 5.85 pV s with 13 fF on every line.
+     - low
+     - One line a segment, with the pair made at the driver, and 13 fF on every line in the settle and carry benches until the extracted route replaces it.
+     - row ``skew``, open until it is judged after extraction
+   * - P6
+     - With the base crossings read on the solver's own steps of up to 100 ps, the skew and the glitch at ``slow_cold`` moved by 7 ps and 23 % against a run with 10 ps steps, in trial runs during the trim.
+     - medium
+     - The breakpoints every 10 ps after each carry edge in the settle bench, and 10 ps steps throughout the carry bench.
+     - ``tests/test_dac_settle.py::test_slow_figures_agree_with_a_10_ps_step_run``
+   * - P7
+     - With the complementary pair made at the drivers, the line gates trimmed against the old output stage reached their segments' bases up to 32 ps after the binary segments at the steps down at ``slow_cold``, though the midscale carry met 15 ps.
+     - high
+     - The line gates' widths scaled and the load trim recomputed until every carry met 15 ps at tt, slow, fast and ``slow_cold``, with a bench of the whole DAC through every carry.
+     - ``benches/dac/carry.sp`` through ``benches/dac/crossings.toml`` (row ``carry_skew``, outside CI), ``tests/test_dac_carry.py``
+   * - P8
+     - The thermometer switching order was written by hand in six places and the DAC's group list in four, so a change to the array could leave the decoder and the benches on another order.
+     - medium
+     - The array generator's order file is the source. One test compares the decoder netlist, the decoder, settle, carry and core benches, the core netlist and the design records with it, and the tests and the Makefile take the group list from the cell list.
+     - ``tests/test_switching_order.py``

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from conftest import PDK_ROOT, ROOT, built
+from conftest import PDK_ROOT, ROOT, built, run_deck
 
 MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 DESIGN = ROOT / "design" / "dac8"
@@ -11,17 +11,22 @@ SEGMENTS = THERMOMETER + ["b3", "b2", "b1", "b0"]
 VDD = 2.5
 VDDD = 1.2
 
+# process, resistor and transistor corners, temperature, VDD and VDDD
+CORNERS = {"tt": ("tt", "typ", 27, VDD, VDDD),
+           "slow": ("ss", "wcs", 125, 2.375, 1.08)}
 
-def header(seed=None):
+
+def header(seed=None, corner="tt"):
+    mos, passive, temperature, vdd, vddd = CORNERS[corner]
     mismatch = "" if seed is None else "_mismatch"
-    lines = [f"* run at tt, {VDD} V, VDDD {VDDD} V, 27 C",
-             f".lib {MODELS}/cornerMOSlv.lib mos_tt{mismatch}",
-             f".lib {MODELS}/cornerMOShv.lib mos_tt{mismatch}",
-             f".lib {MODELS}/cornerRES.lib res_typ{mismatch}",
-             f".lib {MODELS}/cornerHBT.lib hbt_typ{mismatch}"]
+    lines = [f"* run at {corner}, {vdd} V, VDDD {vddd} V, {temperature} C",
+             f".lib {MODELS}/cornerMOSlv.lib mos_{mos}{mismatch}",
+             f".lib {MODELS}/cornerMOShv.lib mos_{mos}{mismatch}",
+             f".lib {MODELS}/cornerRES.lib res_{passive}{mismatch}",
+             f".lib {MODELS}/cornerHBT.lib hbt_{passive}{mismatch}"]
     if seed is not None:
         lines.append(f".option seed={seed}")
-    return lines + [".temp 27", f".param vdd={VDD}", f".param vddd={VDDD}"]
+    return lines + [f".temp {temperature}", f".param vdd={vdd}", f".param vddd={vddd}"]
 
 
 def netlist(leave_out=()):
@@ -33,13 +38,18 @@ def echo(name, expression):
     return f'let value = {expression}\necho "{name} = $&value"'
 
 
+def driver_line(segment):
+    name = segment.upper()
+    return f"Xdriver_{name} OFF_{name} BP_{name} BN_{name} VBD VDD VDDD VSS rdp_dac8_driver"
+
+
 # A source in series with both bases of one segment lowers its emitter by the
 # shift, which lifts that segment's collector-emitter voltage by as much.
 def lowered(cells, segment, shift):
     name = segment.upper()
-    line = f"Xdriver_{name} ON_{name} OFF_{name} BP_{name} BN_{name} VBD VDD VSS rdp_dac8_driver"
-    planted = (f"Xdriver_{name} ON_{name} OFF_{name} PLANT_P PLANT_N VBD VDD VSS rdp_dac8_driver\n"
-               f"Vplant_p PLANT_P BP_{name} {shift}\nVplant_n PLANT_N BN_{name} {shift}")
+    line = driver_line(segment)
+    planted = (line.replace(f"BP_{name} BN_{name}", "PLANT_P PLANT_N")
+               + f"\nVplant_p PLANT_P BP_{name} {shift}\nVplant_n PLANT_N BN_{name} {shift}")
     assert line in cells
     return cells.replace(line, planted)
 
@@ -50,3 +60,16 @@ def base_offset(code_zero, segment):
 
 def on_vbe(code_zero, segment):
     return max(code_zero[f"bp_{segment}_v"][0], code_zero[f"bn_{segment}_v"][0]) - code_zero[f"e_{segment}_v"][0]
+
+
+# A bench deck run on the given cells after text edits. Every edit must find
+# its text, so that a changed deck cannot pass untested.
+def edited_run(deck_path, folder, cells, edits=(), corner="tt"):
+    deck = deck_path.read_text().split("\n", 1)[1]
+    for old, new in edits:
+        if old not in deck:
+            raise ValueError(f"{deck_path.name} has no '{old}'")
+        deck = deck.replace(old, new)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells)
+    return run_deck(folder, header(corner=corner), ".include cells.spice\n" + deck)

@@ -8,7 +8,7 @@ from dac_cells import SEGMENTS, base_offset, echo, header, netlist, on_vbe
 from test_rppd_hand import rppd_ends, segments, sheet_resistance, side_resistance
 
 BENCHES = ROOT / "benches" / "dac"
-SEED = 8
+SEED = 17
 
 TRANSIENT = "tran $&hold $&stop $&start 1n\n"
 INDENT = {"static": "", "soa": "    "}
@@ -188,7 +188,7 @@ def processed(runs, nominal_raw, cells, tmp_path_factory):
 
 # second simulation
 
-# Seed 8 gives the midscale step 0.15 LSB of DNL. The transient leaves a few
+# Seed 17 gives the midscale step -0.14 LSB of DNL. The transient leaves a few
 # thousandths of an LSB at the end of each hold, so the tolerance is 0.01 LSB,
 # which a factor of 2 or a swapped sign misses by more than ten times.
 def test_midscale_step_matches_separate_operating_points(runs):

@@ -4,6 +4,7 @@ import re
 import pytest
 
 from conftest import ROOT, RUNS_AT_ONCE, run_deck
+from dac_cells import driver_line
 from test_dac_static import bench, netlist
 
 BENCHES = ROOT / "benches" / "dac"
@@ -34,11 +35,10 @@ def steps(folder, errors, count=None):
 # Two binary drive lines swapped at the drivers: B1's driver takes B0's lines
 # and B0's driver takes B1's.
 def swapped(cells):
-    lines = {name: f"Xdriver_{name} ON_{name} OFF_{name} BP_{name} BN_{name} VBD VDD VSS rdp_dac8_driver"
-             for name in ("B1", "B0")}
+    lines = {name: driver_line(name) for name in ("B1", "B0")}
     assert all(line in cells for line in lines.values())
-    return (cells.replace(lines["B1"], lines["B1"].replace("ON_B1 OFF_B1", "ON_B0 OFF_B0"), 1)
-            .replace(lines["B0"], lines["B0"].replace("ON_B0 OFF_B0", "ON_B1 OFF_B1"), 1))
+    return (cells.replace(lines["B1"], lines["B1"].replace("OFF_B1", "OFF_B0"), 1)
+            .replace(lines["B0"], lines["B0"].replace("OFF_B0", "OFF_B1"), 1))
 
 
 @pytest.fixture(scope="module")

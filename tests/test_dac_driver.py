@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from conftest import PDK_ROOT, ROOT, RUNS_AT_ONCE, run_deck
-from test_rppd_hand import rppd_ends, segment_parts, sheet_resistance
+from test_rppd_hand import number, rppd_ends, segment_parts, sheet_resistance
 
 MODELS = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 BENCH = ROOT / "benches" / "dac" / "driver.sp"
@@ -33,6 +33,10 @@ THIN_OXIDE = 1.32
 COMPLIANCE = 1.0
 TRANSITION_NS = 1.0
 TARGET = 0.3
+
+# neutralisation, the overlap match and the kick without it against the nominal
+OVERLAP_TOLERANCE = 0.05
+KICK_WITHOUT_NEUTRALISATION = 4
 
 TRANSITION = "* transition of the first segment"
 
@@ -81,6 +85,8 @@ def misses(runs):
             found.append(f"supply {values['driver_supply_ma'][0]:.4f} mA at {condition}")
         if max(values["driver_lv_max_v"]) > THIN_OXIDE:
             found.append(f"thin-oxide {max(values['driver_lv_max_v']):.4f} V at {condition}")
+        if max(values["driver_lv_logic_v"]) > THIN_OXIDE:
+            found.append(f"logic thin-oxide {max(values['driver_lv_logic_v']):.4f} V at {condition}")
         if not COMPLIANCE <= values["driver_idrv_v"][0] <= condition[2]:
             found.append(f"IDRV at {values['driver_idrv_v'][0]:.4f} V at {condition}")
         for name in ("driver_rise_ns", "driver_fall_ns"):
@@ -94,6 +100,10 @@ def misses(runs):
 
 def largest_offset(runs):
     return max((values["driver_offset_v"][1], condition) for condition, values in runs.items())
+
+
+def slowest(runs, figure):
+    return max((values[figure][0], condition) for condition, values in runs.items())
 
 
 # netlist
@@ -166,28 +176,29 @@ def cells():
 def conditions(cells, tmp_path_factory):
     folder = tmp_path_factory.mktemp("conditions")
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        values = pool.map(lambda condition: bench(folder / "_".join(map(str, condition)), cells, condition),
-                          CONDITIONS)
+        values = pool.map(lambda condition: bench(folder / "_".join(map(str, condition)), cells, condition,
+                                                  transition=True), CONDITIONS)
     return dict(zip(CONDITIONS, values))
 
 
 @pytest.fixture(scope="module")
-def nominal(cells, tmp_path_factory):
-    return bench(tmp_path_factory.mktemp("nominal"), cells, transition=True)
+def nominal(conditions):
+    return conditions[NOMINAL]
 
 
 # limits
 
 # With -s the figures print as a table, one line a condition.
-def test_every_condition_meets_the_limits(conditions, nominal):
-    print("\ncorner temperature vdd offset_v offset_v drive_v drive_v supply_ma lv_running_v lv_zero_v idrv_v")
+def test_every_condition_meets_the_limits(conditions):
+    print("\ncorner temperature vdd offset_v offset_v drive_v drive_v supply_ma lv_running_v lv_zero_v"
+          " lv_logic_v idrv_v rise_ns fall_ns kick_mv held_mv logic_fc")
     for condition, values in conditions.items():
         figures = [*values["driver_offset_v"], *values["driver_drive_v"], values["driver_supply_ma"][0],
-                   *values["driver_lv_max_v"], values["driver_idrv_v"][0]]
+                   *values["driver_lv_max_v"], max(values["driver_lv_logic_v"]), values["driver_idrv_v"][0],
+                   values["driver_rise_ns"][0], values["driver_fall_ns"][0], values["driver_kick_mv"][0],
+                   values["driver_held_mv"][0], values["driver_logic_fc"][0]]
         print(*condition, *(f"{figure:.4f}" for figure in figures))
-    print(f"rise {nominal['driver_rise_ns'][0]:.3f} ns, fall {nominal['driver_fall_ns'][0]:.3f} ns at {NOMINAL}")
     assert misses(conditions) == []
-    assert misses({NOMINAL: nominal}) == []
 
 
 def test_nominal_levels_meet_the_target(nominal):
@@ -199,6 +210,13 @@ def test_nominal_levels_meet_the_target(nominal):
 # rises, so the largest offset meets the switch's largest Vbe at the cold end.
 def test_largest_offset_is_at_slow_cold_and_high_supply(conditions):
     assert largest_offset(conditions)[1] == ("slow", -40, 2.625)
+
+
+# The rise is slowest hot and the fall cold, both at slow and the lowest
+# supply, where the trial runs found the planted loads below.
+def test_slowest_transitions_are_at_slow_and_low_supply(conditions):
+    assert slowest(conditions, "driver_rise_ns")[1] == ("slow", 125, 2.375)
+    assert slowest(conditions, "driver_fall_ns")[1] == ("slow", -40, 2.375)
 
 
 # hand calculation
@@ -280,6 +298,8 @@ PLANTED = {
                        lambda values: values["driver_idrv_v"][0], (2.5, 2.52), "IDRV"),
     "thin_oxide_bias": (NOMINAL, lambda base: planted_source("rdp_dac8_driver_bias", "VBD", THIN_OXIDE + 0.01),
                         lambda values: min(values["driver_lv_max_v"]), (1.32, 1.335), "thin-oxide"),
+    "thin_oxide_logic": (("fast", -40, 2.625), lambda base: planted_source("rdp_dac8_driver", "GP", THIN_OXIDE + 0.01),
+                         lambda values: min(values["driver_lv_logic_v"]), (1.32, 1.335), "logic thin-oxide"),
 }
 
 
@@ -306,16 +326,278 @@ def test_just_past_each_planted_limit_is_a_miss(cells, conditions, tmp_path, nam
 
 # One base of the first segment is loaded further, the base that the bench
 # reads first and then the one it reads last, to put one transition just
-# past the limit. The fall is the slower edge, so it needs the smaller load.
-@pytest.mark.parametrize("side, figure, load", [("BN", "driver_rise_ns", "4.2f"), ("BN", "driver_fall_ns", "3.4f"),
-                                                ("BP", "driver_rise_ns", "4.2f"), ("BP", "driver_fall_ns", "3.4f")])
-def test_slow_transition_is_a_miss_on_either_side(cells, nominal, tmp_path, side, figure, load):
+# past the limit at the condition where it is slowest. The loads were found
+# in trial runs there.
+TRANSITION_LOADS = {("BN", "driver_rise_ns"): "1.3f", ("BN", "driver_fall_ns"): "1.5f",
+                    ("BP", "driver_rise_ns"): "1.6f", ("BP", "driver_fall_ns"): "1.3f"}
+
+
+def loaded_base(cells, conditions, side, figure):
     name = "rdp_dac8_driver_loaded"
-    loaded = f"Cplant {side} VSS {load}\n.ends"
+    loaded = f"Cplant {side} VSS {TRANSITION_LOADS[side, figure]}\n.ends"
     patched = planted_driver(cells, name, lambda driver: driver.replace(".ends", loaded))
-    values = bench(tmp_path, patched, edits=[planted_instance("t01", name)], transition=True)
+    return slowest(conditions, figure)[1], patched, [planted_instance("t01", name)]
+
+
+@pytest.mark.parametrize("side, figure", TRANSITION_LOADS)
+def test_slow_transition_is_a_miss_on_either_side(transients, side, figure):
+    condition, values = transients[f"loaded_{side}_{figure}"]
     assert 1.0 < values[figure][0] < 1.03
-    assert figure in [found.split()[0] for found in misses({NOMINAL: values})]
+    assert figure in [found.split()[0] for found in misses({condition: values})]
+
+
+# base kicks and logic charge
+
+# Every movement that the bench's kick loops compare is printed as well.
+SWITCHING_MOVE = ("    let move = 1e3 * max(highest - max(before, after), min(before, after) - lowest)\n"
+                  "    if move > kick\n")
+HELD_MOVE = "      let move = 1e3 * max(highest - before, before - lowest)\n      if move > held\n"
+KICK_PRINTS = [(SWITCHING_MOVE, SWITCHING_MOVE.replace("    if", '    echo "kick_{$side}_mv = $&move"\n    if')),
+               (HELD_MOVE, HELD_MOVE.replace("      if", '      echo "held_{$segment}_{$side}_mv = $&move"\n      if'))]
+
+# A pulse couples into both bases of the switching segment and into two held
+# ones, 2 ns after the segment's first edge, with the larger capacitance where
+# each loop looks first or last. The pulse rises and falls 0.9 ns apart, so
+# the base that is high after the edge leaves its span on the rise and the
+# low base on the fall. Part of each kick reaches the driver's other base
+# through the common node.
+BIG_KICK = "2f"
+SMALL_KICK = "0.5f"
+# case: switching side with the larger and the smaller kick, held segment and side with each
+KICKED = {"first": ("bp", "bn", ("t02", "bp"), ("b0", "bn")), "last": ("bn", "bp", ("b0", "bn"), ("t02", "bp"))}
+
+
+def kicked(case):
+    switching_big, switching_small, (big_segment, big_side), (small_segment, small_side) = KICKED[case]
+    return [("* wiring to the bases\n", "Vkick kick 0 pwl(0 0 3n 0 3.1n 1 4n 1 4.1n 0)\n"
+             f"Ckick_switching_big {switching_big}_t01 kick {BIG_KICK}\n"
+             f"Ckick_switching_small {switching_small}_t01 kick {SMALL_KICK}\n"
+             f"Ckick_held_big {big_side}_{big_segment} kick {BIG_KICK}\n"
+             f"Ckick_held_small {small_side}_{small_segment} kick {SMALL_KICK}\n"
+             "\n* wiring to the bases\n")] + KICK_PRINTS
+
+
+def moves(values, prefix):
+    return {name[len(prefix):-3]: max(figures) for name, figures in values.items()
+            if name.startswith(prefix) and name.endswith("_mv")}
+
+
+LOGIC_LOAD = 10e-15
+
+
+def without_neutralisation(cells):
+    lines = [line for line in cells.splitlines() if not line.startswith(("XNP ", "XNN "))]
+    assert len(lines) == len(cells.splitlines()) - 2
+    return "\n".join(lines) + "\n"
+
+
+# The patched runs with a transient, all at once. Each gives its condition
+# and figures under its name.
+@pytest.fixture(scope="module")
+def transients(cells, conditions, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("transients")
+    name = "rdp_dac8_driver_loaded"
+    loaded = planted_driver(cells, name, lambda driver: driver.replace(".ends", f"Cplant GP VSS {LOGIC_LOAD}\n.ends"))
+    runs = {f"loaded_{side}_{figure}": loaded_base(cells, conditions, side, figure)
+            for side, figure in TRANSITION_LOADS}
+    runs.update({"without_neutralisation": (NOMINAL, without_neutralisation(cells), []),
+                 "kicked_first": (NOMINAL, cells, kicked("first")),
+                 "kicked_last": (NOMINAL, cells, kicked("last")),
+                 "logic_loaded": (NOMINAL, loaded, [planted_instance("t01", name)])})
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        values = pool.map(lambda run: bench(folder / run, runs[run][1], runs[run][0], runs[run][2], transition=True),
+                          runs)
+    return {run: (runs[run][0], figures) for run, figures in zip(runs, values)}
+
+
+# Without the two neutralising devices each gate edge of the pair reaches
+# the bases in full.
+def test_kick_rises_without_neutralisation(nominal, transients):
+    kick = transients["without_neutralisation"][1]["driver_kick_mv"][0]
+    print(f"\nkick {nominal['driver_kick_mv'][0]:.2f} mV, without neutralisation {kick:.2f} mV at {NOMINAL}")
+    assert kick > KICK_WITHOUT_NEUTRALISATION * nominal["driver_kick_mv"][0]
+
+
+@pytest.mark.parametrize("case", KICKED)
+def test_kicks_are_found_in_either_place(nominal, transients, case):
+    values = transients[f"kicked_{case}"][1]
+    switching_big, switching_small, held_big, held_small = KICKED[case]
+    for figure, prefix, big, small in (("driver_kick_mv", "kick_", switching_big, switching_small),
+                                       ("driver_held_mv", "held_", "_".join(held_big), "_".join(held_small))):
+        found = moves(values, prefix)
+        assert len(found) == (2 if figure == "driver_kick_mv" else 2 * (len(SEGMENTS) - 1))
+        assert values[figure][0] == max(found.values())
+        assert max(found, key=found.get) == big
+        assert found[big] > found[small]
+        assert found[big] > 2 * nominal[figure][0]
+
+
+# The inverter that drives GP charges the planted capacitance once a cycle
+# from VDDD, and no other current changes by as much.
+def test_logic_charge_follows_a_planted_load(nominal, transients):
+    vddd = CORNERS[NOMINAL[0]][1]
+    added = transients["logic_loaded"][1]["driver_logic_fc"][0] - nominal["driver_logic_fc"][0]
+    print(f"\nlogic charge {nominal['driver_logic_fc'][0]:.2f} fC, {added:.2f} fC more with {1e15 * LOGIC_LOAD:.0f} fF"
+          f" on GP at {NOMINAL}")
+    assert added == pytest.approx(1e15 * LOGIC_LOAD * vddd, rel=0.1)
+
+
+# neutralisation
+
+EPSILON_0 = 8.8541878176e-12
+WIDTH_UNIT = 1e-6
+# pair device whose drain is the base, the other pair device, the neutralising device on that base
+NEUTRALISED = (("XSP", "XSN", "XNN"), ("XSN", "XSP", "XNP"))
+
+
+# The card writes some values as expressions of the kit subcircuit's
+# parameters, which are given in names.
+def card_value(card, name, names, path):
+    match = re.search(rf"\b{name}\s*=\s*('[^']*'|[^\s']+)", card, re.I)
+    if match is None:
+        raise ValueError(f"{path.name} gives sg13g2_hv_nmos_psp no {name}")
+    try:
+        return float(eval(match.group(1).strip("'"), {"__builtins__": {}}, dict(names)))
+    except (NameError, SyntaxError, TypeError, ValueError):
+        raise ValueError(f"{path.name} gives {name} a garbled value {match.group(1)}") from None
+
+
+# The overlap parameters of the hv nmos card at tt, pre-layout and one
+# finger, as the kit's subcircuit sets them.
+def hv_nmos_overlap(folder=MODELS):
+    corners = folder / "cornerMOShv.lib"
+    section = re.search(r"^\.lib\s+mos_tt\s*$(.*?)^\.endl", corners.read_text(encoding="latin-1"), re.S | re.M | re.I)
+    if section is None:
+        raise ValueError(f"{corners.name} has no section mos_tt")
+    names = {"pre_layout": 1.0, "ng": 1.0,
+             "sg13g2_hv_nmos_toxovo": number(section.group(1), r"^\s*\.param\s+sg13g2_hv_nmos_toxovo\s*=\s*(\S+)",
+                                             "sg13g2_hv_nmos_toxovo", corners)}
+    path = folder / "sg13g2_moshv_parm.lib"
+    card = re.search(r"^\.model\s+sg13g2_hv_nmos_psp\s.*?(?=^\.model|\Z)", path.read_text(encoding="latin-1"),
+                     re.S | re.M | re.I)
+    if card is None:
+        raise ValueError(f"{path.name} has no sg13g2_hv_nmos_psp")
+    return {name: card_value(card.group(0), name, names, path)
+            for name in ("epsroxo", "toxovo", "lov", "wot", "dwq", "cfrw")}
+
+
+# One side's overlap and outer fringe in F, as PSP 103 forms them from the
+# drawn width in m.
+def overlap_capacitance(width, card):
+    overlap = EPSILON_0 * card["epsroxo"] * (width - 2 * card["wot"] + card["dwq"]) * card["lov"] / card["toxovo"]
+    return overlap + card["cfrw"] * (width + card["dwq"]) / WIDTH_UNIT
+
+
+def neutralising_devices(netlist):
+    found = []
+    for own, other, neutraliser in NEUTRALISED:
+        own_line, own_width, _, own_count = instance(netlist, "rdp_dac8_driver", own)
+        other_line = instance(netlist, "rdp_dac8_driver", other)[0]
+        line, width, _, count = instance(netlist, "rdp_dac8_driver", neutraliser)
+        drain, gate, source = line.split()[1:4]
+        if not drain == source == own_line.split()[1] or gate != other_line.split()[2]:
+            raise ValueError(f"{neutraliser} is not on the drain of {own} with the gate of {other}")
+        if any("ng=1" not in device.split() for device in (own_line, line)):
+            raise ValueError(f"{own} or {neutraliser} has more than one finger")
+        found.append((drain, own_line, own_width * 1e-6, own_count, line, width * 1e-6, count))
+    return found
+
+
+# base: pair device's gate-drain overlap and the neutralising device's two, F
+def overlaps_by_hand(netlist, card):
+    return {base: (own_count * overlap_capacitance(own_width, card), 2 * count * overlap_capacitance(width, card))
+            for base, _, own_width, own_count, _, width, count in neutralising_devices(netlist)}
+
+
+# The pair device is off, with its gate and the neutralising device's at 0 V
+# and every base at its high level, where only the overlaps couple. Each
+# device is taken from the netlist with its own size.
+OVERLAP_DECK = """Vgate gate 0 dc 0 ac 1
+Vtail tail 0 0.5
+{devices}
+.control
+ac lin 1 100meg 100meg
+{prints}
+.endc
+.end
+"""
+
+
+def overlaps_simulated(folder, netlist, base_level=NOMINAL[2] - TARGET):
+    devices, prints = [], []
+    for base, own_line, _, _, line, _, _ in neutralising_devices(netlist):
+        own, neutraliser = own_line.split()[0], line.split()[0]
+        devices += [f"V{own} own_{base} 0 {base_level}", f"V{neutraliser} neutral_{base} 0 {base_level}",
+                    " ".join([own, f"own_{base}", "gate", "tail", "0", *own_line.split()[5:]]),
+                    " ".join([neutraliser, f"neutral_{base}", "gate", f"neutral_{base}", "0", *line.split()[5:]])]
+        for node, source in ((f"own_{base}", own), (f"neutral_{base}", neutraliser)):
+            prints += [f"let {node}_ff = 1e15 * abs(imag(i(v{source}))) / (2 * pi * 1e8)",
+                       f'echo "{node}_ff = $&{node}_ff"']
+    deck = OVERLAP_DECK.format(devices="\n".join(devices), prints="\n".join(prints))
+    values = run_deck(folder, [f".lib {MODELS}/cornerMOShv.lib mos_tt"], deck)
+    return {base: (values[f"own_{base.lower()}_ff"][0] * 1e-15, values[f"neutral_{base.lower()}_ff"][0] * 1e-15)
+            for base in ("BP", "BN")}
+
+
+def within_tolerance(pair):
+    own, neutral = pair
+    return abs(neutral / own - 1) <= OVERLAP_TOLERANCE
+
+
+def test_neutralisation_matches_pair_overlap_by_hand(cells):
+    found = overlaps_by_hand(cells, hv_nmos_overlap())
+    print("".join(f"\n{base}: pair gate-drain {1e15 * own:.3f} fF, neutralising {1e15 * neutral:.3f} fF"
+                  for base, (own, neutral) in found.items()))
+    assert sorted(found) == ["BN", "BP"]
+    assert all(within_tolerance(pair) for pair in found.values())
+
+
+def test_neutralisation_matches_pair_overlap_in_simulation(cells, tmp_path):
+    found = overlaps_simulated(tmp_path, cells)
+    print("".join(f"\n{base}: pair gate-drain {1e15 * own:.3f} fF, neutralising {1e15 * neutral:.3f} fF, simulated"
+                  for base, (own, neutral) in found.items()))
+    assert all(within_tolerance(pair) for pair in found.values())
+
+
+WRONG_WIDTHS = {"BN": ("XNP BN GP BN VSS sg13_hv_nmos w=2u", "XNP BN GP BN VSS sg13_hv_nmos w=4u"),
+                "BP": ("XNN BP GN BP VSS sg13_hv_nmos w=2u", "XNN BP GN BP VSS sg13_hv_nmos w=1u")}
+
+
+@pytest.mark.parametrize("base", WRONG_WIDTHS)
+def test_wrong_neutralising_width_is_a_miss(cells, tmp_path, base):
+    old, new = WRONG_WIDTHS[base]
+    assert old in cells
+    patched = cells.replace(old, new)
+    for found in (overlaps_by_hand(patched, hv_nmos_overlap()), overlaps_simulated(tmp_path, patched)):
+        assert not within_tolerance(found[base])
+        assert all(within_tolerance(pair) for name, pair in found.items() if name != base)
+
+
+def test_neutralising_device_off_the_base_fails(cells):
+    moved = cells.replace("XNP BN GP BN VSS", "XNP BN GP VSS VSS")
+    assert moved != cells
+    with pytest.raises(ValueError):
+        neutralising_devices(moved)
+
+
+def kit_copy(folder, name, old, new):
+    folder.mkdir()
+    for path in MODELS.glob("*.lib"):
+        text = path.read_text(encoding="latin-1")
+        if path.name == name:
+            assert old in text
+            text = text.replace(old, new)
+        (folder / path.name).write_text(text, encoding="latin-1")
+    return folder
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("sg13g2_moshv_parm.lib", "lov           =  '6.3866e-08", "lovx          =  '6.3866e-08"),
+    ("sg13g2_moshv_parm.lib", "cfrw          =  'pre_layout * 1.2e-16/ng'", "cfrw          =  'pre_layout * wide'"),
+    ("cornerMOShv.lib", ".LIB mos_tt\n", ".LIB mos_xx\n")])
+def test_kit_without_overlap_parameter_fails(tmp_path, name, old, new):
+    with pytest.raises(ValueError):
+        hv_nmos_overlap(kit_copy(tmp_path / "kit", name, old, new))
 
 
 # worst over the drivers
@@ -335,23 +617,26 @@ def test_levels_find_the_worst_driver_in_either_place(cells, nominal, tmp_path, 
     assert values["driver_drive_v"] == [pytest.approx(0.8 * drive, rel=0.01), pytest.approx(1.2 * drive, rel=0.01)]
 
 
-# A tail held just past the rating is found at the first driver and at the
-# last, with IDRV running and at zero.
+# A tail, or GP of the logic on VDDD, held just past the rating is found at
+# the first driver and at the last, with IDRV running and at zero.
+@pytest.mark.parametrize("node, figure, label", [("TAIL", "driver_lv_max_v", "thin-oxide"),
+                                                 ("GP", "driver_lv_logic_v", "logic thin-oxide")])
 @pytest.mark.parametrize("segment", ["t01", "b0"])
-def test_thin_oxide_finds_the_worst_tail_in_either_place(cells, tmp_path, segment):
+def test_thin_oxide_finds_the_worst_driver_in_either_place(cells, tmp_path, segment, node, figure, label):
     name = "rdp_dac8_driver_held"
-    held = f"Vplant TAIL VSS {THIN_OXIDE + 0.01}\n.ends"
+    held = f"Vplant {node} VSS {THIN_OXIDE + 0.01}\n.ends"
     patched = planted_driver(cells, name, lambda driver: driver.replace(".ends", held))
     values = bench(tmp_path, patched, edits=[planted_instance(segment, name)])
-    assert values["driver_lv_max_v"] == [pytest.approx(THIN_OXIDE + 0.01, abs=1e-6)] * 2
-    assert any(found.startswith("thin-oxide") for found in misses({NOMINAL: values}))
+    assert values[figure] == [pytest.approx(THIN_OXIDE + 0.01, abs=1e-6)] * 2
+    assert any(found.startswith(label) for found in misses({NOMINAL: values}))
 
 
 # worst over the conditions
 
 def stand_in(offset=TARGET):
     return {"driver_offset_v": [offset, offset], "driver_drive_v": [TARGET, TARGET], "driver_supply_ma": [0.33],
-            "driver_lv_max_v": [0.5, 0.7], "driver_idrv_v": [1.6]}
+            "driver_lv_max_v": [0.5, 0.7], "driver_lv_logic_v": [1.2, 1.2], "driver_idrv_v": [1.6],
+            "driver_rise_ns": [0.8], "driver_fall_ns": [0.8]}
 
 
 @pytest.mark.parametrize("place", [0, -1])

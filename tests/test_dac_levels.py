@@ -291,8 +291,11 @@ def test_bench_pass_matches_the_static_bench(runs):
     largest_inl = max(abs(value) for value in values["inl_lsb"]) - max(abs(value) for value in static["inl_lsb"])
     assert values["largest_dnl_change_lsb"] == [pytest.approx(largest_dnl, abs=2e-7)]
     assert values["largest_inl_change_lsb"] == [pytest.approx(largest_inl, abs=2e-7)]
+    # The two offsets are printed to six figures, so their difference is known
+    # to two units of the sixth, which is a share of a small change.
+    resolution = 2 * 10 ** (math.floor(math.log10(abs(values["offset_pct"][0]))) - 5)
     assert values["offset_change_pct"] == [pytest.approx(values["offset_pct"][0] - values["bench_offset_pct"][0],
-                                                         rel=1e-4)]
+                                                         rel=1e-4, abs=resolution)]
 
 
 # levels_static: hand calculation

@@ -4,8 +4,8 @@ import re
 
 import pytest
 
-from conftest import ROOT, RUNS_AT_ONCE, built, run_deck
-from dac_cells import MODELS, SEGMENTS, header, lowered, netlist
+from conftest import ROOT, RUNS_AT_ONCE, built
+from dac_cells import MODELS, SEGMENTS, edited_run, lowered, netlist
 from test_rppd_hand import rppd_ends, segments, sheet_resistance, side_resistance
 
 BENCH = ROOT / "benches" / "dac" / "settle.sp"
@@ -20,28 +20,50 @@ VCE_PRINT = 'echo "vce_max_v = $&vce_max"\n'
 
 # simulation
 
-# Every edit must find its text, so that a changed deck cannot pass untested.
-def bench(folder, cells, edits=()):
-    deck = BENCH.read_text().split("\n", 1)[1]
-    for old, new in edits:
-        if old not in deck:
-            raise ValueError(f"settle.sp has no '{old}'")
-        deck = deck.replace(old, new)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(cells)
-    return run_deck(folder, header(), ".include cells.spice\n" + deck)
+def bench(folder, cells, edits=(), corner="tt"):
+    return edited_run(BENCH, folder, cells, edits, corner)
 
 
 # planted cases
 
 # The lowered segment's own collector-emitter voltage is printed beside the
 # bench's largest.
-def lowered_with_print(cells, segment, shift):
-    edits = [(VCE_PRINT, VCE_PRINT + "".join(
+def lowered_with_print(segment):
+    return [(VCE_PRINT, VCE_PRINT + "".join(
         f"let vce_planted = v({side}) - v(xdut.xcore.e_{segment})\n"
         f"meas tran planted max vce_planted from=129n to=229n\n"
         f'echo "planted_v = $&planted"\n' for side in ("outp", "outn")))]
-    return lowered(cells, segment, shift), edits
+
+
+# Every base crossing and every base movement that the bench's loops compare
+# is printed as well, so that the test can pick the extremes itself.
+CROSSING = "    meas tran crossing when difference=0 cross=1 from=$&start to=$&late\n"
+SWITCHING_MOVE = ("      let move = 1e3 * max(highest - max(before, after), min(before, after) - lowest)\n"
+                  "      if move > switching_mv\n")
+HELD_MOVE = "      let move = 1e3 * max(highest - before, before - lowest)\n      if move > held_mv\n"
+LOOP_PRINTS = [(CROSSING, CROSSING + '    let crossing_ps = 1e12 * (crossing - start)\n'
+                '    echo "crossing_{$segment}_ps = $&crossing_ps"\n'),
+               (SWITCHING_MOVE, SWITCHING_MOVE.replace("      if", '      echo "switching_{$segment}_mv = $&move"\n      if')),
+               (HELD_MOVE, HELD_MOVE.replace("      if", '      echo "held_{$segment}_mv = $&move"\n      if'))]
+
+# A slowed line, a kicked base of a segment that switches and one of a held
+# segment, each planted once where the bench's loop looks first and once
+# where it looks last. The kicks couple a 1 V step into a base 3 ns after
+# each carry edge, when every base has settled. The step rises after the up
+# step and falls after the down step, so a switching segment takes it on the
+# base that is high after the up step, where it leaves the span of the base's
+# two levels. That is BN for T13, which turns on, and BP for B0.
+SWITCHING = ["t13", "b3", "b2", "b1", "b0"]
+HELD = [segment for segment in SEGMENTS if segment not in SWITCHING]
+SLOWING = "20f"
+KICK = "0.5f"
+
+
+def planted(slowed, switching, held):
+    return [("Xdut d7", f"Cslow xdut.off_{slowed} 0 {SLOWING}\n"
+                        "Vkick kick 0 pwl(0 0 133n 0 133.1n 1 183n 1 183.1n 0)\n"
+                        f"Ckick_switching xdut.{'bn' if switching == 't13' else 'bp'}_{switching} kick {KICK}\n"
+                        f"Ckick_held xdut.bp_{held} kick {KICK}\nXdut d7")] + LOOP_PRINTS
 
 
 # A planted error of a level in LSB starts 5 ns after each edge, holds until
@@ -75,15 +97,21 @@ def cells():
     return netlist()
 
 
+# The first planted run lowers T01 and the second B0, the first and the last
+# segments of the collector-emitter loop.
 @pytest.fixture(scope="module")
 def runs(cells, tmp_path_factory):
     folder = tmp_path_factory.mktemp("settle")
-    cases = {"nominal": (cells, []),
-             "lowered_t01": lowered_with_print(cells, "t01", SHIFT),
-             "lowered_b0": lowered_with_print(cells, "b0", SHIFT),
+    cases = {"nominal": (cells, LOOP_PRINTS),
+             "first": (lowered(cells, "t01", SHIFT),
+                       planted(SWITCHING[0], SWITCHING[-1], HELD[0]) + lowered_with_print("t01")),
+             "last": (lowered(cells, "b0", SHIFT),
+                      planted(SWITCHING[-1], SWITCHING[0], HELD[-1]) + lowered_with_print("b0")),
              "band_0.48": (cells, band_plant(0.48)),
              "band_0.52": (cells, band_plant(0.52)),
-             **{f"load_{farad:.0e}": (cells, capacitors(farad)) for farad in CAPACITANCE}}
+             **{f"load_{farad:.0e}": (cells, capacitors(farad)) for farad in CAPACITANCE},
+             "slow": (cells, [], "slow"),
+             "slow_10ps": (cells, [("tran 1p 230n 0 100p", "tran 1p 230n 0 10p")], "slow")}
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         values = pool.map(lambda name: bench(folder / name, *cases[name]), cases)
     return dict(zip(cases, values))
@@ -91,12 +119,51 @@ def runs(cells, tmp_path_factory):
 
 # worst case over the segments
 
-@pytest.mark.parametrize("segment", ["t01", "b0"])
-def test_vce_finds_the_lowered_segment_in_either_place(runs, segment):
-    values = runs[f"lowered_{segment}"]
+@pytest.mark.parametrize("case, segment", [("first", "t01"), ("last", "b0")])
+def test_vce_finds_the_lowered_segment_in_either_place(runs, case, segment):
+    values = runs[case]
     planted = max(values["planted_v"])
     assert planted > runs["nominal"]["vce_max_v"][0] + 0.05
     assert values["vce_max_v"] == [pytest.approx(planted, abs=1e-5)]
+
+
+def crossings(values, step):
+    return {segment: values[f"crossing_{segment}_ps"][step] for segment in SWITCHING}
+
+
+@pytest.mark.parametrize("case", ["nominal", "first", "last"])
+def test_printed_skew_is_the_spread_of_the_crossings(runs, case):
+    values = runs[case]
+    spreads = [max(crossings(values, step).values()) - min(crossings(values, step).values()) for step in (0, 1)]
+    assert values["skew_ps"] == [pytest.approx(spread, abs=0.01) for spread in spreads]
+
+
+# The slowed line's segment crosses last at both steps, whether it is the
+# first or the last that the loop visits.
+@pytest.mark.parametrize("case, segment", [("first", SWITCHING[0]), ("last", SWITCHING[-1])])
+def test_slowed_line_crosses_last_and_widens_the_skew(runs, case, segment):
+    for step in (0, 1):
+        times = crossings(runs[case], step)
+        assert max(times, key=times.get) == segment
+        assert times[segment] > crossings(runs["nominal"], step)[segment] + 10
+        assert runs[case]["skew_ps"][step] > runs["nominal"]["skew_ps"][step] + 10
+
+
+def largest_move(values, kind, segments):
+    moves = {segment: max(values[f"{kind}_{segment}_mv"]) for segment in segments}
+    return max(moves, key=moves.get), max(moves.values())
+
+
+@pytest.mark.parametrize("case, switching, held", [("first", SWITCHING[-1], HELD[0]),
+                                                   ("last", SWITCHING[0], HELD[-1])])
+def test_kicked_bases_set_the_excursions_in_either_place(runs, case, switching, held):
+    values, nominal = runs[case], runs["nominal"]
+    for kind, group, figure, segment in (("switching", SWITCHING, "base_switching_mv", switching),
+                                         ("held", HELD, "base_held_mv", held)):
+        worst, move = largest_move(values, kind, group)
+        assert worst == segment
+        assert values[figure] == [pytest.approx(move, abs=0.001)]
+        assert move > nominal[figure][0] + 10
 
 
 # settling band
@@ -113,6 +180,29 @@ def test_settling_follows_a_level_either_side_of_the_band(runs, level):
         assert values["settle_ns"] == [pytest.approx(hand, abs=0.02)] * 2
     else:
         assert values["settle_ns"] == pytest.approx(runs["nominal"]["settle_ns"], abs=0.002)
+
+
+# The planted error adds its own area to the glitch, 5 ns at the level and half
+# of the 1 ns ramp, since the natural error has settled far below it by then.
+@pytest.mark.parametrize("level", [0.48, 0.52])
+def test_glitch_grows_by_the_planted_area(runs, level):
+    lsb = runs["nominal"]["lsb_mv"][0] * 1e-3
+    added = [planted - nominal for planted, nominal in zip(runs[f"band_{level}"]["glitch_pvs"],
+                                                           runs["nominal"]["glitch_pvs"])]
+    hand = 1e12 * level * lsb * ((HOLD - 5) + RAMP / 2) * 1e-9
+    assert added == [pytest.approx(hand, rel=0.02)] * 2
+
+
+# integration against a 10 ps-step run
+
+# The bench takes solver steps of up to 100 ps away from the carries, and the
+# glitch is integrated on the resampled error. A run with every step at most
+# 10 ps must agree.
+def test_slow_figures_agree_with_a_10_ps_step_run(runs):
+    coarse, fine = runs["slow"], runs["slow_10ps"]
+    assert coarse["glitch_pvs"] == [pytest.approx(value, rel=0.05) for value in fine["glitch_pvs"]]
+    assert coarse["skew_ps"] == [pytest.approx(value, abs=1.0) for value in fine["skew_ps"]]
+    assert coarse["settle_ns"] == [pytest.approx(value, rel=0.02) for value in fine["settle_ns"]]
 
 
 # hand calculation

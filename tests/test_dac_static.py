@@ -4,8 +4,8 @@ import re
 import pytest
 
 from conftest import ROOT, RUNS_AT_ONCE, built, run_deck
-from dac_cells import (DESIGN, SEGMENTS, THERMOMETER, VDD, VDDD, base_offset, echo, header, lowered, netlist,
-                       on_vbe)
+from dac_cells import (DESIGN, SEGMENTS, THERMOMETER, VDD, VDDD, base_offset, driver_line, echo, header, lowered,
+                       netlist, on_vbe)
 from test_rppd_hand import rppd_ends, segments, sheet_resistance, side_resistance
 
 BENCHES = ROOT / "benches" / "dac"
@@ -70,8 +70,7 @@ def whole_at_zero(prints=""):
 # A current into one driver's tail larger than the tail sinks pulls that node
 # up to the bases, far above every other thin-oxide node.
 def lifted_tail(cells, segment):
-    name = segment.upper()
-    line = f"Xdriver_{name} ON_{name} OFF_{name} BP_{name} BN_{name} VBD VDD VSS rdp_dac8_driver"
+    line = driver_line(segment)
     planted = line.replace("rdp_dac8_driver", "rdp_dac8_driver_lifted")
     driver = (DESIGN / "rdp_dac8_driver.spice").read_text()
     lifted = (driver.replace("rdp_dac8_driver", "rdp_dac8_driver_lifted")

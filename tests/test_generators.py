@@ -4,6 +4,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT, run_magic
+from test_switching_order import cell_groups
 
 
 def tcl(body, env=None):
@@ -271,7 +272,7 @@ def test_pair_netlist_follows_options():
     assert collectors == ["VSS", "CA", "CB", "CB", "CA", "CA", "CB", "CB", "CA", "VSS"]
 
 
-DAC_GROUPS = " ".join(f"T{k:02d} 16" for k in range(1, 16)) + " B3 8 B2 4 B1 2 B0 1"
+DAC_GROUPS = " ".join(f"{name} {weight}" for name, weight in cell_groups())
 ARRAY = "-rows 3 -columns 3 -groups {A 4 B 4 C 1}"
 
 array_rejected = [
@@ -349,7 +350,7 @@ def test_dac_assignment_is_point_symmetric():
     for index, group in enumerate(owner):
         assert owner[254 - index] == group
     counts = {name: owner.count(name) for name in set(owner)}
-    assert counts == {**{f"T{k:02d}": 16 for k in range(1, 16)}, "B3": 8, "B2": 4, "B1": 2, "B0": 1}
+    assert counts == dict(cell_groups())
 
 
 # signoff needs its own cell list, so it is held to the size list

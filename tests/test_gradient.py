@@ -12,6 +12,7 @@ import klayout.db as db
 import pytest
 
 from conftest import run_magic
+from test_switching_order import cell_groups, segments
 
 ROOT = Path(__file__).resolve().parents[1]
 PRIMS = ROOT / "build" / "prims"
@@ -30,8 +31,8 @@ spec.loader.exec_module(gradient)
 
 SMALL = "rdp_unit_array_3x3"
 DAC = "rdp_unit_array_15x17"
-SEGMENTS = [f"T{k:02d}" for k in range(1, 16)]
-DAC_GROUPS = [(name, 16) for name in SEGMENTS] + [("B3", 8), ("B2", 4), ("B1", 2), ("B0", 1)]
+DAC_GROUPS = cell_groups(DAC)
+SEGMENTS = segments()[0]
 FIGURES = [f"{shape}.{name}" for shape in ("x", "y", "bowl")
            for name in ("group_error_pct", "group_error_pct", "inl_lsb", "inl_lsb", "dnl_lsb", "dnl_lsb")]
 

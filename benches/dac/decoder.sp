@@ -2,6 +2,8 @@ static levels of the decoder at every code and switching skew at the thermometer
 
 .param period=1n
 .param edge=0.1n
+* a 120 um line over the grounded shield, and the segment driver's input
+.param route=13f
 .param load=5f
 * The supply is a node of the same name in the control section, so its value
 * goes there as high.
@@ -40,66 +42,64 @@ Bd5 d5 0 v = {vddd} * (bit(v(code), 32) + ramp(v(msb), 2))
 Bd6 d6 0 v = {vddd} * (bit(v(code), 64) + ramp(v(msb), 4))
 Bd7 d7 0 v = {vddd} * (bit(v(code), 128) + ramp(v(msb), 8))
 
-Xdut d0 d1 d2 d3 d4 d5 d6 d7 on_t01 off_t01 on_t02 off_t02 on_t03 off_t03 on_t04 off_t04 on_t05 off_t05 on_t06 off_t06 on_t07 off_t07 on_t08 off_t08 on_t09 off_t09 on_t10 off_t10 on_t11 off_t11 on_t12 off_t12 on_t13 off_t13 on_t14 off_t14 on_t15 off_t15 on_b3 off_b3 on_b2 off_b2 on_b1 off_b1 on_b0 off_b0 vddd 0 rdp_dac8_decoder
+Xdut d0 d1 d2 d3 d4 d5 d6 d7 off_t01 off_t02 off_t03 off_t04 off_t05 off_t06 off_t07 off_t08 off_t09 off_t10 off_t11 off_t12 off_t13 off_t14 off_t15 off_b3 off_b2 off_b1 off_b0 vddd 0 rdp_dac8_decoder
 
-* switch driver gates
-Con_t01 on_t01 0 {load}
-Coff_t01 off_t01 0 {load}
-Con_t02 on_t02 0 {load}
-Coff_t02 off_t02 0 {load}
-Con_t03 on_t03 0 {load}
-Coff_t03 off_t03 0 {load}
-Con_t04 on_t04 0 {load}
-Coff_t04 off_t04 0 {load}
-Con_t05 on_t05 0 {load}
-Coff_t05 off_t05 0 {load}
-Con_t06 on_t06 0 {load}
-Coff_t06 off_t06 0 {load}
-Con_t07 on_t07 0 {load}
-Coff_t07 off_t07 0 {load}
-Con_t08 on_t08 0 {load}
-Coff_t08 off_t08 0 {load}
-Con_t09 on_t09 0 {load}
-Coff_t09 off_t09 0 {load}
-Con_t10 on_t10 0 {load}
-Coff_t10 off_t10 0 {load}
-Con_t11 on_t11 0 {load}
-Coff_t11 off_t11 0 {load}
-Con_t12 on_t12 0 {load}
-Coff_t12 off_t12 0 {load}
-Con_t13 on_t13 0 {load}
-Coff_t13 off_t13 0 {load}
-Con_t14 on_t14 0 {load}
-Coff_t14 off_t14 0 {load}
-Con_t15 on_t15 0 {load}
-Coff_t15 off_t15 0 {load}
-Con_b3 on_b3 0 {load}
-Coff_b3 off_b3 0 {load}
-Con_b2 on_b2 0 {load}
-Coff_b2 off_b2 0 {load}
-Con_b1 on_b1 0 {load}
-Coff_b1 off_b1 0 {load}
-Con_b0 on_b0 0 {load}
-Coff_b0 off_b0 0 {load}
+* route and driver of each line
+Croute_t01 off_t01 0 {route}
+Cload_t01 off_t01 0 {load}
+Croute_t02 off_t02 0 {route}
+Cload_t02 off_t02 0 {load}
+Croute_t03 off_t03 0 {route}
+Cload_t03 off_t03 0 {load}
+Croute_t04 off_t04 0 {route}
+Cload_t04 off_t04 0 {load}
+Croute_t05 off_t05 0 {route}
+Cload_t05 off_t05 0 {load}
+Croute_t06 off_t06 0 {route}
+Cload_t06 off_t06 0 {load}
+Croute_t07 off_t07 0 {route}
+Cload_t07 off_t07 0 {load}
+Croute_t08 off_t08 0 {route}
+Cload_t08 off_t08 0 {load}
+Croute_t09 off_t09 0 {route}
+Cload_t09 off_t09 0 {load}
+Croute_t10 off_t10 0 {route}
+Cload_t10 off_t10 0 {load}
+Croute_t11 off_t11 0 {route}
+Cload_t11 off_t11 0 {load}
+Croute_t12 off_t12 0 {route}
+Cload_t12 off_t12 0 {load}
+Croute_t13 off_t13 0 {route}
+Cload_t13 off_t13 0 {load}
+Croute_t14 off_t14 0 {route}
+Cload_t14 off_t14 0 {load}
+Croute_t15 off_t15 0 {route}
+Cload_t15 off_t15 0 {load}
+Croute_b3 off_b3 0 {route}
+Cload_b3 off_b3 0 {load}
+Croute_b2 off_b2 0 {route}
+Cload_b2 off_b2 0 {load}
+Croute_b1 off_b1 0 {route}
+Cload_b1 off_b1 0 {load}
+Croute_b0 off_b0 0 {route}
+Cload_b0 off_b0 0 {load}
 
 .control
 * logic at every code
+* OFF is high while its segment is off.
 dc vcode 0 255 1
 let msb = floor((v(code) + 0.5) / 16)
-let misses = vector(38)
-let index = 0
+let misses = vector(19)
 let line = 0
 foreach segment t02 t01 t07 t09 t08 t04 t06 t13 t03 t11 t10 t14 t15 t12 t05 b3 b2 b1 b0
   let line = line + 1
   if line < 16
-    let expected = high * (msb gt line - 0.5)
+    let expected = high * (msb lt line - 0.5)
   else
     let weight = 2 ^ (19 - line)
-    let expected = high * (floor((v(code) + 0.5) / weight) - 2 * floor((v(code) + 0.5) / (2 * weight)))
+    let expected = high * (1 - floor((v(code) + 0.5) / weight) + 2 * floor((v(code) + 0.5) / (2 * weight)))
   end
-  let misses[$&index] = vecmax(abs(v(on_$segment) - expected))
-  let misses[$&index + 1] = vecmax(abs(v(off_$segment) - high + expected))
-  let index = index + 2
+  let misses[$&line - 1] = vecmax(abs(v(off_$segment) - expected))
 end
 let wrong = length(misses) * mean(misses gt 0.1 * high)
 let level_pct = 100 * vecmax(misses) / high
@@ -112,13 +112,11 @@ echo "decoder_level_pct = $&level_pct"
 * watched outside their own two steps.
 tran 20p 61n
 let half = high / 2
-let rising = vector(38)
-let falling = vector(38)
-let midscale_rising = vector(10)
-let midscale_falling = vector(10)
-let held_on = vector(15)
-let held_off = vector(15)
-let index = 0
+let rising = vector(19)
+let falling = vector(19)
+let midscale_rising = vector(5)
+let midscale_falling = vector(5)
+let held = vector(15)
 let midscale = 0
 let line = 0
 foreach segment t02 t01 t07 t09 t08 t04 t06 t13 t03 t11 t10 t14 t15 t12 t05 b3 b2 b1 b0
@@ -133,40 +131,26 @@ foreach segment t02 t01 t07 t09 t08 t04 t06 t13 t03 t11 t10 t14 t15 t12 t05 b3 b
   let up_end = up + period
   let down_end = down + period
   if line < 16
-    meas tran on_up when v(on_$segment)=$&half rise=1 from=$&up to=$&up_end
     meas tran off_up when v(off_$segment)=$&half fall=1 from=$&up to=$&up_end
-    meas tran on_down when v(on_$segment)=$&half fall=1 from=$&down to=$&down_end
     meas tran off_down when v(off_$segment)=$&half rise=1 from=$&down to=$&down_end
     let steady = (time lt up) + (time gt up_end) * (time lt down) + (time gt down_end)
     let set = (time gt up_end) * (time lt down)
-    let held_on[$&line - 1] = vecmax(steady * abs(v(on_$segment) - high * set))
-    let held_off[$&line - 1] = vecmax(steady * abs(v(off_$segment) - high + high * set))
+    let held[$&line - 1] = vecmax(steady * abs(v(off_$segment) - high + high * set))
   else
-    meas tran on_up when v(on_$segment)=$&half fall=1 from=$&up to=$&up_end
     meas tran off_up when v(off_$segment)=$&half rise=1 from=$&up to=$&up_end
-    meas tran on_down when v(on_$segment)=$&half rise=1 from=$&down to=$&down_end
     meas tran off_down when v(off_$segment)=$&half fall=1 from=$&down to=$&down_end
   end
-  let on_rising = 1e12 * (on_up - up)
   let off_rising = 1e12 * (off_up - up)
-  let on_falling = 1e12 * (on_down - down)
   let off_falling = 1e12 * (off_down - down)
-  echo "on_{$segment}_up_ps = $&on_rising"
   echo "off_{$segment}_up_ps = $&off_rising"
-  echo "on_{$segment}_down_ps = $&on_falling"
   echo "off_{$segment}_down_ps = $&off_falling"
-  let rising[$&index] = on_rising
-  let rising[$&index + 1] = off_rising
-  let falling[$&index] = on_falling
-  let falling[$&index + 1] = off_falling
+  let rising[$&line - 1] = off_rising
+  let falling[$&line - 1] = off_falling
   if (line eq 8) | (line gt 15)
-    let midscale_rising[$&midscale] = on_rising
-    let midscale_rising[$&midscale + 1] = off_rising
-    let midscale_falling[$&midscale] = on_falling
-    let midscale_falling[$&midscale + 1] = off_falling
-    let midscale = midscale + 2
+    let midscale_rising[$&midscale] = off_rising
+    let midscale_falling[$&midscale] = off_falling
+    let midscale = midscale + 1
   end
-  let index = index + 2
 end
 
 * The spread is taken within each direction, since the up and the down step
@@ -178,12 +162,10 @@ let midscale_up = vecmax(midscale_rising) - vecmin(midscale_rising)
 let midscale_down = vecmax(midscale_falling) - vecmin(midscale_falling)
 let midscale_skew = midscale_up + (midscale_down - midscale_up) * (midscale_down gt midscale_up)
 let delay = vecmax(rising) + (vecmax(falling) - vecmax(rising)) * (vecmax(falling) gt vecmax(rising))
-let held_on_pct = 100 * vecmax(held_on) / high
-let held_off_pct = 100 * vecmax(held_off) / high
+let held_pct = 100 * vecmax(held) / high
 echo "decoder_skew_ps = $&skew"
 echo "midscale_skew_ps = $&midscale_skew"
 echo "decoder_delay_ps = $&delay"
-echo "decoder_held_on_pct = $&held_on_pct"
-echo "decoder_held_off_pct = $&held_off_pct"
+echo "decoder_held_pct = $&held_pct"
 .endc
 .end

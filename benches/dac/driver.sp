@@ -1,4 +1,4 @@
-driver offset, drive, supply current, thin-oxide voltages and transition of the 19 segment drivers
+driver offset, drive, supply current, thin-oxide voltages, transition, base kicks and logic charge of the 19 segment drivers
 
 .param idrv=34.2u
 .param vddd=1.2
@@ -10,34 +10,52 @@ Vdd vdd 0 {vdd}
 Vdriver vdd supply 0
 Vbias vdd bias_supply 0
 Vddd vddd 0 {vddd}
+Vlogic vddd logic 0
 Idrv idrv 0 {idrv}
 
-* decoder levels, the first segment switching and the others alternately on and off
+* decoder lines, the first segment switching and the others alternately on and off
 Vstep step 0 pulse(0 1 1n 100p 100p 5n 12n)
-Bon_t01 on_t01 0 v = v(vddd) * v(step)
 Boff_t01 off_t01 0 v = v(vddd) * (1 - v(step))
+Boff_t02 off_t02 0 v = 0
+Boff_t03 off_t03 0 v = v(vddd)
+Boff_t04 off_t04 0 v = 0
+Boff_t05 off_t05 0 v = v(vddd)
+Boff_t06 off_t06 0 v = 0
+Boff_t07 off_t07 0 v = v(vddd)
+Boff_t08 off_t08 0 v = 0
+Boff_t09 off_t09 0 v = v(vddd)
+Boff_t10 off_t10 0 v = 0
+Boff_t11 off_t11 0 v = v(vddd)
+Boff_t12 off_t12 0 v = 0
+Boff_t13 off_t13 0 v = v(vddd)
+Boff_t14 off_t14 0 v = 0
+Boff_t15 off_t15 0 v = v(vddd)
+Boff_b3 off_b3 0 v = 0
+Boff_b2 off_b2 0 v = v(vddd)
+Boff_b1 off_b1 0 v = 0
+Boff_b0 off_b0 0 v = v(vddd)
 
 Xbias idrv vbd bias_supply 0 rdp_dac8_driver_bias
 
-Xdriver_t01 on_t01 off_t01 bp_t01 bn_t01 vbd supply 0 rdp_dac8_driver
-Xdriver_t02 vddd 0 bp_t02 bn_t02 vbd supply 0 rdp_dac8_driver
-Xdriver_t03 0 vddd bp_t03 bn_t03 vbd supply 0 rdp_dac8_driver
-Xdriver_t04 vddd 0 bp_t04 bn_t04 vbd supply 0 rdp_dac8_driver
-Xdriver_t05 0 vddd bp_t05 bn_t05 vbd supply 0 rdp_dac8_driver
-Xdriver_t06 vddd 0 bp_t06 bn_t06 vbd supply 0 rdp_dac8_driver
-Xdriver_t07 0 vddd bp_t07 bn_t07 vbd supply 0 rdp_dac8_driver
-Xdriver_t08 vddd 0 bp_t08 bn_t08 vbd supply 0 rdp_dac8_driver
-Xdriver_t09 0 vddd bp_t09 bn_t09 vbd supply 0 rdp_dac8_driver
-Xdriver_t10 vddd 0 bp_t10 bn_t10 vbd supply 0 rdp_dac8_driver
-Xdriver_t11 0 vddd bp_t11 bn_t11 vbd supply 0 rdp_dac8_driver
-Xdriver_t12 vddd 0 bp_t12 bn_t12 vbd supply 0 rdp_dac8_driver
-Xdriver_t13 0 vddd bp_t13 bn_t13 vbd supply 0 rdp_dac8_driver
-Xdriver_t14 vddd 0 bp_t14 bn_t14 vbd supply 0 rdp_dac8_driver
-Xdriver_t15 0 vddd bp_t15 bn_t15 vbd supply 0 rdp_dac8_driver
-Xdriver_b3 vddd 0 bp_b3 bn_b3 vbd supply 0 rdp_dac8_driver
-Xdriver_b2 0 vddd bp_b2 bn_b2 vbd supply 0 rdp_dac8_driver
-Xdriver_b1 vddd 0 bp_b1 bn_b1 vbd supply 0 rdp_dac8_driver
-Xdriver_b0 0 vddd bp_b0 bn_b0 vbd supply 0 rdp_dac8_driver
+Xdriver_t01 off_t01 bp_t01 bn_t01 vbd supply logic 0 rdp_dac8_driver
+Xdriver_t02 off_t02 bp_t02 bn_t02 vbd supply logic 0 rdp_dac8_driver
+Xdriver_t03 off_t03 bp_t03 bn_t03 vbd supply logic 0 rdp_dac8_driver
+Xdriver_t04 off_t04 bp_t04 bn_t04 vbd supply logic 0 rdp_dac8_driver
+Xdriver_t05 off_t05 bp_t05 bn_t05 vbd supply logic 0 rdp_dac8_driver
+Xdriver_t06 off_t06 bp_t06 bn_t06 vbd supply logic 0 rdp_dac8_driver
+Xdriver_t07 off_t07 bp_t07 bn_t07 vbd supply logic 0 rdp_dac8_driver
+Xdriver_t08 off_t08 bp_t08 bn_t08 vbd supply logic 0 rdp_dac8_driver
+Xdriver_t09 off_t09 bp_t09 bn_t09 vbd supply logic 0 rdp_dac8_driver
+Xdriver_t10 off_t10 bp_t10 bn_t10 vbd supply logic 0 rdp_dac8_driver
+Xdriver_t11 off_t11 bp_t11 bn_t11 vbd supply logic 0 rdp_dac8_driver
+Xdriver_t12 off_t12 bp_t12 bn_t12 vbd supply logic 0 rdp_dac8_driver
+Xdriver_t13 off_t13 bp_t13 bn_t13 vbd supply logic 0 rdp_dac8_driver
+Xdriver_t14 off_t14 bp_t14 bn_t14 vbd supply logic 0 rdp_dac8_driver
+Xdriver_t15 off_t15 bp_t15 bn_t15 vbd supply logic 0 rdp_dac8_driver
+Xdriver_b3 off_b3 bp_b3 bn_b3 vbd supply logic 0 rdp_dac8_driver
+Xdriver_b2 off_b2 bp_b2 bn_b2 vbd supply logic 0 rdp_dac8_driver
+Xdriver_b1 off_b1 bp_b1 bn_b1 vbd supply logic 0 rdp_dac8_driver
+Xdriver_b0 off_b0 bp_b0 bn_b0 vbd supply logic 0 rdp_dac8_driver
 
 * switch pairs at the largest segment current
 XQP_t01 vdd bp_t01 e_t01 0 npn13G2 Nx=1 le=0.9u we=0.07u
@@ -139,16 +157,17 @@ Cp_b0 bp_b0 0 10f
 Cn_b0 bn_b0 0 10f
 
 .control
-* IDRV running and at zero, each with the decoder levels up and with every input low
+* IDRV running and at zero, each with the decoder levels up and with VDDD at zero
 foreach current $&idrv 0
   reset
   alter idrv dc = $current
   set lv_worst = 0
+  set logic_worst = 0
   foreach level $&vddd 0
     alter vddd dc = $level
     op
 
-* thin-oxide devices, the bias diode and the tails with their sources and bulks on VSS
+* thin-oxide devices on VBD, the bias diode and the tails with their sources and bulks on VSS
     let lv_max = abs(v(vbd))
     foreach net xdriver_t01.tail xdriver_t02.tail xdriver_t03.tail xdriver_t04.tail xdriver_t05.tail xdriver_t06.tail xdriver_t07.tail xdriver_t08.tail xdriver_t09.tail xdriver_t10.tail xdriver_t11.tail xdriver_t12.tail xdriver_t13.tail xdriver_t14.tail xdriver_t15.tail xdriver_b3.tail xdriver_b2.tail xdriver_b1.tail xdriver_b0.tail
       let lv = abs(v($net))
@@ -162,6 +181,21 @@ foreach current $&idrv 0
     end
     if $&lv_max > $lv_worst
       set lv_worst = "$&lv_max"
+    end
+
+* thin-oxide devices on VDDD, the spread of each driver's line, inner nodes, VDDD and VSS
+    foreach segment t01 t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0
+      let highest = max(v(logic), v(off_{$segment}))
+      let lowest = min(0, v(off_{$segment}))
+      foreach net on offd gp gn
+        let level = v(xdriver_{$segment}.{$net})
+        let highest = max(highest, level)
+        let lowest = min(lowest, level)
+      end
+      let spread = highest - lowest
+      if $&spread > $logic_worst
+        set logic_worst = "$&spread"
+      end
     end
 
     if $current > 0 and $level > 0
@@ -210,6 +244,7 @@ foreach current $&idrv 0
     end
   end
   echo "driver_lv_max_v = $lv_worst"
+  echo "driver_lv_logic_v = $logic_worst"
 end
 
 * transition of the first segment into its switch pair
@@ -229,5 +264,45 @@ if bp_fall > bn_fall
 end
 echo "driver_rise_ns = $&rise"
 echo "driver_fall_ns = $&fall"
+
+* base movements during both edges of the first segment
+* A switching base is judged outside the span between its levels before and
+* after the edge, a held base against its level before the edge.
+let kick = 0
+let held = 0
+foreach edge 1 6.1
+  let start = $edge * 1e-9
+  let late = start + 4.5e-9
+  foreach side bp bn
+    let base = v({$side}_t01)
+    meas tran before find base at=$&start
+    meas tran after find base at=$&late
+    meas tran highest max base from=$&start to=$&late
+    meas tran lowest min base from=$&start to=$&late
+    let move = 1e3 * max(highest - max(before, after), min(before, after) - lowest)
+    if move > kick
+      let kick = move
+    end
+  end
+  foreach segment t02 t03 t04 t05 t06 t07 t08 t09 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0
+    foreach side bp bn
+      let base = v({$side}_{$segment})
+      meas tran before find base at=$&start
+      meas tran highest max base from=$&start to=$&late
+      meas tran lowest min base from=$&start to=$&late
+      let move = 1e3 * max(highest - before, before - lowest)
+      if move > held
+        let held = move
+      end
+    end
+  end
+end
+echo "driver_kick_mv = $&kick"
+echo "driver_held_mv = $&held"
+
+* charge from VDDD over both edges of the first segment
+meas tran logic_charge integ i(vlogic) from=0.5n to=11.5n
+let charge = 1e15 * logic_charge
+echo "driver_logic_fc = $&charge"
 .endc
 .end

@@ -1,81 +1,80 @@
 # rdp_dac8 decoder
 
-`rdp_dac8_decoder` in `design/dac8/rdp_dac8_decoder.spice` turns the 8-bit input code into the ON and OFF drive of the 15 thermometer and the 4 binary segments. It is static CMOS on `VDDD`, 1.2 V nominal and 1.08 to 1.32 V, and holds 226 `sg13_lv_nmos` and `sg13_lv_pmos` devices and no ideal element.
+`rdp_dac8_decoder` in `design/dac8/rdp_dac8_decoder.spice` turns the 8-bit input code into one line a segment for the 15 thermometer and the 4 binary segments. It is static CMOS on `VDDD`, 1.2 V nominal and 1.08 to 1.32 V, and holds 228 `sg13_lv_nmos` and `sg13_lv_pmos` devices and no ideal element.
 
 ## Function
 
-D7 to D4 form the MSB value m, 0 to 15. Thermometer line k is on when m is at least k, and drives the k-th segment of the array's switching order given in "rdp_dac8 analog core", section Design, so that `ON_T02` is on from m = 1 and `ON_T05` only at m = 15. `ON_B3` to `ON_B0` follow D3 to D0. Every OFF output is the complement of its ON output, and a segment whose ON is high steers its current to `OUTN`.
+D7 to D4 form the MSB value m, 0 to 15. Thermometer line k is set when m is at least k, and drives the k-th segment of the array's switching order given in "rdp_dac8 analog core", section Design, so that `T02` is on from m = 1 and `T05` only at m = 15. `B3` to `B0` follow D3 to D0. Each output `OFF_x` is high while segment x is off and low while it is on, so a set line or bit pulls its output low. Each line runs about 120 um over a grounded shield to its segment driver, which makes the complementary pair locally ("rdp_dac8 segment drivers").
 
 | port | direction | function |
 |---|---|---|
 | `D0` to `D7` | in | code, `D7` the most significant bit |
-| `ON_T01`, `OFF_T01` to `ON_T15`, `OFF_T15` | out | thermometer segment drive, pairs in numeric order |
-| `ON_B3`, `OFF_B3` to `ON_B0`, `OFF_B0` | out | binary segment drive, weights 8 to 1 |
+| `OFF_T01` to `OFF_T15` | out | thermometer segment lines in numeric order, low while the segment is on |
+| `OFF_B3` to `OFF_B0` | out | binary segment lines, weights 8 to 1, low while the segment is on |
 | `VDDD` | supply | 1.08 to 1.32 V |
 | `VSS` | ground | |
 
-The bench loads each output with 5 fF, the gate of an `sg13_hv_nmos` of W 2 um and L 0.45 um. The drivers' pair devices are W 4 um, about twice that load, which the whole DAC's settle bench carries ("rdp_dac8 schematic", section Settling).
-
 ## Design
 
-Every segment sees four stages from its D input, an input buffer of two inverters, a line gate or a bit inverter, and an output stage. At the 127 to 128 step, where the four binary segments turn off and line 8 turns on, all five therefore switch together, and the same holds at every step from 16k - 1 to 16k.
+Every segment sees five stages from its D input, an input buffer of two inverters, a line gate or a bit inverter, and a line driver of two inverters. At the 127 to 128 step, where the four binary segments turn off and line 8 turns on, all five therefore switch together, and the same holds at every step from 16k - 1 to 16k.
 
 | stage | cell | devices, L 0.13 um |
 |---|---|---|
 | input buffer, one a bit | `rdp_dec_buffer` | nmos 1 um and pmos 2 um, then nmos 3 um and pmos 6 um in two fingers |
 | thermometer line | `rdp_dec_line01` to `rdp_dec_line15` | one inverting gate of the buffered MSBs, table below |
-| binary bit | `rdp_dec_inv` | nmos 0.35 um, pmos 0.78 um |
-| load trim | kit devices as gate capacitance | nmos 14.29 um and pmos 28.57 um on each of D0 to D3, 3.78 and 7.56 um on D4, 0.85 and 1.69 um on D7 |
-| output stage, one a segment | `rdp_dec_out` | ON inverter of nmos 0.8 um and pmos 1.6 um, transmission gate of nmos 0.46 um and pmos 0.41 um from the line to OFF |
+| binary bit | `rdp_dec_inv` | nmos 0.28 um, pmos 0.62 um |
+| load trim | kit devices as gate capacitance | nmos 18.49 um and pmos 36.98 um on each of D0 to D3, 4.22 and 8.44 um on D4, 0.37 and 0.75 um on D6, 1.43 and 2.87 um on D7 |
+| line driver, one a segment | `rdp_dec_out` | nmos 0.8 um and pmos 1.6 um, then nmos 2 um and pmos 4 um in two fingers |
 
-A line gate's output is low when its line is on. The output inverter makes ON from it, and an always-on transmission gate passes it to OFF with about the inverter's delay, so that ON and OFF cross near the same time. The load trim gives every buffer the gate width of the most loaded one, the 43.99 um on D5, so that all eight bits reach the gates together.
+A line gate's output is low when its line is set. The line driver's first inverter is the size of the single output inverter that the line gates were trimmed against, so each gate still sees the load it was trimmed for, and the second inverter alone carries the route and the driver's input. The load trim gives every buffer the gate width of the most loaded one, the 56.37 um of nmos and pmos on D5, so that all eight bits reach the gates together.
 
-In the table A to D are the buffered D7 to D4. The widths started from the drive of an inverter of nmos 0.5 um and pmos 1 um, scaled by the depth of each stack. They were then trimmed in the decoder bench at tt, at ss with -40 C and 1.08 V, and at ff with -40 C and 1.32 V, until every line and bit crossed within a few ps of the others. In each stack the input that changes at the line's own step sits next to the output, where the inner nodes below it are already at the rail when it switches.
+In the table A to D are the buffered D7 to D4. The widths started from the drive of an inverter of nmos 0.5 um and pmos 1 um, scaled by the depth of each stack. They were first trimmed in the decoder bench at tt, at ss with -40 C and 1.08 V, and at ff with -40 C and 1.32 V, until every line and bit crossed within a few ps of the others. From that trim the widths of the line gates and of the bit inverter were scaled, those of the four-input lines the most, and the load trim recomputed, until in the whole DAC the bases of the segments that switch at each carry from 16k - 1 to 16k, line k's and the four binary ones, crossed within 15 ps at tt, slow, fast and `slow_cold` ("rdp_dac8 schematic", section Settling). The gates are thus sized for the whole DAC with its drivers and switch pairs, not for the decoder bench alone. In each stack the input that changes at the line's own step sits next to the output, where the inner nodes below it are already at the rail when it switches.
 
 | line | segment | gate | nmos W, um | pmos W, um |
 |---|---|---|---|---|
-| 1 | `T02` | not (A + B + C + D) | A B C D 0.71 | A B C D 4.51 |
-| 2 | `T01` | not (A + B + C) | A B C 0.63 | A B C 3.04 |
-| 3 | `T07` | not (A + B + C D) | A B 0.63, C D 1.25 | A B C D 3.75 |
-| 4 | `T09` | not (A + B) | A B 0.58 | A B 1.86 |
-| 5 | `T08` | not (A + B (C + D)) | A 0.57, B C D 1.14 | A C D 3.49, B 1.75 |
-| 6 | `T04` | not (A + B C) | A 0.49, B C 0.98 | A B C 1.98 |
-| 7 | `T06` | not (A + B C D) | A 0.5, B C D 1.51 | A B C D 2.35 |
+| 1 | `T02` | not (A + B + C + D) | A B C D 0.98 | A B C D 7.08 |
+| 2 | `T01` | not (A + B + C) | A B C 0.73 | A B C 3.68 |
+| 3 | `T07` | not (A + B + C D) | A B 0.91, C D 1.8 | A B C D 6.03 |
+| 4 | `T09` | not (A + B) | A B 0.62 | A B 1.96 |
+| 5 | `T08` | not (A + B (C + D)) | A 0.7, B C D 1.41 | A C D 4.85, B 2.43 |
+| 6 | `T04` | not (A + B C) | A 0.53, B C 1.06 | A B C 2.23 |
+| 7 | `T06` | not (A + B C D) | A 0.61, B C D 1.84 | A B C D 3.08 |
 | 8 | `T13` | not (A) | A 0.55 | A 0.92 |
-| 9 | `T03` | not (A (B + C + D)) | A B C D 1.11 | A 1.15, B C D 3.44 |
-| 10 | `T11` | not (A (B + C)) | A B C 0.91 | A 0.94, B C 1.89 |
-| 11 | `T10` | not (A (B + C D)) | A C D 1.39, B 0.7 | A 1.09, B C D 2.18 |
+| 9 | `T03` | not (A (B + C + D)) | A B C D 1.31 | A 1.52, B C D 4.56 |
+| 10 | `T11` | not (A (B + C)) | A B C 0.95 | A 1.03, B C 2.07 |
+| 11 | `T10` | not (A (B + C D)) | A C D 1.62, B 0.82 | A 1.31, B C D 2.63 |
 | 12 | `T14` | not (A B) | A B 0.8 | A B 0.83 |
-| 13 | `T15` | not (A B (C + D)) | A B C D 1.34 | A B 1.06, C D 2.12 |
-| 14 | `T12` | not (A B C) | A B C 1.07 | A B C 0.84 |
-| 15 | `T05` | not (A B C D) | A B C D 1.44 | A B C D 0.92 |
+| 13 | `T15` | not (A B (C + D)) | A B C D 1.54 | A B 1.23, C D 2.45 |
+| 14 | `T12` | not (A B C) | A B C 1.07 | A B C 0.87 |
+| 15 | `T05` | not (A B C D) | A B C D 1.53 | A B C D 1 |
 
-Where inputs of a held line change without changing the line, the line gate's output moves for a moment. The ON inverter holds its output within 0.7 % of `VDDD`, but OFF follows the line through the transmission gate and moves by up to 15 % of `VDDD`. The switch driver has to tolerate that pulse on its OFF input.
+Where inputs of a held line change without changing the line, the line gate's output moves for a moment. The two inverters of the line driver hold the line within 0.1 % of `VDDD` through that.
 
 ## Bench
 
-`benches/dac/decoder.sp` loads every output with 5 fF. A dc sweep steps through the 256 codes and compares every output with its expected level. It prints `decoder_wrong_outputs`, the number of outputs more than 10 % of `VDDD` off their rail at any code, and `decoder_level_pct`, the largest distance of any output from its rail.
+`benches/dac/decoder.sp` loads every line with 13 fF of route, a 120 um line over the grounded shield, and 5 fF for the segment driver's input. A dc sweep steps through the 256 codes and compares every line with its expected level, `VDDD` while its segment is off. It prints `decoder_wrong_outputs`, the number of lines more than 10 % of `VDDD` off their rail at any code, and `decoder_level_pct`, the largest distance of any line from its rail.
 
-A transient then climbs a staircase through every step from 16k - 1 to 16k and back down, one step a nanosecond with 100 ps edges. Line k is timed at its own two steps and the binary segments at 127 to 128 and 128 to 127. Each crossing of an output's 50 % point is printed against the 50 % point of the data edge, as `on_t02_up_ps` and so on. `decoder_skew_ps` is the largest spread of the 38 crossings of one direction, and `midscale_skew_ps` the same over `T13` and the binary segments, which switch together at midscale. `decoder_delay_ps` is the latest crossing. `decoder_held_on_pct` and `decoder_held_off_pct` give the largest excursion of a held line's outputs outside its own steps.
+A transient then climbs a staircase through every step from 16k - 1 to 16k and back down, one step a nanosecond with 100 ps edges. Line k is timed at its own two steps and the binary segments at 127 to 128 and 128 to 127. Each line's 50 % crossing is printed against the 50 % point of the data edge, as `off_t02_up_ps`, `off_t02_down_ps` and so on, where up and down name the direction of the code. `decoder_skew_ps` is the largest spread of the 19 crossings of one direction, and `midscale_skew_ps` the same over `T13` and the binary segments, which switch together at midscale. `decoder_delay_ps` is the latest crossing. `decoder_held_pct` is the largest excursion of a thermometer line from its rail outside its own two steps.
 
 ## Figures
 
-The figures come from `build/venv/bin/python -m pytest -q -p no:cacheprovider -s tests/test_dac_decoder.py`, whose first fixture runs the bench once at each condition with the kit's `cornerMOSlv.lib` and prints them.
+The figures come from `taskset -c 5,6,7 build/venv/bin/python -m pytest -q -p no:cacheprovider -s tests/test_dac_decoder.py tests/test_switching_order.py`, whose decoder fixture runs the bench once at each condition with the kit's `cornerMOSlv.lib` and prints them.
 
 | figure | tt, 27 C, 1.2 V | ss, 125 C, 1.08 V | ff, -40 C, 1.32 V | ss, -40 C, 1.08 V (`slow_cold`) |
 |---|---|---|---|---|
-| outputs off their rail | 0 | 0 | 0 | 0 |
-| largest distance from the rail | 0.00009 % | 0.0027 % | 0.096 % | 0.0007 % |
-| skew, all segments at their steps | 6.0 ps | 8.2 ps | 10.8 ps | 19.3 ps |
-| skew at 127 to 128 and back | 3.2 ps | 6.1 ps | 5.3 ps | 10.1 ps |
-| delay, latest crossing | 238.4 ps | 363.3 ps | 167.7 ps | 373.6 ps |
-| held ON excursion | 0.61 % | 0.61 % | 0.70 % | 0.64 % |
-| held OFF excursion | 13.3 % | 13.2 % | 13.4 % | 15.0 % |
+| lines off their rail | 0 | 0 | 0 | 0 |
+| largest distance from the rail | 9.6e-06 % | 7.1e-05 % | 4.5e-06 % | 2.9e-07 % |
+| skew, all segments at their steps | 10.4 ps | 15.9 ps | 7.0 ps | 11.0 ps |
+| skew at 127 to 128 and back | 6.2 ps | 10.1 ps | 3.5 ps | 7.1 ps |
+| delay, latest crossing | 279.4 ps | 423.9 ps | 195.1 ps | 423.7 ps |
+| held line excursion | 0.06 % | 0.05 % | 0.05 % | 0.07 % |
 
 The aim for the skew is below 30 ps at tt.
 
 ## Checks
 
-`tests/test_dac_decoder.py` holds the levels at every code at the four conditions and the skew at tt to its aim. A copy with lines 1 and 2 swapped gives 4 wrong outputs, a copy whose B2 output stage takes the bit without its inversion gives 2, and a copy with the `OFF_B0` pin missing does not run. The printed skew must equal the spread recomputed from the printed crossings, and 10 fF added on `ON_T02` or on `ON_B0`, the first and the last output that the bench compares, must make that output the latest and raise the skew by more than 15 ps.
+`tests/test_dac_decoder.py` holds the levels at every code at the four conditions and the skew at tt to its aim. It takes the thermometer order from the order file that the array generator writes, and `tests/test_switching_order.py` holds the netlist's line drivers, the bench's segment loops and the line table above to that file. A copy with lines 1 and 2 swapped gives 2 wrong outputs, a copy whose B2 line driver takes the bit without its inversion gives 1, and a copy with the `OFF_B0` pin missing does not run. The printed skew must equal the spread recomputed from the printed crossings, and 40 fF added on `OFF_T02` or on `OFF_B0`, the first and the last line that the bench compares, must make that line the latest and raise the skew by more than 15 ps.
 
-The hand figure is one output inverter driven by a 10 ps edge at tt. It switches the 5 fF load and about 1 fF per um of its own 2.4 um of drain, 7.4 fF. With on currents of 315 uA for the nmos and 336 uA for the pmos, C V / (2 I) gives 14.1 ps falling and 13.2 ps rising, against 22.8 and 21.1 ps simulated. The test holds them within a factor of 2.
+The same file sums the gate width on each buffered bit through the netlist's cells and holds every bit within 0.02 um of D5's. A trim device 0.03 um too wide or too narrow, one left out, or one added on D5 fails that check, and one 0.01 um too wide does not.
+
+The hand figure is the second inverter of one line driver on its own, driven by a 10 ps edge at tt. It switches the 13 fF of route, the 5 fF of driver input and about 1 fF per um of its own 6 um of drain, 24 fF. With on currents of 847 uA for the nmos and 835 uA for the pmos, C V / (2 I) gives 17.0 ps falling and 17.2 ps rising, against 24.6 and 24.7 ps simulated. The test holds them within a factor of 2.
