@@ -12,7 +12,7 @@
 | switches | `npn13G2`, one a side a segment | Nx 1, le 0.9 um | at most 62.7 uA |
 | loads | `rdp_dac_load` | 101.3 ohm a side on the schematic | `A1` and `B1` on `VDD`, `A2` is `OUTP`, `B2` is `OUTN` |
 
-A segment's current goes to `OUTN` when its `BN` base is high, so `V(OUTP) - V(OUTN)` rises with the code. The thermometer segments switch in the array's order, `T02 T01 T07 T09 T08 T04 T06 T13 T03 T11 T10 T14 T15 T12 T05`, which the decoder will follow. One device a side is enough for the largest segment, as the pair cells steer within 0.1 % at 50 uA a device.
+A segment's current goes to `OUTN` when its `BN` base is high, so `V(OUTP) - V(OUTN)` rises with the code. The thermometer segments switch in the array's order, `T02 T01 T07 T09 T08 T04 T06 T13 T03 T11 T10 T14 T15 T12 T05`, which the decoder follows. One device a side is enough for the largest segment, as the pair cells steer within 0.1 % at 50 uA a device.
 
 The reference carries 8.71 units' current rather than 8 ("rdp_dac8 sizing", section Sizes), so the nominal `IREF` is 34.2 uA, which gives a full-scale current of 1.0006 mA at tt and 27 C. The supply then carries the full-scale current, `IREF` and the same again into `IDRV`.
 
@@ -28,17 +28,17 @@ The static and soa benches also hold the whole DAC, which they solve at four cod
 
 ## Figures
 
-The nominal figures of the core's sweep at the three corners are in "rdp_dac8 schematic", section Static and soa benches. The mismatch samples below come from `signoff run signoff/dac.toml` on the working tree of commit 998845e. The kit draws the core's mismatch when the deck is read again without the whole DAC, so these samples differ from those of the core's bench before, which read the core alone.
+The nominal figures of the core's sweep at the three corners are in "rdp_dac8 schematic", section Static and soa benches. The mismatch samples below come from `signoff run signoff/dac.toml` on the working tree of commit 1516dd3. The kit draws the core's mismatch when the deck is read again without the whole DAC, after the draws of the whole DAC's own devices, so these samples change whenever a device is added to the decoder or the drivers. The drivers' front end of commit 1516dd3 moved the figures from 0.0672 LSB, 0.146 LSB and 0.0346 % to those below.
 
 | figure, 40 samples at tt | value |
 |---|---|
-| DNL | -0.195 to +0.182 LSB |
-| INL | -0.204 to +0.216 LSB |
-| sigma of the step from code 127 to 128 | 0.0672 LSB |
-| mean of the largest INL | 0.146 LSB |
-| offset sigma | 0.0346 % |
+| DNL | -0.160 to +0.143 LSB |
+| INL | -0.263 to +0.245 LSB |
+| sigma of the step from code 127 to 128 | 0.0516 LSB |
+| mean of the largest INL | 0.153 LSB |
+| offset sigma | 0.0389 % |
 | `inl_ok` | 1 in every sample, none stopped |
 
-The offset sigma is 0.89 of the sizing record's prediction of 0.039 % (`make dac-mc`).
+The offset sigma is 1.00 of the sizing record's prediction of 0.039 % (`make dac-mc`).
 
 `tests/test_dac_static.py` holds the core's sweep to a second simulation and to hand figures at tt. The midscale DNL from the sweep agrees within 0.001 LSB with two separate `op` runs at codes 127 and 128 of the same sample. The LSB is twice the load, 101.33 ohm from the kit's formula, times the full-scale current over 255, and must agree within 1 %. The off switch's collector-emitter voltage is the bench's base offset plus its Vbe, and must agree within 5 mV.

@@ -11,7 +11,7 @@
 | `VDDD` | supply | 1.2 V, decoder |
 | `VSS` | ground | |
 
-The core's `IDRV` output feeds `rdp_dac8_driver_bias`, and each segment's ON and OFF pair from the decoder drives the driver of that segment. The supply carries the full-scale current, `IREF`, `IDRV` and the drivers' 333 uA, 1.40 mA at tt against the 2 mA row.
+The core's `IDRV` output feeds `rdp_dac8_driver_bias`, and each segment's `OFF` line from the decoder drives the driver of that segment, which makes the complementary pair for its switch bases. The supply carries the full-scale current, `IREF`, `IDRV` and the drivers' 333 uA, 1.40 mA at tt against the 2 mA row.
 
 ## Static and soa benches
 
@@ -33,7 +33,7 @@ The static and soa benches hold the whole DAC and its analog core in one deck. T
 | largest thin-oxide voltage, core, `IREF` running | 0.518 V | 0.556 V | 0.480 V | at most 1.32 V |
 | largest thin-oxide voltage, core, `IREF` at zero | 0.17 mV | 0.19 mV | 0.18 mV | at most 1.32 V |
 
-The figures come from `signoff run signoff/dac.toml` on the working tree of commit 998845e, the soa figures as the largest of the four supply and temperature points. With `IREF` at zero the core sends no current into `IDRV`, the drivers' tails are off, and each tail floats up to the decoder's high level less a threshold, which is the whole DAC's largest thin-oxide voltage at that point. It is largest at fast, where `VDDD` is 1.32 V. The core's bases stay at the bench's levels with `IREF` at zero, which is why its Vce is higher there than the whole DAC's, whose bases rise to `VDD`.
+The figures come from `signoff run signoff/dac.toml` on the working tree of commit 998845e, the soa figures as the largest of the four supply and temperature points, and the same run on the working tree of commit 1516dd3, with the drivers' new front end, gave the same figures to the digits shown. With `IREF` at zero the core sends no current into `IDRV`, the drivers' tails are off, and each tail floats up to the decoder's high level less a threshold, which is the whole DAC's largest thin-oxide voltage at that point. It is largest at fast, where `VDDD` is 1.32 V. The core's bases stay at the bench's levels with `IREF` at zero, which is why its Vce is higher there than the whole DAC's, whose bases rise to `VDD`.
 
 `tests/test_dac_static.py` holds these figures to hand calculations at tt. The whole DAC draws 39 quarters of `IREF` more than the core, one quarter in the driver bias diode and two in each of the 19 tails, 333.5 uA by hand against 331.7 uA simulated, within 3 %. The whole DAC's largest Vce equals the largest driver offset plus on-switch Vbe from an operating point at code 0 within 2 mV. A driver whose two bases are lowered by a series source, once at the first segment that the loop visits and once at the last, and a driver whose tail is pulled up by a planted 30 uA, with the loop's list in either order, must each be found.
 
@@ -89,7 +89,7 @@ Runs C and D took their shifts from rows 1 to 4 rounded up, 9 mV for the high le
 
 The drivers' and the switches' own mismatch adds at most 0.005 LSB to the DNL, 0.02 LSB to the INL and 0.01 % to the offset at slow, and 0.0007 LSB, 0.003 LSB and 0.0004 % at tt, on 4 sigma in every segment with the worst signs. That is a hundredth of the DNL limit, a fiftieth of the INL limit and a sixth of the 0.06 % offset sigma. The largest change in the 20 samples is half the bound for the DNL at slow and at most a quarter of it elsewhere. Taking the per-side drive in place of the margin, the bound at slow is 0.0084 LSB and 0.035 LSB. The offset row judges a sigma at tt, and the 0.000033 % of row 15 leaves the 0.035 % of the same 20 samples unchanged in its third digit.
 
-The runs below were made outside CI on the netlists of commit 998845e, each with its own `--out` folder.
+The runs below were made outside CI on the netlists of commit 998845e, each with its own `--out` folder, and were not repeated after the drivers' front end changed. The pair's gates still swing from 0 to `VDDD` and its static levels are unchanged ("rdp_dac8 segment drivers", section Figures).
 
 - A: `signoff sim benches/dac/levels.toml levels --corner tt --schematic --samples 20 -j 3`, and with `--corner slow`.
 - B: `signoff sim benches/dac/levels.toml levels_sweep --corner tt --schematic --samples 0 -j 3 --at middle=1 --at offset_shift=-0.01,0.01`, the same with `drive_shift` in place of `offset_shift`, both with `--corner slow`, and each corner without `--at` for the reference.
@@ -102,51 +102,87 @@ Run E took 317 s at tt and 394 s at slow for 20 samples on 3 cores, and each run
 
 ## Settling
 
-`benches/dac/settle.sp` steps the code from 0 to 255, then to 127, to 128 and back to 127, with 100 ps data edges and 50 ns between edges. The LSB comes from the two end codes. At each carry step the final value is the output 49 ns after the edge, the settling time runs from the 50 % point of the data edge to the last exit from a band of 0.5 LSB around it, and the glitch is the integral of the absolute error over the 25 ns after that point. The largest collector-emitter voltage of any switch is taken over both steps.
+`benches/dac/settle.sp` steps the code from 0 to 255, then to 127, to 128 and back to 127, with 100 ps data edges and 50 ns between edges. Each decoder line carries 13 fF to ground in the bench, the route of a 120 um line over the grounded shield that the layout will add. The LSB comes from the two end codes. At each carry step the final value is the output 49 ns after the edge, the settling time runs from the 50 % point of the data edge to the last exit from a band of 0.5 LSB around it, and the glitch is the integral of the absolute error over the 25 ns after that point. The largest collector-emitter voltage of any switch is taken over both steps.
+
+The bench also follows the bases of the five segments that switch at the carry, `T13` and the binary segments. Each segment's bases cross where its pair carries half of its current, and `skew_ps` is the spread of the five crossings at each step, held to 15 ps by the project row `skew`. `base_switching_mv` is the largest movement of a switching segment's base outside the span between its two levels, and `base_held_mv` the largest movement of a held segment's base, each within 5 ns of either step.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| settling, 127 to 128 and back | 0.69 to 0.98 ns | 1.08 to 1.41 ns | 0.64 to 0.79 ns | at most 25 ns |
-| glitch | 1.33 to 2.44 pV s | 2.00 to 3.42 pV s | 1.66 to 2.11 pV s | stretch, at most 3 pV s |
-| largest collector-emitter voltage | 1.110 V | 1.001 V | 1.144 V | at most 1.5 V |
+| settling, 127 to 128 and back | 0.62 to 0.63 ns | 0.86 ns | 0.47 ns | at most 25 ns |
+| glitch | 0.61 to 0.64 pV s | 0.79 to 0.83 pV s | 0.45 to 0.51 pV s | stretch, at most 3 pV s |
+| skew of the base crossings | 1.8 to 7.0 ps | 1.4 to 4.8 ps | 3.8 to 7.9 ps | at most 15 ps |
+| largest collector-emitter voltage | 1.166 V | 1.049 V | 1.202 V | at most 1.5 V |
+| base excursion, switching segment | 28.9 mV | 30.8 mV | 35.8 mV | |
+| base excursion, held segment | 1.3 mV | 3.4 mV | 1.0 mV | |
 
-The figures come from `signoff run signoff/dac.toml` on the working tree of commit 998845e. The glitch misses its stretch row at slow, at one of the two steps. Its cause has not been studied yet.
+These figures come from `signoff sim benches/dac/crossings.toml settle --schematic --samples 0` on the working tree of commit 1516dd3 (section Crossings gives the seven crossings of the same run).
 
-The bench uses the trapezoidal rule with steps of at most 100 ps. The slow run of that sign-off, repeated with steps of at most 20 ps, and with second-order Gear at both step limits, gives the figures below.
+### Integration
 
-| integration | settling | glitch | largest Vce |
-|---|---|---|---|
-| trapezoidal rule, 100 ps, the bench | 1.412 and 1.078 ns | 3.42 and 2.00 pV s | 1.001 V |
-| trapezoidal rule, 20 ps | 1.382 and 1.076 ns | 3.37 and 2.03 pV s | 1.012 V |
-| Gear, 100 ps | 1.414 and 1.120 ns | 3.07 and 2.04 pV s | 0.993 V |
-| Gear, 20 ps | 1.382 and 1.076 ns | 3.28 and 2.01 pV s | 1.010 V |
+Away from the carries the solver takes steps of up to 100 ps. Two pulse sources on their own resistors put a breakpoint every 10 ps for 2 ns after each carry edge, because the base crossings and the glitch read on the solver's own points moved by up to 7 ps and 23 % at `slow_cold`. The error is resampled onto the 1 ps step of the `tran` line with `linearize` before it is integrated, since the integral of its absolute value on coarse points overstates each zero crossing (`meas integ` on steps up to 100 ps gave 2.44 pV s at tt where the piecewise-linear integral of the same waveform is 1.95 pV s). `tests/test_dac_settle.py` runs the bench at slow once as it is and once with every step at most 10 ps. The glitch must agree within 5 %, the skew within 1 ps and the settling within 2 %. A run takes 45 to 50 s, against 22 s with the solver's own steps.
 
-The bench's settling is within 0.03 ns and its glitch within 4 % of the 20 ps runs, and the glitch at slow stays above 3 pV s with every setting.
+### Matched segment edges
 
-The DAC's own output pole is short. Nineteen switches a side at 2.48 fF of zero-bias collector capacitance each on 101.3 ohm give 4.8 ps, so the settling is set by the decoder and the drivers. `tests/test_dac_settle.py` adds 30 pF and then 50 pF on each output at tt. The settling then follows R C ln 2 for a one-LSB step into a half-LSB band, and its change between the two loads must agree with the hand figure of 1.405 ns within 10 %. The bench gave 1.424 and 1.417 ns. The same file checks the settling against a planted error just inside and just outside the band, and the Vce loop against a segment lowered by 0.2 V at the first and at the last segment it visits.
+Before this design the decoder sent each segment an ON line from an inverter and an OFF line through a transmission gate. At slow OFF rose in 170 to 274 ps against 73 to 97 ps for ON, so the bases of `T13` crossed some 80 ps before those of the binary segments, and the decoder's edges reached the 18 kohm bases through the pair's gate-drain capacitance. Held lines whose line gates saw their inputs change passed a pulse of up to 15 % of `VDDD` to their drivers. Now the decoder sends one line a segment, and each driver makes its complementary pair from two matched inverters with a neutralising device from each pair gate to the opposite base ("rdp_dac8 segment drivers"). The line gates were then re-trimmed against the binary bits on the whole DAC (section Carries).
+
+The table compares the netlists of commit dc5828a with this design, both in this settle bench. The earlier design is run with its route capacitors at zero, as it was measured before. With 13 fF on each of its ON and OFF lines the skew at slow grows to 183 to 228 ps and the glitch to 5.85 pV s.
+
+| figure | earlier design, tt | this design, tt | earlier design, slow | this design, slow | earlier design, fast | this design, fast |
+|---|---|---|---|---|---|---|
+| skew of the base crossings | 32.7 to 40.2 ps | 1.8 to 7.0 ps | 79.0 to 82.2 ps | 1.4 to 4.8 ps | 10.1 to 18.0 ps | 3.8 to 7.9 ps |
+| glitch | 1.30 to 2.08 pV s | 0.61 to 0.64 pV s | 2.05 to 3.39 pV s | 0.79 to 0.83 pV s | 1.50 to 1.59 pV s | 0.45 to 0.51 pV s |
+| base excursion, switching segment | 189 mV | 28.9 mV | 158 mV | 30.8 mV | 237 mV | 35.8 mV |
+| base excursion, held segment | 73.5 mV | 1.3 mV | 122 mV | 3.4 mV | 70.4 mV | 1.0 mV |
+| settling | 0.62 to 0.70 ns | 0.62 to 0.63 ns | 1.08 to 1.38 ns | 0.86 ns | 0.53 to 0.56 ns | 0.47 ns |
+
+The earlier design's figures come from `signoff sim signoff/dac.toml settle --schematic --samples 0` in a worktree of commit dc5828a with the `settle.sp` of commit 1516dd3, its route parameter set to zero. The figure with 13 fF on both lines comes from the same bench with a capacitor added on each ON line, at slow only.
+
+### Carries
+
+The settle bench sees only the midscale carry. `benches/dac/carry.sp` climbs through every step 16k - 1 to 16k and back down on the whole DAC, as the decoder bench does, with 10 ps steps, and prints as `skew_ps` the largest spread over the fifteen carries of the base crossings of line k's segment and the four binary segments, one value for the steps up and one for the steps down. It runs outside CI for its 190 s a run, through `benches/dac/crossings.toml`, whose project row `carry_skew` holds it to the same 15 ps. `tests/test_dac_carry.py` runs it at tt with the first and the last line slowed by 40 and 20 fF in turn, and the widest carry must be the slowed line's and equal the printed figure.
+
+With the line gates as they were trimmed against the old output stage, the four-input gates reached their segments' bases 20 to 32 ps after the binary segments at the steps down at `slow_cold`, where their stacked pmos pull the line gate's output up. Their widths were scaled until every carry met 15 ps at tt, slow, fast and `slow_cold`.
+
+| corner or crossing | largest spread over the carries, steps up and down |
+|---|---|
+| tt | 8.2 to 8.8 ps |
+| slow | 5.6 to 9.3 ps |
+| fast | 9.0 to 10.7 ps |
+| `slow_cold` | 9.9 to 10.7 ps |
+| `fast_hot_low` | 12.8 to 13.2 ps |
+| `slow_mos_fast_passive` | 4.2 to 8.9 ps |
+| `fast_mos_slow_passive` | 10.9 to 12.1 ps |
+| `skew_sf` | 11.8 to 13.1 ps |
+| `skew_fs` | 5.4 to 7.7 ps |
+| `fast_mos_cold_high` | 10.1 to 11.6 ps |
+
+These come from `signoff sim benches/dac/crossings.toml carry --schematic --samples 0 -j 3` on the working tree of commit 1516dd3, 190 to 200 s a run.
+
+### Checks
+
+The DAC's own output pole is short. Nineteen switches a side at 2.48 fF of zero-bias collector capacitance each on 101.3 ohm give 4.8 ps, so the settling is set by the decoder and the drivers. `tests/test_dac_settle.py` adds 30 pF and then 50 pF on each output at tt. The settling then follows R C ln 2 for a one-LSB step into a half-LSB band, and its change between the two loads must agree with the hand figure of 1.405 ns within 10 %. The bench gave 1.379 and 1.408 ns. A planted error just inside and just outside the band checks the settling, and the same plant adds its own area to the glitch, 0.48 or 0.52 LSB for 5.5 ns, which must agree within 2 %. The largest-value loops are checked with the planted segment first and last in each loop's order: a driver's bases lowered by 0.2 V for the Vce, a line slowed by 20 fF for the skew, and a 0.5 fF coupling from a 1 V step onto one base of a switching and of a held segment for the two excursions. Each printed figure must equal the extreme of the values that the loop compared, printed beside it.
 
 ## Crossings
 
-`benches/dac/crossings.toml` adds seven crossing corners to `signoff/dac.toml`, each a mix of the three corners' process, supply and temperature, with `slow_cold` at `VDDD` 1.08 V. The static and agreement benches were run once at each on the working tree of commit 998845e, and the settle bench and the whole DAC's transient through all codes on the working tree of commit 556f0a6, each with `signoff sim benches/dac/crossings.toml BENCH --corner NAME --schematic --samples 0`. Every binding row is met. With no mismatch the core's DNL and INL stay below 0.001 LSB at every crossing.
+`benches/dac/crossings.toml` adds seven crossing corners to `signoff/dac.toml`, each a mix of the three corners' process, supply and temperature, with `slow_cold` at `VDDD` 1.08 V, and the carry bench with its row. The static, agreement, settle and carry benches were run once at each on the working tree of commit 1516dd3, with `signoff sim benches/dac/crossings.toml BENCH --schematic --samples 0`. Every binding row is met, and the stretch row of the glitch too. With no mismatch the core's DNL and INL stay below 0.001 LSB at every crossing.
 
-| crossing | supply current | DNL, largest, transient | settling | largest Vce, steps | glitch |
-|---|---|---|---|---|---|
-| `slow_cold` | 1.328 mA | 0.019 LSB | 1.23 ns | 1.189 V | 3.69 pV s |
-| `fast_hot_low` | 1.440 mA | 0.008 LSB | 0.83 ns | 0.949 V | 1.84 pV s |
-| `slow_mos_fast_passive` | 1.369 mA | 0.006 LSB | 1.00 ns | 1.084 V | 2.16 pV s |
-| `fast_mos_slow_passive` | 1.429 mA | 0.005 LSB | 0.64 ns | 1.148 V | 1.95 pV s |
-| `skew_sf` | 1.391 mA | 0.023 LSB | 1.12 ns | 0.968 V | 2.65 pV s |
-| `skew_fs` | 1.426 mA | 0.019 LSB | 1.13 ns | 0.994 V | 2.75 pV s |
+| crossing | supply current | settling | largest Vce, steps | glitch | skew, midscale | skew, every carry |
+|---|---|---|---|---|---|---|
+| `slow_cold` | 1.328 mA | 0.85 to 0.86 ns | 1.256 V | 0.83 to 0.97 pV s | 4.2 to 6.7 ps | 9.9 to 10.7 ps |
+| `fast_hot_low` | 1.440 mA | 0.47 to 0.60 ns | 0.995 V | 0.47 to 0.52 pV s | 0.7 to 6.6 ps | 12.8 to 13.2 ps |
+| `slow_mos_fast_passive` | 1.369 mA | 0.69 ns | 1.126 V | 0.61 to 0.63 pV s | 2.4 to 2.6 ps | 4.2 to 8.9 ps |
+| `fast_mos_slow_passive` | 1.429 mA | 0.56 to 0.57 ns | 1.208 V | 0.61 to 0.66 pV s | 3.5 to 8.7 ps | 10.9 to 12.1 ps |
+| `skew_sf` | 1.391 mA | 0.70 to 0.72 ns | 1.016 V | 0.59 to 0.65 pV s | 1.7 to 4.7 ps | 11.8 to 13.1 ps |
+| `skew_fs` | 1.426 mA | 0.71 to 0.72 ns | 1.038 V | 0.64 to 0.69 pV s | 3.2 to 5.0 ps | 5.4 to 7.7 ps |
+| `fast_mos_cold_high` | 1.418 mA | 0.55 ns | 1.315 V | 0.65 to 0.74 pV s | 4.7 to 9.0 ps | 10.1 to 11.6 ps |
 
-The glitch misses its stretch row at `slow_cold` as at slow. At slow nearly all of the transient's DNL is what is left of the settling at the end of each hold (section Transient through all codes).
-
-The drivers' offset is largest at `fast_mos_cold_high`, where the tail current follows the fast MOS and the resistors the high `rppd` corner, and the cold Vbe adds to both. The soa bench was run there once, at -40 C and 2.625 V, with `signoff sim benches/dac/crossings.toml soa --corner fast_mos_cold_high --schematic --samples 0 --at temp=-40 --at vdd=2.625`. The whole DAC's largest Vce is 1.189 V with `IREF` running, against 1.158 V at the locked corners, and its largest thin-oxide voltage 0.529 V, and 0.840 V with `IREF` at zero, all within their rows, so the crossing is not added as a corner. The supply current there is 1.418 mA.
+The drivers' offset is largest at `fast_mos_cold_high`, where the tail current follows the fast MOS and the resistors the high `rppd` corner, and the cold Vbe adds to both. The soa bench was run there at -40 C and 2.625 V, on the working tree of commit 1516dd3, with `signoff sim benches/dac/crossings.toml soa --corner fast_mos_cold_high --schematic --samples 0 --at temp=-40 --at vdd=2.625`. The whole DAC's largest Vce is 1.189 V with `IREF` running, against 1.158 V at the locked corners, and its largest thin-oxide voltage 0.529 V, and 0.840 V with `IREF` at zero, all within their rows, so the crossing is not added as a corner. The supply current there is 1.418 mA.
 
 ## Transient through all codes
 
 `benches/dac/dac8_static.sp` and `benches/dac/dac8_soa.sp` are a study outside CI, run through `benches/dac/dac8.toml`. They drive the data pins of `rdp_dac8` from one code source, `benches/dac/code_steps.sp`, which climbs from 0 to 255 in a transient, one code every 5 ns with 0.2 ns edges. `linearize` keeps one sample a code at the end of its hold. A `dc` sweep of the whole DAC's codes needs gmin stepping at nearly every code, because the decoder turns a bit that moves over eight steps of the sweep into a full step of the switch bases, and one such sweep took 7 to 10 minutes.
 
-The integration is backward Euler with `trtol=100`. The trapezoidal rule rang by up to 0.58 LSB at the ends of the holds, and looser truncation checks stopped on a time step too small at slow, some 0.11 ns after an edge while the drivers switch. With 10 ns holds the DNL residue is 0.0010 LSB at tt and 0.0012 LSB at slow, against 0.005 and 0.034 LSB with the bench's 5 ns. The study meets the static and soa rows at the three corners, with the whole DAC's supply current 1.401, 1.369 and 1.418 mA.
+The integration is backward Euler with `trtol=100`. The trapezoidal rule rang by up to 0.58 LSB at the ends of the holds, and looser truncation checks stopped on a time step too small at slow, some 0.11 ns after an edge while the drivers switch. With 10 ns holds the DNL residue is 0.0010 LSB at tt and 0.0012 LSB at slow, against 0.005 and 0.034 LSB with the bench's 5 ns. On the netlists of commit 556f0a6 the study met the static and soa rows at the three corners, with the whole DAC's supply current 1.401, 1.369 and 1.418 mA, and its largest DNL at the seven crossings was 0.005 to 0.023 LSB. On the working tree of commit 1516dd3, with `signoff sim benches/dac/dac8.toml dac8_static dac8_soa --schematic --samples 0 -j 4`, it meets them at tt and fast, with DNL of -0.0058 to +0.0050 LSB and -0.0047 to +0.0042 LSB, but both benches stop at slow on a time step too small at 20.3 ns, 0.3 ns after a code step, in the switch of `B2`. The study stays outside CI and has not been mended for it, and its crossings were not repeated.
 
 It cannot carry 40 samples in CI. Over 400 mismatch samples at tt, as committed in 556f0a6, 25 stopped on a time step too small within 0.1 ns of an edge of the four most significant bits, and all 25 ran through with `trtol=50` at 134 to 666 s a run. Each run took 93 to 137 s, and `.ci/run` on a clean clone of commit fd9d191 with these benches in `signoff/dac.toml` took 3712 s and failed on two stopped samples. `tests/test_dac8_static.py` holds the study to operating points of the same sample at codes 127 and 128 within 0.01 LSB and to the load and full-scale current within 0.2 %.
 
@@ -156,13 +192,13 @@ It cannot carry 40 samples in CI. Over 400 mismatch samples at tt, as committed 
 
 | figure | sizing | 40 samples | 400 samples |
 |---|---|---|---|
-| sigma of the step from code 127 to 128 | 0.0581 LSB | 0.0672 LSB | 0.0582 LSB |
-| mean of the largest INL | 0.148 LSB | 0.146 LSB | 0.147 LSB |
-| offset sigma | 0.0389 % | 0.0346 % | 0.0390 % |
+| sigma of the step from code 127 to 128 | 0.0581 LSB | 0.0516 LSB | 0.0582 LSB |
+| mean of the largest INL | 0.148 LSB | 0.153 LSB | 0.147 LSB |
+| offset sigma | 0.0389 % | 0.0389 % | 0.0390 % |
 | samples stopped | | 0 | 0 |
 | `inl_ok` yield | | 1, 0.912 to 1 | 1, 0.991 to 1 |
 
-Both runs are of the static bench of commit 998845e, the 40 samples from `signoff run signoff/dac.toml` and the 400 from `make mc400` on 6 cores in 43 minutes. The 400-sample run is 1.002, 0.999 and 1.003 of the sizing record, and 0.87, 1.01 and 1.13 of the 40 samples. Over 400 samples DNL spans -0.225 to +0.213 LSB and INL -0.321 to +0.293 LSB, and no sample stopped.
+The 40 samples come from `signoff run signoff/dac.toml` on the working tree of commit 1516dd3, 0.888, 1.037 and 1.000 of the sizing record. The 400 come from `make mc400` on the static bench of commit 998845e, before the drivers' front end changed, on 6 cores in 43 minutes, and were not repeated. The kit draws the core's mismatch after the whole DAC's own devices, so the two runs' samples are not the same ones, and the core they sweep is the same. The 400-sample run is 1.002, 0.999 and 1.003 of the sizing record. Over 400 samples DNL spans -0.225 to +0.213 LSB and INL -0.321 to +0.293 LSB, and no sample stopped.
 
 Before the static bench held the whole DAC, the core's bench alone gave 0.0563 LSB, 0.149 LSB and 0.0423 % over 400 samples (`make mc400` as committed in 2d8d43d), and the transient through all codes 0.0518 LSB, 0.143 LSB and 0.0406 % over the 375 of 400 samples that ran through, as committed in 556f0a6. The kit draws different mismatch in each of these decks, so their samples are not the same.
 
