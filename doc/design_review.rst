@@ -348,3 +348,8 @@ A review of the glitch at the midscale carry, with probes of the whole DAC at th
      - medium
      - The array generator's order file is the source. One test compares the decoder netlist, the decoder, settle, carry and core benches, the core netlist and the design records with it, and the tests and the Makefile take the group list from the cell list.
      - ``tests/test_switching_order.py``
+   * - P9
+     - With the drivers' new front end the whole DAC's transient through all codes, a study outside CI, stops at slow on a time step too small at 20.3 ns, 0.3 ns after a code step, in the switch of ``B2``, in both of its benches. It still runs at tt and fast.
+     - low
+     - None yet. The study is not part of the sign-off, and its unit test runs at tt.
+     - open, "rdp_dac8 schematic", section Transient through all codes

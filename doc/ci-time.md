@@ -72,3 +72,18 @@ The spec check's runs took some 2140 s of ngspice, and the spec check of `signof
 The unit tests were meant to take about 8 minutes under two workers. They take 13 because `tests/test_dac8_static.py` runs the whole DAC's transient through all codes six times, at about two minutes a run, on one worker. That study stays outside the sign-off.
 
 The same run on a clean clone of commit e2c671c, pinned to cores 0 and 1 with an empty `HOME` and nothing else on the machine, ended with exit status 0 after 1962 s. Its unit tests took 772 s and the spec check of `signoff/dac.toml` 972 s.
+
+## Matched segment edges in CI
+
+The settle bench now puts a time point every 10 ps for 2 ns after each carry edge and prints the base skew and excursions ("rdp_dac8 schematic", section Settling). In the clean-clone run below each of its three runs took 59 to 60 s, against 20 to 24 s before. `tests/test_dac_settle.py` runs the bench nine times, one of them at slow with every step at most 10 ps, about 230 s alone, `tests/test_dac_carry.py` runs the carry bench twice at some 200 s a run, and `tests/test_dac_driver.py` now runs the driver's transient at every condition.
+
+`.ci/run` on a clean clone of commit d7ec9c2, pinned to cores 0 and 1 with an empty `HOME`, ended with exit status 0 after 3595 s. Every sign-off run ended in `SIGNOFF OPEN`, and `make sizing`, `make dac-mc` and `make gradient` passed.
+
+| step | time |
+|---|---|
+| unit tests, 1274 passed and 4 listed misses | 1993 s |
+| `signoff run signoff/prims.toml`, spec check | 162 s |
+| `signoff run signoff/dac.toml`, spec check | 1356 s |
+| whole run | 3595 s |
+
+The whole run is at the 60 minutes of the plan with no layout yet. The unit tests grew from 772 to 1993 s, and under two workers the settle, carry and driver test files each run their cases one at a time on one core. The carry bench's 10 ps steps throughout and the settle test's runs at tt are the first to restructure before the layout's extraction and its benches are added.
