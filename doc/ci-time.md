@@ -86,4 +86,4 @@ The settle bench now puts a time point every 10 ps for 2 ns after each carry edg
 | `signoff run signoff/dac.toml`, spec check | 1356 s |
 | whole run | 3595 s |
 
-The whole run is at the 60 minutes of the plan with no layout yet. The unit tests grew from 772 to 1993 s, and under two workers the settle, carry and driver test files each run their cases one at a time on one core. The carry bench's 10 ps steps throughout and the settle test's runs at tt are the first to restructure before the layout's extraction and its benches are added.
+The whole run is just under the 60 minutes that CI is allowed, with no layout yet. The unit tests grew from 772 to 1993 s, and under two workers the settle, carry and driver test files each run their cases one at a time on one core. The carry bench's 10 ps steps throughout and the settle test's runs at tt are the first to restructure before the layout's extraction and its benches are added.

@@ -58,7 +58,7 @@ The steering curve is drawn by `make plots` on the cells extracted in the last s
 
 The figures come from `signoff run signoff/prims.toml` on the extracted cells. A plain exponential with the thermal voltage alone gives 0.0009 % at tt and 0.016 % at slow, and the simulated shares imply an ideality of 1.03 at tt and 1.05 at slow.
 
-The crossings of the plan were run once on the pair bench, outside CI, with `signoff sim benches/prims/crossings.toml pair --corner NAME`. Every crossing meets the row.
+The crossing corners were run once on the pair bench, outside CI, with `signoff sim benches/prims/crossings.toml pair --corner NAME`. Every crossing meets the row.
 
 | crossing | off share | collector-emitter voltage |
 |---|---|---|

@@ -10,7 +10,7 @@ The analog part is a differential pair of `sg13_hv_nmos` with its gates on `GP` 
 
 The bias has a diode-connected `sg13_hv_pmos` on `VDD` that carries the `IDRV` current, a pmos output at a quarter of it, and a diode-connected `sg13_lv_nmos` that takes that quarter and sets `VBD`. Each tail is two devices of the diode's size, so it carries `IDRV`/2, 17.1 uA at the nominal `IREF` of 34.2 uA. The supply then carries 19 tails and the bias's quarter, 333 uA at nominal, besides `IDRV` itself.
 
-The offset comes from a current that is a fixed share of `IREF` and an `rppd` resistor, so it follows the resistor corner and its temperature coefficient and is budgeted at its largest, as the section "Headroom" of the architecture asks. The tail current moves by up to a tenth with the tail's drain voltage, which is the gate level less the pair's gate-source voltage. The supply current at 2.5 V and the corner's own temperature is 9.6 % below nominal at slow and 3.3 % above at fast, so the tail current partly offsets the resistor corner in both.
+The offset comes from a current that is a fixed share of `IREF` and an `rppd` resistor, so it follows the resistor corner and its temperature coefficient and is budgeted at its largest, at the highest supply, -40 C and whichever resistor corner makes it largest. The tail current moves by up to a tenth with the tail's drain voltage, which is the gate level less the pair's gate-source voltage. The supply current at 2.5 V and the corner's own temperature is 9.6 % below nominal at slow and 3.3 % above at fast, so the tail current partly offsets the resistor corner in both.
 
 The load lengths are 34.8 um against 34.3 um for the common resistor. The on switch's base current flows through the high side's load and the common resistor, which lowers the drive and raises the offset by a few millivolts, and the two lengths set both levels to 0.30 V at tt.
 
@@ -135,7 +135,7 @@ The figures below were printed by `taskset -c 2,3,4 build/venv/bin/python -m pyt
 | kick, held segments | 0.16 to 0.48 mV | tt, -40 C, 2.375 V to slow, 125 C, 2.625 V | none |
 | charge from `VDDD`, one on and off cycle | 28.6 to 46.0 fC | slow, -40 C, 2.625 V to fast, 125 C, 2.375 V | none |
 
-The largest offset lies where the section "Headroom" of the architecture expects it, at the highest supply, -40 C and `res_wcs` (the slow corner run cold). The `rppd` body grows with temperature, but the slow supply current, and with it the tail current, falls by 4.5 % from -40 to 125 C at 2.625 V, so the offset at slow is 0.3101 V at -40 C and 0.3077 V at 125 C. The two ends differ by 2.4 mV, and the hot offset with the cold Vbe, 1.258 V, would also stay below 1.5 V.
+The largest offset lies where the headroom budget puts it, at the highest supply, -40 C and `res_wcs` (the slow corner run cold). The `rppd` body grows with temperature, but the slow supply current, and with it the tail current, falls by 4.5 % from -40 to 125 C at 2.625 V, so the offset at slow is 0.3101 V at -40 C and 0.3077 V at 125 C. The two ends differ by 2.4 mV, and the hot offset with the cold Vbe, 1.258 V, would also stay below 1.5 V.
 
 The transitions are slowest at slow and the lowest supply, the rise at 125 C and the fall at -40 C, with 8 % left to the limit. The kicks have no limit here. The whole DAC's base excursions are judged on the settle bench ("rdp_dac8 schematic", section Settling), where the decoder's lines and supply reach the held drivers as well.
 

@@ -1,6 +1,6 @@
 # rdp_dac8 design requirements
 
-These rules bind the design of `rdp_dac8` in addition to its specification. Each comes from a case that a reading of the plan raised and that a short probe or the budget arithmetic confirmed. The probes are `benches/review/iref_off.sp` and `benches/review/stack_budget.sp`, run by `benches/review/run.sh`, which puts each run under `build/review/`.
+These rules bind the design of `rdp_dac8` in addition to its specification. Each comes from a case that a reading of the design raised and that a short probe or the budget arithmetic confirmed. The probes are `benches/review/iref_off.sp` and `benches/review/stack_budget.sp`, run by `benches/review/run.sh`, which puts each run under `build/review/`.
 
 ## Rules
 

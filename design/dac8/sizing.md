@@ -99,7 +99,7 @@ The X to Y gain sigma sums two full-scale gains and the splitter's two outputs a
 
 The probability comes from a Monte Carlo of the linearised rotator inside the script. Each DAC's weight at every code is its ideal weight plus errors that are linear in its 15 segment sums, its 4 binary groups, its reference, its splitter output and its two loads. That gives 46 normal variables for the pair. The ROM aims the 256 codes at a circle of the peak radius. A sample passes when its worst phase error stays within 0.7 - 0.22 degree and its amplitude spread within 0.2 - 0.08 dB, so quantisation and ripple are counted as if they fell on the worst code. The failure rate is found by directional sampling over 2000 directions with seed 1. Each direction adds the chi-square probability, with 46 degrees of freedom, that a sample along it reaches a row. This resolves failure rates near 1e-4, which plain sampling of that size could not. `--seed 2` and `--seed 3` give 0.995 and 0.994 for all 40 samples.
 
-At the plan's first figures, a 110 um2 reference and loads of W 10 um and L 19.2 um, the full-scale sigma is 0.30 % and all 40 samples pass with a probability of only 0.58. This comes from `tclsh tools/size_dac.tcl --reference-area 110 --load-width 10 --load-length 19.2 --offset-sigma-max 1 --pass-min 0.01`. The 0.3 % full-scale target alone is therefore not enough, and the reference and loads above are sized for the probability target.
+At the first figures of the sizing, a 110 um2 reference and loads of W 10 um and L 19.2 um, the full-scale sigma is 0.30 % and all 40 samples pass with a probability of only 0.58. This comes from `tclsh tools/size_dac.tcl --reference-area 110 --load-width 10 --load-length 19.2 --offset-sigma-max 1 --pass-min 0.01`. The 0.3 % full-scale target alone is therefore not enough, and the reference and loads above are sized for the probability target.
 
 ## Bias mirror and splitter
 
